@@ -1,0 +1,52 @@
+# eurburst-classe-pa: one Makefile builds everything.
+#   make          build, then the typical whole-circuit burst (signoff sim ... burst --corner tt), printing its figures
+#   make test     what CI runs: the measurement scripts' tests, then `signoff run` on each configuration, whole
+#   make build    xschem netlists of the leaf cells, the sequencer for d_cosim and as sg13g2 cells
+#   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+PYTHON ?= python3
+CELLS := pa_buf pa_drv pa_core pa_cgbias pa_outnet
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build test pytest signoff wcnt0 clean
+.DELETE_ON_ERROR:
+
+all: build
+	signoff sim signoff/classe_pa.toml burst --corner tt
+
+build: $(NETLISTS) build/seq/pa_seq.vvp build/seq/pa_seq_gates.spice
+
+build/xschem/%.spice: design/%.sch design/coil.sym tools/xschem_netlist.sh
+	tools/xschem_netlist.sh $< build/xschem
+
+# the sequencer for d_cosim in Icarus (the burst bench)
+build/seq/pa_seq.vvp: rtl/pa_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# the sequencer as the kit's cells on transistors (the pdn bench): Yosys, then pins mapped by name
+build/seq/pa_seq_syn.v: rtl/pa_seq.sv flow/synth_seq.tcl
+	@mkdir -p $(@D)
+	LIB=$(STDLIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib OUT=$@ yosys -q -l build/seq/synth.log -c flow/synth_seq.tcl
+
+build/seq/pa_seq_gates.spice: build/seq/pa_seq_syn.v tools/v2spice.py
+	$(PYTHON) tools/v2spice.py $< $(STDLIB)/spice/sg13g2_stdcell.spice $@
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+wcnt0: build
+	signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0
+
+clean:
+	rm -rf build

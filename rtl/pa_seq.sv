@@ -1,0 +1,77 @@
+// pa_seq: wake-up sequencer of the eurburst-classe-pa macro.
+//
+// EN low is power-down: every flop is held in reset asynchronously and REFCLK is gated off before the first flop,
+// so nothing toggles and every output is low, with or without a running REFCLK (R6, R9).
+// EN high: the gated clock runs; after a two-flop synchroniser the sequencer enters FAST:
+//   bias_on, buf_en high; fc high for WCNT reference cycles (the charging acceleration window; WCNT = 0 skips it).
+// RUN follows: fc low, drv_en and ready high. RUN starts after n_run reference cycles from FAST's start:
+//   n_run = WCNT          for WCNT >= MIN_FAST  (the window itself covers VCG and the buffer's start-up)
+//   n_run = N_SLOW        for WCNT <  MIN_FAST  (VCG must finish on the slow divider: its settling at the worst
+//                                                 corner, and the buffer's start-up, set N_SLOW)
+// so a driver never starts before VCG is at its target, and VCG never rises while a driver switches.
+// drv_en and ready rise only from synchronised state after OFF and fall at once when EN falls (R10).
+// Every output is a flop output: glitch-free, and known from the first reset.
+`timescale 1ns / 1ps
+module pa_seq #(
+    parameter int unsigned MIN_FAST = 4,   // shortest window that covers VCG and buffer start-up (4 x 31.25 ns)
+    parameter int unsigned N_SLOW   = 8    // wait for counts under MIN_FAST: 250 ns covers the divider alone
+                                           // (VCG to 1 % in 235 ns at ss_cold) and the buffer's start-up
+) (
+    input  logic       en,       // asynchronous enable; low = power-down and reset
+    input  logic       refclk,   // 32 MHz reference
+    input  logic [2:0] wcnt,     // fast-charge window in reference cycles; default 4
+    output logic       bias_on,  // to pa_cgbias: divider on
+    output logic       buf_en,   // to both pa_buf
+    output logic       fc,       // to pa_cgbias: charging acceleration switch
+    output logic       drv_en,   // to both pa_drv
+    output logic       ready     // to the SoC
+);
+    // REFCLK is gated by EN before any flop: no clock edge reaches the design in power-down.
+    logic gclk;
+    assign gclk = refclk & en;
+
+    // Two-flop synchroniser of EN. Its first stage may go metastable when EN rises near a clock edge;
+    // nothing but the second stage reads it.
+    logic sync1, awake;
+    always_ff @(posedge gclk or negedge en)
+        if (!en) {awake, sync1} <= 2'b00;
+        else     {awake, sync1} <= {sync1, 1'b1};
+
+    // Cycle counter from FAST's start, saturating at its largest value.
+    localparam int unsigned CW = $clog2(N_SLOW + 1);
+    logic [CW-1:0] cnt;
+    logic [2:0]    w_q;      // WCNT captured at FAST's start
+    logic          started;  // FAST or RUN
+
+    logic [CW-1:0] n_run;
+    assign n_run = (w_q >= MIN_FAST) ? CW'(w_q) : CW'(N_SLOW);
+
+    always_ff @(posedge gclk or negedge en)
+        if (!en) begin
+            started <= 1'b0;
+            cnt     <= '0;
+            w_q     <= 3'd0;
+            bias_on <= 1'b0;
+            buf_en  <= 1'b0;
+            fc      <= 1'b0;
+            drv_en  <= 1'b0;
+            ready   <= 1'b0;
+        end else if (!started) begin
+            if (awake) begin                       // enter FAST
+                started <= 1'b1;
+                cnt     <= '0;
+                w_q     <= wcnt;
+                bias_on <= 1'b1;
+                buf_en  <= 1'b1;
+                fc      <= (wcnt != 3'd0);
+            end
+        end else if (!drv_en) begin                // FAST, then the wait for RUN
+            cnt <= cnt + 1'b1;
+            fc  <= (CW'(cnt + 1'b1) < CW'(w_q));
+            if (CW'(cnt + 1'b1) >= n_run) begin    // enter RUN
+                fc     <= 1'b0;
+                drv_en <= 1'b1;
+                ready  <= 1'b1;
+            end
+        end
+endmodule

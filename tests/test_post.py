@@ -1,0 +1,62 @@
+"""Bench post scripts on synthetic runs: the worst window, an unsettled run, a missing parameter."""
+import math
+
+import numpy as np
+import pytest
+
+import post
+
+F0 = 2.4e9
+
+
+def plot_of(vecs):
+    names = list(vecs)
+    return {"names": names, "data": np.column_stack([vecs[n] for n in names])}
+
+
+def test_pdn_worst_window_in_both_orders():
+    fref = 32e6
+    t = np.linspace(0, 200e-9, 20001)
+    for first, second in ((-3e-6, -1e-6), (-1e-6, -3e-6)):     # ngspice: a delivering source reads negative
+        i = np.where(t < 100e-9, first, second)
+        plot = plot_of({"time": t, "vsup": np.full_like(t, 1.1), "i(vsup)": i})
+        par = {"fref": fref, "w1_end": 3 / fref, "w1_cycles": 2, "w2_end": 6 / fref, "w2_cycles": 2}
+        figs = post.pdn_figures(plot, par)
+        assert figs["idd_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+def pa_plot(grow):
+    t = np.linspace(0, 80 / F0, 80 * 256 + 1)
+    amp = 1.0 + grow * t / t[-1]
+    v = amp * np.sin(2 * math.pi * F0 * t)
+    z = np.zeros_like(t)
+    return plot_of({"time": t, "rfo": v, "vsup": np.full_like(t, 1.05), "i(vsup)": np.full_like(t, -0.05),
+                    "vdd_int": np.full_like(t, 1.05), "i(vidrv)": np.full_like(t, 0.01),
+                    "rfip": z, "rfin": z, "i(vinp)": z, "i(vinn)": z})
+
+
+PAR = {"f0": F0, "rload": 50.0, "ncycles": 30, "settle_db": 0.05, "settle_pct": 1.0}
+
+
+def test_pa_settled_figures():
+    figs = post.pa_figures(pa_plot(0.0), PAR)
+    assert figs["pout_dbm"] == pytest.approx(10.0, abs=0.01)          # 1 V peak into 50 ohm
+    assert figs["pdc_mw"] == pytest.approx(52.5, rel=1e-3)
+    assert figs["pdrv_mw"] == pytest.approx(10.5, rel=1e-3)
+    assert figs["pae_pct"] == pytest.approx(100 * 10 / 52.5, rel=1e-3)
+
+
+def test_pa_unsettled_fails():
+    with pytest.raises(post.BenchError, match="not settled"):
+        post.pa_figures(pa_plot(0.5), PAR)
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(post.BenchError, match="lacks"):
+        post.pa_figures(pa_plot(0.0), {"f0": F0})
+
+
+def test_main_fails_without_raw(tmp_path, capsys):
+    assert post.main(["post.py", "pa", str(tmp_path)]) == 1
+    out = capsys.readouterr()
+    assert "=" not in out.out

@@ -1,0 +1,132 @@
+"""RF measurements over whole carrier cycles, product code of the benches' post scripts.
+
+Every function takes plain arrays from a transient (time t in seconds, unevenly spaced as ngspice writes it) and
+raises MeasureError when the window is outside the run, too short, or the data can't give a true figure.
+"""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def resample_cycles(t, v, f0, t_stop, ncycles, per_cycle=512):
+    """Resample v on a uniform grid over the ncycles whole cycles of f0 that end at t_stop."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if ncycles < 1 or f0 <= 0:
+        raise MeasureError("need at least one cycle and a positive frequency")
+    t_start = t_stop - ncycles / f0
+    if t.size < 2 or t_start < t[0] - 1e-18 or t_stop > t[-1] + 1e-18:
+        raise MeasureError(f"window {t_start:.4g}..{t_stop:.4g} s is outside the run {t[0]:.4g}..{t[-1]:.4g} s")
+    n = ncycles * per_cycle
+    grid = t_start + (np.arange(n) + 0.5) * (t_stop - t_start) / n
+    return grid, np.interp(grid, t, v)
+
+
+def harmonics(t, v, f0, t_stop, ncycles, nharm=3, per_cycle=512):
+    """Peak amplitude and phase of harmonics 0..nharm of v over whole cycles (index 0 is the mean)."""
+    _, y = resample_cycles(t, v, f0, t_stop, ncycles, per_cycle)
+    n = y.size
+    k = np.arange(n)
+    out = []
+    for h in range(nharm + 1):
+        c = np.sum(y * np.exp(-2j * math.pi * h * ncycles * k / n)) / n
+        out.append(abs(c) if h == 0 else 2 * abs(c))
+    return np.array(out)
+
+
+def dbm(p_watt):
+    if p_watt <= 0:
+        raise MeasureError(f"power {p_watt:g} W has no dBm value")
+    return 10 * math.log10(p_watt / 1e-3)
+
+
+def harmonic_powers_dbm(t, v, f0, t_stop, ncycles, r_load, nharm=3):
+    """Power of harmonics 1..nharm into r_load, in dBm."""
+    amp = harmonics(t, v, f0, t_stop, ncycles, nharm)
+    return [dbm(a * a / (2 * r_load)) for a in amp[1:]]
+
+
+def mean_power(t, v, i, f0, t_stop, ncycles):
+    """Average of v*i over whole cycles (W); i flows into the element whose voltage is v."""
+    _, vv = resample_cycles(t, v, f0, t_stop, ncycles)
+    _, ii = resample_cycles(t, i, f0, t_stop, ncycles)
+    return float(np.mean(vv * ii))
+
+
+def mean_over(t, v, f0, t_stop, ncycles):
+    _, y = resample_cycles(t, v, f0, t_stop, ncycles)
+    return float(np.mean(y))
+
+
+def cycle_power(t, v, f0, t_start, t_stop, r_load, per_cycle=128):
+    """Cycle-averaged power v^2/R for each whole cycle in [t_start, t_stop]: (cycle end times, watts)."""
+    n = int(math.floor((t_stop - t_start) * f0 + 1e-9))
+    if n < 1:
+        raise MeasureError("window holds no whole cycle")
+    grid, y = resample_cycles(t, v, f0, t_start + n / f0, n, per_cycle)
+    p = np.mean((y * y).reshape(n, per_cycle), axis=1) / r_load
+    ends = t_start + (np.arange(n) + 1) / f0
+    return ends, p
+
+
+def settle_time(ends, p, t_ref, p_final, tol_db=1.0):
+    """Time from t_ref until the cycle power enters and stays within tol_db of p_final.
+
+    The returned time is the end of the first cycle of the last run of cycles that all lie within tolerance
+    (a cycle's average is known at its end), less t_ref. Raises MeasureError if the last cycle is out of
+    tolerance (not settled), if the power was within tolerance from the window's start, or if p_final <= 0.
+    """
+    if p_final <= 0:
+        raise MeasureError("final power is not positive")
+    ends = np.asarray(ends)
+    p = np.asarray(p)
+    err = np.abs(10 * np.log10(np.maximum(p, 1e-30) / p_final))
+    inside = err <= tol_db
+    if inside.size == 0 or not inside[-1]:
+        raise MeasureError("output power is not within tolerance at the end of the window")
+    last_out = np.nonzero(~inside)[0]
+    if last_out.size == 0:
+        raise MeasureError("output power was within tolerance from the window's start: no wake-up seen")
+    t_in = ends[last_out[-1] + 1]
+    if t_in < t_ref:
+        raise MeasureError("output power settled before the reference time")
+    return float(t_in - t_ref)
+
+
+def crossings(t, v, level, rising=True):
+    """Every time v crosses level (rising or falling), by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def crossing(t, v, level, rising=True, after=None):
+    """First time v crosses level (rising or falling) after time `after`."""
+    c = crossings(t, v, level, rising)
+    if after is not None:
+        c = c[c > after]
+    if c.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}"
+                           + ("" if after is None else f" after {after:.4g} s"))
+    return float(c[0])
+
+
+def worst(items, sense):
+    """Pick the worst of (name, value) pairs: sense 'max' takes the largest value, 'min' the smallest."""
+    items = list(items)
+    if not items:
+        raise MeasureError("nothing to pick the worst of")
+    for name, val in items:
+        if not math.isfinite(val):
+            raise MeasureError(f"{name}: value {val} is not finite")
+    if sense == "max":
+        return max(items, key=lambda nv: nv[1])
+    if sense == "min":
+        return min(items, key=lambda nv: nv[1])
+    raise MeasureError(f"sense {sense!r} is neither 'max' nor 'min'")

@@ -1,0 +1,9 @@
+# pa_drv: switch-gate edges 50/45 ps at tt, not < 40 ps (open)
+
+- Failed: trise_ps/tfall_ps = 50.2/45.3 tt, 69.7/63.3 ss_cold, 67.7/62.4 ss_hot, 40.7/38.3 ff_hot,
+  37.4/34.3 ff_cold, with pdrv_mw 8.97 at tt (limit 9).
+- Cause: the 700 um switch (0.82 pF with its drain held at 0.3 V) needs a last stage of the same input
+  capacitance; its self-loading and the stage before it set the edge. Without the hv header the same
+  chain made 41/39 ps at 8.96 mW; the header's ~20 mV drop costs the rest. Reaching 40 ps needs a
+  larger stage 5 and last stage, ~10 to 11 mW at tt, which breaks the power limit.
+- Not eased: kept within 9 mW; the trade is for the integrator (narrower switch, or more driver power).

@@ -1,0 +1,8 @@
+# pa_drv: lv chain leaked 3.5x the power-down budget
+
+- Failed: ioff_drv_ua = 1.77 at ff_hot (limit 0.5).
+- Cause: with OUT low the last-stage PMOS (hundreds of um) is off with the full supply across it; lv PMOS
+  leak ~8 nA/um at ff, 1.1 V, 85 C; no lv header can be both wide enough and tight enough.
+- Fix: the chain runs from VDDV behind an sg13_hv_pmos header (7000 um, L 0.4 um, ~16 pA/um), with
+  ~25 pF of cap_cmim on VDDV for the edge charge and a 2 um keeper NMOS holding OUT low while VDDV is down
+  (R8). ioff_drv_ua 0.11 at ff_hot. The header drops ~20 mV at tt (VDDV 1.03 V).
