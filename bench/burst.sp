@@ -57,7 +57,8 @@ xrdy ready ready_i vdd_int 0 sg13g2_buf_2
 xcrdy ready 0 cparasitic c=50f
 
 .options method=gear reltol=1e-4
-.tran 2p {tstop} 0 2p
+.options interp
+.tran 5p {tstop} 0 5p
 .control
 set num_threads=1
 run

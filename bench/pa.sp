@@ -26,7 +26,7 @@ rload rfo 0 50
 xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
 
 .options method=gear reltol=1e-4
-.tran 1p {tstop} 0 2p
+.tran 5p {tstop} 0 5p
 .control
 set num_threads=1
 save v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn)

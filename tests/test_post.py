@@ -60,3 +60,40 @@ def test_main_fails_without_raw(tmp_path, capsys):
     assert post.main(["post.py", "pa", str(tmp_path)]) == 1
     out = capsys.readouterr()
     assert "=" not in out.out
+
+
+def burst_plot(ready_low_between=True):
+    """EN: reset edge at 0, rise at 20 ns, fall at 620 ns, 15 ns glitch at 640 ns, re-enable at 680 ns.
+    Output: 1 V peak from READY (200 ns) with a linear amplitude ramp to 240 ns, off after 620 ns."""
+    t = np.linspace(0, 920e-9, 920 * 80 + 1)
+    vdd = 1.05
+    en = np.where(((t > 20e-9) & (t < 620e-9)) | ((t > 640e-9) & (t < 655e-9)) | (t > 680e-9), vdd, 0.0)
+    en[t < 0.5e-9] = vdd
+    ready = np.where(((t > 200e-9) & (t < 620e-9)) | (t > 880e-9), vdd, 0.0)
+    if not ready_low_between:
+        ready = np.where((t > 645e-9) & (t < 650e-9), vdd, ready)
+    amp = np.clip((t - 200e-9) / 40e-9, 0, 1) * (t < 620e-9)
+    rfo = amp * np.sin(2 * math.pi * F0 * t)
+    return plot_of({"time": t, "rfo": rfo, "en": en, "ready": ready, "vdd_int": np.full_like(t, vdd),
+                    "vsup": np.full_like(t, vdd), "n1": 3.0 * amp, "n2": np.full_like(t, 1.0)})
+
+
+DEVS = [("xcg", "sg13_hv_nmos", {"d": "n1", "g": "n2", "s": "0", "b": "0"}),
+        ("xsw", "sg13_lv_nmos", {"d": "n2", "g": "n2", "s": "0", "b": "0"})]
+
+
+def test_burst_wake_and_power():
+    figs = post.burst_figures(burst_plot(), {"f0": F0, "rload": 50.0, "final_window": 100e-9}, DEVS)
+    # within 1 dB once the amplitude reaches 10**(-1/20): 200 + 0.891 * 40 = 235.6 ns, i.e. 215.6 ns after EN
+    assert figs["wake_ns"] == pytest.approx(215.6, abs=1.0)      # one carrier cycle is 0.42 ns
+    assert figs["pout_dbm"] == pytest.approx(10.0, abs=0.02)
+    assert figs["ready_ns"] == pytest.approx(180.0, abs=0.2)
+    assert figs["reen_ready_ns"] == pytest.approx(200.0, abs=0.2)
+    assert figs["hv_vds_max_v"] == pytest.approx(3.0, abs=1e-3)
+    assert figs["hv_vgd_max_v"] == pytest.approx(2.0, abs=1e-3)
+    assert figs["lv_vmax_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_burst_ready_during_glitch_fails():
+    with pytest.raises(post.BenchError, match="READY rose"):
+        post.burst_figures(burst_plot(False), {"f0": F0, "rload": 50.0, "final_window": 100e-9}, DEVS)
