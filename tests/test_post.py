@@ -72,7 +72,7 @@ def burst_plot(ready_low_between=True):
     ready = np.where(((t > 200e-9) & (t < 620e-9)) | (t > 880e-9), vdd, 0.0)
     if not ready_low_between:
         ready = np.where((t > 645e-9) & (t < 650e-9), vdd, ready)
-    amp = np.clip((t - 200e-9) / 40e-9, 0, 1) * (t < 620e-9)
+    amp = np.clip((t - 200e-9) / 40e-9, 0, 1) * (t < 625e-9)     # the drains stop 5 ns after EN falls
     rfo = amp * np.sin(2 * math.pi * F0 * t)
     return plot_of({"time": t, "rfo": rfo, "en": en, "ready": ready, "vdd_int": np.full_like(t, vdd),
                     "vsup": np.full_like(t, vdd), "n1": 3.0 * amp, "n2": np.full_like(t, 1.0)})
