@@ -65,7 +65,7 @@ def test_main_fails_without_raw(tmp_path, capsys):
 def burst_plot(ready_low_between=True):
     """EN: reset edge at 0, rise at 20 ns, fall at 620 ns, 15 ns glitch at 640 ns, re-enable at 680 ns.
     Output: 1 V peak from READY (200 ns) with a linear amplitude ramp to 240 ns, off after 620 ns."""
-    t = np.linspace(0, 920e-9, 920 * 80 + 1)
+    t = np.linspace(0, 920e-9, 920 * 200 + 1)                   # a 5 ps grid, as the burst deck writes
     vdd = 1.05
     en = np.where(((t > 20e-9) & (t < 620e-9)) | ((t > 640e-9) & (t < 655e-9)) | (t > 680e-9), vdd, 0.0)
     en[t < 0.5e-9] = vdd
