@@ -9,7 +9,7 @@ pa_buf self-bias loop: phase margin at the operating point (EN high, carrier off
 *   T  = (Tv Ti - 1)/(Tv + Ti + 2),   pm_deg = 180 + phase(T) where |T| falls through 1.
 * The operating point is checked unchanged by the swap (G within 1 mV). If |T| never reaches 1 the deck
 * says so, prints t0_db only and fails: no margin is printed.
-* Load: one pa_drv (enabled) driving one lv CS switch (700 um), as in the macro.
+* Load: one pa_drv (enabled) driving one lv CS switch (1.2 mm, as pa_core), as in the macro.
 
 VSUP vbat 0 {vdd}
 LBW vbat vpad 0.5n
@@ -22,7 +22,7 @@ VEN ens 0 {vdd}
 REN ens en 50
 xbuf vdda 0 rfi bo en pa_buf
 xdrv vdda 0 bo gp en pa_drv
-XMSW dsw gp 0 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
+XMSW dsw gp 0 0 sg13_lv_nmos w=1200u l=0.13u ng=240 m=1
 VDS vds 0 0.3
 XRDS vds dsw 0 rppd w=20e-6 l=1e-6 m=1 b=0
 * copy of the cell's RFB (parameters overwritten from the cell below) and the probe

@@ -1,6 +1,6 @@
 pa_buf + pa_drv start-up from enable with the carrier running, into one Class-E CS switch
 * The sign-off tool prepends the corner's models, .temp, .param vdd and the cell subcircuits.
-* One side of the PA: RFIP -> pa_buf -> pa_drv -> gate of one lv CS switch (700 um, L 0.13 um).
+* One side of the PA: RFIP -> pa_buf -> pa_drv -> gate of one lv CS switch (1.2 mm, L 0.13 um, as pa_core).
 * Figures: settle_ns (EN rising at the pin to driver-output duty within 2 points of final),
 * duty_pct (final duty of the switch gate at VDD/2), trise_ps / tfall_ps (10-90 % at the switch gate),
 * pbuf_mw / pdrv_mw (per-cell supply power, whole carrier cycles), ioff_buf_ua / ioff_drv_ua
@@ -29,7 +29,7 @@ REN ens en 50
 xbuf vddb 0 rfi bo en pa_buf
 xdrv vddd 0 bo gp en pa_drv
 * load: one Class-E common-source switch, drain held near 0.3 V through a small resistor
-XMSW dsw gp 0 0 sg13_lv_nmos w=700u l=0.13u ng=70 m=1
+XMSW dsw gp 0 0 sg13_lv_nmos w=1200u l=0.13u ng=240 m=1
 VDS vds 0 0.3
 XRDS vds dsw 0 rppd w=20e-6 l=1e-6 m=1 b=0
 

@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {pa_buf: AC-coupled self-biased lv inverter with header/footer power-down (R9).} -400 -400 0 0 0.3 0.3 {}
-T {IN->OUT inverting. EN high = on; off: stack open, OUT and G held at VSS.} -400 -370 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -300 0 0 {name=p900 lab=VDD}
-C {iopin.sym} -400 -280 0 0 {name=p901 lab=VSS}
-C {ipin.sym} -400 -260 0 0 {name=p902 lab=IN}
-C {opin.sym} -400 -240 0 0 {name=p903 lab=OUT}
-C {ipin.sym} -400 -220 0 0 {name=p904 lab=EN}
+T {IN->OUT inverting. EN high = on. EN falling: ~40 ns RC delay (RD, CD), so pa_drv can ramp down first (R5);} -400 -370 0 0 0.3 0.3 {}
+T {then the header opens, OUT is clamped to VSS, the footer opens. G has no clamp: MP1 bulk is on VP.} -400 -340 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -270 0 0 {name=p900 lab=VDD}
+C {iopin.sym} -400 -250 0 0 {name=p901 lab=VSS}
+C {ipin.sym} -400 -230 0 0 {name=p902 lab=IN}
+C {opin.sym} -400 -210 0 0 {name=p903 lab=OUT}
+C {ipin.sym} -400 -190 0 0 {name=p904 lab=EN}
 C {sg13g2_pr/cap_cmim.sym} 100 -200 0 0 {name=CC
 model=cap_cmim
 w=20e-6
@@ -33,7 +34,7 @@ m=1
 C {lab_pin.sym} 800 -230 0 0 {name=l3 lab=OUT}
 C {lab_pin.sym} 800 -170 0 0 {name=l4 lab=G}
 T {self-bias feedback OUT->G, ~15.6 kohm: holds G at the trip point;} 860 -240 0 0 0.2 0.2 {}
-T {RFB x (CC+CG) ~ 11 ns gives start-up of 13 to 24 ns over corners} 860 -222 0 0 0.2 0.2 {}
+T {RFB x (CC+CG) ~ 11 ns; in power-down it also pulls G to OUT (held at VSS)} 860 -222 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 20 0 0 {name=ROFF
 w=0.5e-6
 l=300e-6
@@ -46,8 +47,7 @@ m=1
 C {lab_pin.sym} 100 -10 0 0 {name=l5 lab=VP}
 C {lab_pin.sym} 100 50 0 0 {name=l6 lab=G}
 T {duty offset VP->G, 10x RFB: pulls G above the trip point to shorten the high time;} 160 -20 0 0 0.2 0.2 {}
-T {on the switched rail VP, so no DC path when off. Authority only ~3 points} 160 -2 0 0 0.2 0.2 {}
-T {(30 ps carrier edges): the duty is ~56 % at tt, not 45 %} 160 16 0 0 0.2 0.2 {}
+T {on the switched rail VP, so no DC path when off. Authority only ~3 points (pa_buf-duty-not-45.md)} 160 -2 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 20 0 0 {name=MP1
 l=0.13u
 w=72u
@@ -59,9 +59,10 @@ spiceprefix=X
 C {lab_pin.sym} 820 -10 0 0 {name=l7 lab=VP}
 C {lab_pin.sym} 780 20 0 0 {name=l8 lab=G}
 C {lab_pin.sym} 820 50 0 0 {name=l9 lab=OUT}
-C {lab_pin.sym} 820 20 0 0 {name=l10 lab=VDD}
-T {inverter PMOS: 3x MN1: OUT must rise fast at ss_cold where the +/-0.2 V} 860 -20 0 0 0.2 0.2 {}
-T {carrier gives little overdrive; 0.32 mW at tt, well under 1 mW} 860 -2 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 20 0 0 {name=l10 lab=VP}
+T {inverter PMOS: 3x MN1: OUT must rise fast at ss_cold (+/-0.2 V carrier, little overdrive).} 860 -20 0 0 0.2 0.2 {}
+T {Bulk on its switched source VP: in power-down the well falls with VP, so the carrier on G} 860 -2 0 0 0.2 0.2 {}
+T {cannot put VDD plus the G undershoot across gate-bulk (pa_buf-mp1-gate-bulk-at-power-down.md)} 860 16 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MN1
 l=0.13u
 w=24u
@@ -99,25 +100,12 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 120 430 0 0 {name=l19 lab=VN}
-C {lab_pin.sym} 80 460 0 0 {name=l20 lab=EN}
+C {lab_pin.sym} 80 460 0 0 {name=l20 lab=ENF}
 C {lab_pin.sym} 120 490 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 120 460 0 0 {name=l22 lab=VSS}
-T {footer (R9): 2.5x MN1 so it adds little resistance; off in power-down} 160 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 460 0 0 {name=MNCL
-l=0.13u
-w=50u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 430 0 0 {name=l23 lab=G}
-C {lab_pin.sym} 780 460 0 0 {name=l24 lab=ENB}
-C {lab_pin.sym} 820 490 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 820 460 0 0 {name=l26 lab=VSS}
-T {off-state gate clamp: ~15 ohm against CC (110 ohm at 2.4 GHz) cuts} 860 420 0 0 0.2 0.2 {}
-T {the carrier at G from +/-0.21 V to about +/-0.08 V (30 um left +/-0.12 V), so MP1 gate-bulk stays < 1.2 V} 860 438 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 680 0 0 {name=MNPD
+T {footer (R9): 2.5x MN1 so it adds little resistance; gate ENF follows ENB, so at power-down} 160 420 0 0 0.2 0.2 {}
+T {the header opens and OUT is clamped before the footer opens (footer first lifted OUT over VDD)} 160 438 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 460 0 0 {name=MNPD
 l=0.13u
 w=0.5u
 ng=1
@@ -125,13 +113,61 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 650 0 0 {name=l27 lab=OUT}
-C {lab_pin.sym} 80 680 0 0 {name=l28 lab=ENB}
-C {lab_pin.sym} 120 710 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} 120 680 0 0 {name=l30 lab=VSS}
-T {off-state clamp: holds OUT (and G through RFB) at VSS} 160 640 0 0 0.2 0.2 {}
-T {so the driver input is static; minimum size, off when enabled} 160 658 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 680 0 0 {name=MPE
+C {lab_pin.sym} 820 430 0 0 {name=l23 lab=OUT}
+C {lab_pin.sym} 780 460 0 0 {name=l24 lab=ENB}
+C {lab_pin.sym} 820 490 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 820 460 0 0 {name=l26 lab=VSS}
+T {off-state clamp: holds OUT (and G through RFB) at VSS} 860 420 0 0 0.2 0.2 {}
+T {so the driver input is static; minimum size, off when enabled} 860 438 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=MPA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 650 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 80 680 0 0 {name=l28 lab=EN}
+C {lab_pin.sym} 120 710 0 0 {name=l29 lab=EDR}
+C {lab_pin.sym} 120 680 0 0 {name=l30 lab=VDD}
+T {delay stage PMOS: at EN falling charges CD through RD; small, RD sets the current} 160 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 680 0 0 {name=RD
+w=0.5e-6
+l=52e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 650 0 0 {name=l31 lab=EDR}
+C {lab_pin.sym} 800 710 0 0 {name=l32 lab=ED}
+T {power-down delay (R5): ~27 kohm with CD, ED crosses the trip ~40 ns after EN falls, so the} 860 640 0 0 0.2 0.2 {}
+T {buffer keeps feeding pa_drv through its soft stop (10 to 25 ns); same rppd/cmim as the drv ramp} 860 658 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MNA
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 870 0 0 {name=l33 lab=ED}
+C {lab_pin.sym} 80 900 0 0 {name=l34 lab=EN}
+C {lab_pin.sym} 120 930 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 120 900 0 0 {name=l36 lab=VSS}
+T {delay stage NMOS: discharges CD at once at EN rising, so start-up is not delayed} 160 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CD
+model=cap_cmim
+w=36e-6
+l=36e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l37 lab=ED}
+C {lab_pin.sym} 800 930 0 0 {name=l38 lab=VSS}
+T {delay cap ~2 pF with RD (tau ~55 ns); no DC path} 860 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1120 0 0 {name=MPB
 l=0.13u
 w=2u
 ng=1
@@ -139,12 +175,38 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 650 0 0 {name=l31 lab=VDD}
-C {lab_pin.sym} 780 680 0 0 {name=l32 lab=EN}
-C {lab_pin.sym} 820 710 0 0 {name=l33 lab=ENB}
-C {lab_pin.sym} 820 680 0 0 {name=l34 lab=VDD}
-T {local ENB inverter (R7) PMOS: turns the header off; speed not needed} 860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MNE
+C {lab_pin.sym} 120 1090 0 0 {name=l39 lab=VDD}
+C {lab_pin.sym} 80 1120 0 0 {name=l40 lab=ED}
+C {lab_pin.sym} 120 1150 0 0 {name=l41 lab=X}
+C {lab_pin.sym} 120 1120 0 0 {name=l42 lab=VDD}
+T {squaring inverter on the slow ED, PMOS} 160 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1120 0 0 {name=MNB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1090 0 0 {name=l43 lab=X}
+C {lab_pin.sym} 780 1120 0 0 {name=l44 lab=ED}
+C {lab_pin.sym} 820 1150 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 820 1120 0 0 {name=l46 lab=VSS}
+T {squaring inverter NMOS: minimum; only MPE/MNE gates to drive} 860 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1340 0 0 {name=MPE
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1310 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 80 1340 0 0 {name=l48 lab=X}
+C {lab_pin.sym} 120 1370 0 0 {name=l49 lab=ENB}
+C {lab_pin.sym} 120 1340 0 0 {name=l50 lab=VDD}
+T {ENB inverter (R7) PMOS: turns the header off and MNPD on; 4 um: ~0.7 pF of hv gate in ~2 ns} 160 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1340 0 0 {name=MNE
 l=0.13u
 w=4u
 ng=1
@@ -152,22 +214,48 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 870 0 0 {name=l35 lab=ENB}
-C {lab_pin.sym} 80 900 0 0 {name=l36 lab=EN}
-C {lab_pin.sym} 120 930 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 120 900 0 0 {name=l38 lab=VSS}
-T {local ENB inverter NMOS: pulls ENB low (hv header on, MNCL off; ~0.7 pF of gate) in ~2 ns} 160 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CWO
+C {lab_pin.sym} 820 1310 0 0 {name=l51 lab=ENB}
+C {lab_pin.sym} 780 1340 0 0 {name=l52 lab=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 820 1340 0 0 {name=l54 lab=VSS}
+T {ENB inverter NMOS: turns the header on} 860 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1560 0 0 {name=MPF
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1530 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 80 1560 0 0 {name=l56 lab=ENB}
+C {lab_pin.sym} 120 1590 0 0 {name=l57 lab=ENF}
+C {lab_pin.sym} 120 1560 0 0 {name=l58 lab=VDD}
+T {ENF inverter PMOS (footer gate): footer on after the header} 160 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1560 0 0 {name=MNFI
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1530 0 0 {name=l59 lab=ENF}
+C {lab_pin.sym} 780 1560 0 0 {name=l60 lab=ENB}
+C {lab_pin.sym} 820 1590 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 820 1560 0 0 {name=l62 lab=VSS}
+T {ENF inverter NMOS: footer off after ENB has risen} 860 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1780 0 0 {name=CWO
 model=cparasitic
 C=5f
 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l39 lab=OUT}
-C {lab_pin.sym} 800 930 0 0 {name=l40 lab=VSS}
-T {wire load on OUT: assumed ~50 um route to the driver input} 860 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1120 0 0 {name=CWG
+C {lab_pin.sym} 100 1750 0 0 {name=l63 lab=OUT}
+C {lab_pin.sym} 100 1810 0 0 {name=l64 lab=VSS}
+T {wire load on OUT: assumed ~50 um route to the driver input} 160 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1780 0 0 {name=CWG
 model=cparasitic
 C=2f
 spiceprefix=X}
-C {lab_pin.sym} 100 1090 0 0 {name=l41 lab=G}
-C {lab_pin.sym} 100 1150 0 0 {name=l42 lab=VSS}
-T {wire load on G: assumed ~20 um of gate wiring} 160 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1750 0 0 {name=l65 lab=G}
+C {lab_pin.sym} 800 1810 0 0 {name=l66 lab=VSS}
+T {wire load on G: assumed ~20 um of gate wiring} 860 1740 0 0 0.2 0.2 {}

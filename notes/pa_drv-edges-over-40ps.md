@@ -7,3 +7,6 @@
   chain made 41/39 ps at 8.96 mW; the header's ~20 mV drop costs the rest. Reaching 40 ps needs a
   larger stage 5 and last stage, ~10 to 11 mW at tt, which breaks the power limit.
 - Not eased: kept within 9 mW; the trade is for the integrator (narrower switch, or more driver power).
+- Update (1.2 mm switch, last stage MN6/MP6 100/300 um, bufstart load now 1.2 mm): trise_ps/tfall_ps 84.6/82.5 tt,
+  67.4/69.1 ff_hot; pdrv_mw 9.49 tt, 11.16 ff_hot per side. Wider last stages were faster but lost pout and PAE in
+  the pa bench (pa_drv-last-stage-scaling.md); still open, for the integrator.

@@ -6,3 +6,6 @@
 - Fix: the chain runs from VDDV behind an sg13_hv_pmos header (7000 um, L 0.4 um, ~16 pA/um), with
   ~25 pF of cap_cmim on VDDV for the edge charge and a 2 um keeper NMOS holding OUT low while VDDV is down
   (R8). ioff_drv_ua 0.11 at ff_hot. The header drops ~20 mV at tt (VDDV 1.03 V).
+- Update (soft start, pa_drv-soft-start-whole-rail.md): the 7000 um header is now two hv headers, MPO 5000 um
+  (last stage, soft rail VDDO) and MPH 2000 um (stages 1 to 5, VDDV), the same hv width in all; bufstart
+  ioff_drv_ua 0.154 at ff_hot (limit 0.5).
