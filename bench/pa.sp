@@ -3,14 +3,14 @@ pa: whole chain enabled and settled; output power, efficiency and supply power o
 * low through the kit's control buffers, from the operating point. The carrier comes from two 50 ohm sources,
 * each a 0.5 V peak-to-peak trapezoid with 30 ps edges, complementary; the supply {vdd} through one bond wire
 * (0.5 nH, 0.1 ohm); RFO drives 50 ohm. Coils at their RF resistance also at DC (coil_kdc = 1: conservative for
-* power). The run lasts ncyc_run carrier cycles; the post script (tools/post.py pa) takes the figures over the
-* last ncyc cycles and fails unless they agree with the ncyc cycles before (settled).
+* power). The run lasts ncyc_run = 160 carrier cycles; the post script (tools/post.py pa) takes the figures over the
+* last 30 cycles (ncycles in pa.par) and fails unless they agree with the 30 cycles before (settled).
 * Figures: pout_dbm (fundamental at RFO), h2_dbc, pdc_mw (supply, at the source), pdrv_mw (buffers and drivers,
 * through the ammeter vidrv), pin_mw (carrier power into the pins), pae_pct = (pout - pin) / pdc.
 .include design/pa_top.spice
 .param coil_kdc=1
 .param f0=2.4e9 tc={1/f0} tedge=30p
-.param ncyc_run=100
+.param ncyc_run=160
 .param tstop={ncyc_run*tc}
 
 vsup vsup 0 {vdd}

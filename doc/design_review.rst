@@ -30,7 +30,7 @@ a 15 ns glitch during ring-down and the re-enable follow in the same run, and th
 Held for the plan: 30 cycles from the operating point left the coupling capacitor's charge, and so the duty,
 unsettled.
 
-Now: the pa bench runs 100 carrier cycles and takes its figures over the last 30; the post script fails unless
+Now: the pa bench runs 160 carrier cycles (67 ns) and takes its figures over the last 30; the post script fails unless
 output power and supply power over those 30 cycles agree with the 30 before within 0.05 dB and 1 %.
 
 4. The coils' RF resistance at DC hid drain overstress
