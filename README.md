@@ -132,10 +132,15 @@ Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by si
 
 Charging acceleration, whole-circuit burst at tt (schematic, sequencer co-simulated):
 
-| WCNT | wake_ns | run |
-|---|---|---|
-| 4 (default) | see the table above (row wake, tt) | `signoff run signoff/classe_pa.toml` |
-| 0 (no acceleration) | WCNT0_RESULT | `make wcnt0` |
+| WCNT | wake_ns | ready_ns | run |
+|---|---|---|---|
+| 4 (default) | WCNT4_WAKE | WCNT4_READY | `signoff run signoff/classe_pa.toml` (the table above, burst at tt) |
+| 0 (no acceleration) | 327.1 | 298.8 | `make wcnt0` (`signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0`) |
+
+With WCNT = 0 the sequencer waits N_SLOW = 8 reference cycles (250 ns) for the slow divider alone; with the
+default count RUN starts when the 125 ns fast window ends. The divider's settling times behind N_SLOW (to 1 % in
+135 ns at tt, 170 ns at ss_cold without the fast path) come from scratch runs made while sizing pa_cgbias; they
+are written beside its devices and in notes/pa_cgbias-*.md, and no committed bench reproduces them yet.
 
 ## Building and testing
 
