@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pa_buf: AC-coupled self-biased lv inverter with header/footer power-down (R9).} -400 -400 0 0 0.3 0.3 {}
-T {IN->OUT inverting. EN high = on. EN falling: ~40 ns RC delay (RD, CD), so pa_drv can ramp down first (R5);} -400 -370 0 0 0.3 0.3 {}
+T {IN->OUT inverting. EN high = on. Self-bias holds mean(OUT) at the trip (duty ~50 %). EN falling: ~40 ns RC delay (RD, CD), so pa_drv ramps down first (R5);} -400 -370 0 0 0.3 0.3 {}
 T {then the header opens, OUT is clamped to VSS, the footer opens. G has no clamp: MP1 bulk is on VP.} -400 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -270 0 0 {name=p900 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p901 lab=VSS}
@@ -34,20 +34,9 @@ m=1
 C {lab_pin.sym} 800 -230 0 0 {name=l3 lab=OUT}
 C {lab_pin.sym} 800 -170 0 0 {name=l4 lab=G}
 T {self-bias feedback OUT->G, ~15.6 kohm: holds G at the trip point;} 860 -240 0 0 0.2 0.2 {}
-T {RFB x (CC+CG) ~ 11 ns; in power-down it also pulls G to OUT (held at VSS)} 860 -222 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 20 0 0 {name=ROFF
-w=0.5e-6
-l=300e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 100 -10 0 0 {name=l5 lab=VP}
-C {lab_pin.sym} 100 50 0 0 {name=l6 lab=G}
-T {duty offset VP->G, 10x RFB: pulls G above the trip point to shorten the high time;} 160 -20 0 0 0.2 0.2 {}
-T {on the switched rail VP, so no DC path when off. Authority only ~3 points (pa_buf-duty-not-45.md)} 160 -2 0 0 0.2 0.2 {}
+T {RFB x (CC+CG) ~ 11 ns; in power-down it also pulls G to OUT (held at VSS); G's only DC path} 860 -222 0 0 0.2 0.2 {}
+T {no duty offset resistor: a 10x RFB rppd from VP to G (to aim the switch duty at 45 %) pushed the chain off} 100 -20 0 0 0.2 0.2 {}
+T {its balance point at ss_cold and lost carrier pulses (notes/pa_drv-ss-cold-duty-balance.md)} 100 -2 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 20 0 0 {name=MP1
 l=0.13u
 w=72u
@@ -79,8 +68,8 @@ T {inverter NMOS: drives the NAND input (~30 fF) with ~100 ps edges at ss_cold;}
 T {larger buys little, its own drain cap then dominates} 160 218 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 240 0 0 {name=MPH
 l=0.4u
-w=600u
-ng=60
+w=1800u
+ng=180
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -89,8 +78,8 @@ C {lab_pin.sym} 820 210 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 780 240 0 0 {name=l16 lab=ENB}
 C {lab_pin.sym} 820 270 0 0 {name=l17 lab=VP}
 C {lab_pin.sym} 820 240 0 0 {name=l18 lab=VDD}
-T {hv header (R9): an lv header leaked 0.45 uA at ff 85 C, hv leaks ~16 pA/um;} 860 200 0 0 0.2 0.2 {}
-T {wide so its drop at the ~0.3 mA mean current is < 20 mV at ss_cold} 860 218 0 0 0.2 0.2 {}
+T {hv header (R9): an lv header leaked 0.45 uA at ff 85 C, hv leaks ~16 pA/um (1800 um: ~30 nA);} 860 200 0 0 0.2 0.2 {}
+T {1800 um: 600 um let VP ripple 60 mV per carrier cycle at ss_cold, moving the trip point} 860 218 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=MNF
 l=0.13u
 w=60u
@@ -192,11 +181,11 @@ C {lab_pin.sym} 820 1090 0 0 {name=l43 lab=X}
 C {lab_pin.sym} 780 1120 0 0 {name=l44 lab=ED}
 C {lab_pin.sym} 820 1150 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 820 1120 0 0 {name=l46 lab=VSS}
-T {squaring inverter NMOS: minimum; only MPE/MNE gates to drive} 860 1080 0 0 0.2 0.2 {}
+T {squaring inverter NMOS: minimum; only MPE/MNE gates (20 um) to drive} 860 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1340 0 0 {name=MPE
 l=0.13u
-w=4u
-ng=1
+w=12u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -205,11 +194,11 @@ C {lab_pin.sym} 120 1310 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 80 1340 0 0 {name=l48 lab=X}
 C {lab_pin.sym} 120 1370 0 0 {name=l49 lab=ENB}
 C {lab_pin.sym} 120 1340 0 0 {name=l50 lab=VDD}
-T {ENB inverter (R7) PMOS: turns the header off and MNPD on; 4 um: ~0.7 pF of hv gate in ~2 ns} 160 1300 0 0 0.2 0.2 {}
+T {ENB inverter (R7) PMOS: turns the header off and MNPD on; 12 um: ~2 pF of hv gate in ~2 ns} 160 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1340 0 0 {name=MNE
 l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -218,7 +207,7 @@ C {lab_pin.sym} 820 1310 0 0 {name=l51 lab=ENB}
 C {lab_pin.sym} 780 1340 0 0 {name=l52 lab=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 820 1340 0 0 {name=l54 lab=VSS}
-T {ENB inverter NMOS: turns the header on} 860 1300 0 0 0.2 0.2 {}
+T {ENB inverter NMOS: turns the header on; 8 um for the 1800 um header gate (~2 pF) in ~1 ns} 860 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1560 0 0 {name=MPF
 l=0.13u
 w=2u

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pa_drv: tapered lv chain NAND(IN,ENC) + 5 inverters. IN->OUT non-inverting. Soft start and stop (R5).} -400 -400 0 0 0.3 0.3 {}
+T {pa_drv: tapered lv chain NAND(IN,ENC) + 5 inverters (P/N 2 inside). IN->OUT non-inverting. Soft start and stop (R5).} -400 -400 0 0 0.3 0.3 {}
 T {EN rises: MPH powers stages 1-5 at once; HG falls through RS; ENC rises early (trip high); MPO on its Miller plateau ramps VDDO.} -400 -370 0 0 0.3 0.3 {}
 T {EN falls: HG climbs to the plateau, VDDO ramps down while the chain still switches, then ENC falls: static, OUT low (R8); MPH opens, MNDO empties VDDO.} -400 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -270 0 0 {name=p900 lab=VDD}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 120 650 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 80 680 0 0 {name=l28 lab=EN}
 C {lab_pin.sym} 120 710 0 0 {name=l29 lab=HN}
 C {lab_pin.sym} 120 680 0 0 {name=l30 lab=VDD}
-T {NOR(EN, ENC) PMOS on EN, rail side: HOFF high (MPH off) only when both are low,} 160 640 0 0 0.2 0.2 {}
+T {NOR(EN, ENC) PMOS on EN, rail side, 4 um: HOFF high (MPH off) only when both are low,} 160 640 0 0 0.2 0.2 {}
 T {so stages 1 to 5 are powered from EN rising (before ENC) until ENC falls} 160 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 680 0 0 {name=MPD2
 l=0.13u
@@ -140,11 +140,11 @@ C {lab_pin.sym} 820 650 0 0 {name=l31 lab=HN}
 C {lab_pin.sym} 780 680 0 0 {name=l32 lab=ENC}
 C {lab_pin.sym} 820 710 0 0 {name=l33 lab=HOFF}
 C {lab_pin.sym} 820 680 0 0 {name=l34 lab=VDD}
-T {NOR PMOS on ENC, output side: with MPD1 lifts ~2 pF of hv gate in a few ns; speed not needed} 860 640 0 0 0.2 0.2 {}
+T {NOR PMOS on ENC, output side: 4 um, its Cgd couples HOFF into ENC (8 um: S1-ENC 1.325 V at ff_hot); ~6 pF in ~10 ns, speed not needed} 860 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MND1
 l=0.13u
-w=4u
-ng=1
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -153,7 +153,7 @@ C {lab_pin.sym} 120 870 0 0 {name=l35 lab=HOFF}
 C {lab_pin.sym} 80 900 0 0 {name=l36 lab=EN}
 C {lab_pin.sym} 120 930 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 120 900 0 0 {name=l38 lab=VSS}
-T {NOR NMOS on EN: MPH on within ~1 ns of EN rising, so VDDV is up before the NAND is enabled} 160 860 0 0 0.2 0.2 {}
+T {NOR NMOS on EN: MPH (~6 pF of hv gate, 12 um) on within ~1 ns of EN rising, so VDDV is up before the NAND is enabled} 160 860 0 0 0.2 0.2 {}
 T {(NAND enabled on an unpowered VDDV: S1 kicked to -0.24 V by IN, 1.34 V to the PMOS bulks at ff_hot)} 160 878 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MND2
 l=0.13u
@@ -170,8 +170,8 @@ C {lab_pin.sym} 820 900 0 0 {name=l42 lab=VSS}
 T {NOR NMOS on ENC: keeps MPH on after EN falls, through the soft stop} 860 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1120 0 0 {name=MPH
 l=0.4u
-w=2000u
-ng=200
+w=6000u
+ng=600
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -180,8 +180,8 @@ C {lab_pin.sym} 120 1090 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 80 1120 0 0 {name=l44 lab=HOFF}
 C {lab_pin.sym} 120 1150 0 0 {name=l45 lab=VDDV}
 C {lab_pin.sym} 120 1120 0 0 {name=l46 lab=VDD}
-T {hard header of stages 1 to 5 (rail VDDV): hv for leakage; on at full drive while the chain} 160 1080 0 0 0.2 0.2 {}
-T {runs so the timing (duty) does not move during the ramps; ~1/3 of the chain current} 160 1098 0 0 0.2 0.2 {}
+T {hard header of stages 1 to 5 (rail VDDV): hv for leakage (6000 um: ~0.1 uA at ff 85 C); on at full drive while the chain} 160 1080 0 0 0.2 0.2 {}
+T {runs, so the duty does not move during the ramps; 6000 um: 2000 um dropped 40 to 70 mV at ss_cold, 1.0 V} 160 1098 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1120 0 0 {name=CV
 model=cap_cmim
 w=75e-6
@@ -247,8 +247,8 @@ C {lab_pin.sym} 820 1560 0 0 {name=l64 lab=VDD}
 T {NAND PMOS on ENC: holds S1 high while disabled and the rail is up; static, minimum} 860 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1780 0 0 {name=MP2
 l=0.13u
-w=15u
-ng=3
+w=12u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -257,11 +257,11 @@ C {lab_pin.sym} 120 1750 0 0 {name=l65 lab=VDDV}
 C {lab_pin.sym} 80 1780 0 0 {name=l66 lab=S1}
 C {lab_pin.sym} 120 1810 0 0 {name=l67 lab=S2}
 C {lab_pin.sym} 120 1780 0 0 {name=l68 lab=VDD}
-T {stage 2 PMOS: 3x MN2: P/N 3 keeps the trip points of the chain together} 160 1740 0 0 0.2 0.2 {}
-T {(2.4 swallowed the pulse at ss_cold)} 160 1758 0 0 0.2 0.2 {}
+T {stage 2 PMOS: 2x MN2: P/N 2 in stages 2 to 5 (fastest edges per input cap); with P/N 3 the chain lost} 160 1740 0 0 0.2 0.2 {}
+T {pulses below ~0.97 V at ss_cold (notes/pa_drv-ss-cold-duty-balance.md)} 160 1758 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1780 0 0 {name=MN2
 l=0.13u
-w=5u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -271,11 +271,11 @@ C {lab_pin.sym} 820 1750 0 0 {name=l69 lab=S2}
 C {lab_pin.sym} 780 1780 0 0 {name=l70 lab=S1}
 C {lab_pin.sym} 820 1810 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 820 1780 0 0 {name=l72 lab=VSS}
-T {stage 2 NMOS: taper ~2.5 to the next stage (~4 gave 100 to 200 ps edges)} 860 1740 0 0 0.2 0.2 {}
+T {stage 2 NMOS: taper ~2.3 to the next stage (~4 gave 100 to 200 ps edges)} 860 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=MP3
 l=0.13u
-w=36u
-ng=7
+w=28u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -284,10 +284,10 @@ C {lab_pin.sym} 120 1970 0 0 {name=l73 lab=VDDV}
 C {lab_pin.sym} 80 2000 0 0 {name=l74 lab=S2}
 C {lab_pin.sym} 120 2030 0 0 {name=l75 lab=S3}
 C {lab_pin.sym} 120 2000 0 0 {name=l76 lab=VDD}
-T {stage 3 PMOS: 3x MN3: P/N 3 keeps the trip points of the chain together} 160 1960 0 0 0.2 0.2 {}
+T {stage 3 PMOS: 2x MN3 (P/N 2, as stage 2)} 160 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=MN3
 l=0.13u
-w=12u
+w=14u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -297,11 +297,11 @@ C {lab_pin.sym} 820 1970 0 0 {name=l77 lab=S3}
 C {lab_pin.sym} 780 2000 0 0 {name=l78 lab=S2}
 C {lab_pin.sym} 820 2030 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 820 2000 0 0 {name=l80 lab=VSS}
-T {stage 3 NMOS: taper ~2.5 to the next stage} 860 1960 0 0 0.2 0.2 {}
+T {stage 3 NMOS: taper ~2.3 to the next stage} 860 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2220 0 0 {name=MP4
 l=0.13u
-w=90u
-ng=18
+w=64u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -310,11 +310,11 @@ C {lab_pin.sym} 120 2190 0 0 {name=l81 lab=VDDV}
 C {lab_pin.sym} 80 2220 0 0 {name=l82 lab=S3}
 C {lab_pin.sym} 120 2250 0 0 {name=l83 lab=S4}
 C {lab_pin.sym} 120 2220 0 0 {name=l84 lab=VDD}
-T {stage 4 PMOS: 3x MN4: P/N 3 keeps the trip points of the chain together} 160 2180 0 0 0.2 0.2 {}
+T {stage 4 PMOS: 2x MN4 (P/N 2, as stage 2)} 160 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2220 0 0 {name=MN4
 l=0.13u
-w=30u
-ng=6
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -323,11 +323,11 @@ C {lab_pin.sym} 820 2190 0 0 {name=l85 lab=S4}
 C {lab_pin.sym} 780 2220 0 0 {name=l86 lab=S3}
 C {lab_pin.sym} 820 2250 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 820 2220 0 0 {name=l88 lab=VSS}
-T {stage 4 NMOS: taper ~2.5 to the next stage} 860 2180 0 0 0.2 0.2 {}
+T {stage 4 NMOS: taper ~2.2 to the next stage} 860 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2440 0 0 {name=MP5
 l=0.13u
-w=160u
-ng=32
+w=140u
+ng=28
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -336,11 +336,11 @@ C {lab_pin.sym} 120 2410 0 0 {name=l89 lab=VDDV}
 C {lab_pin.sym} 80 2440 0 0 {name=l90 lab=S4}
 C {lab_pin.sym} 120 2470 0 0 {name=l91 lab=S5}
 C {lab_pin.sym} 120 2440 0 0 {name=l92 lab=VDD}
-T {stage 5 PMOS: 2x MN5: stage before last, NMOS favoured so S5 falls fast (OUT rise)} 160 2400 0 0 0.2 0.2 {}
+T {stage 5 PMOS: 2x MN5 (P/N 2): S5 falls fast (OUT rise)} 160 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2440 0 0 {name=MN5
 l=0.13u
-w=80u
-ng=16
+w=70u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -349,7 +349,7 @@ C {lab_pin.sym} 820 2410 0 0 {name=l93 lab=S5}
 C {lab_pin.sym} 780 2440 0 0 {name=l94 lab=S4}
 C {lab_pin.sym} 820 2470 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 2440 0 0 {name=l96 lab=VSS}
-T {stage 5 NMOS: taper ~2.5 to the last stage (scaled with it, 0.8x)} 860 2400 0 0 0.2 0.2 {}
+T {stage 5 NMOS: taper ~1.9 to the last stage (400 um of gate)} 860 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2660 0 0 {name=MP6
 l=0.13u
 w=300u

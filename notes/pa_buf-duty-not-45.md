@@ -10,3 +10,6 @@
   one whose duty tracks over corners (P/N 3 everywhere, like pa_buf).
 - Proposed fix (not done): sense the switch-gate duty (rppd/cap_cmim average of the driver output) and
   feed it to the buffer's offset node, so the duty is regulated rather than set open loop.
+- Update: ROFF removed (pa_drv-ss-cold-duty-balance.md): aiming the chain off its self-biased 50 % point lost pulses
+  at ss_cold. bufstart duty_pct now 56.7 tt, 57.0 ss_hot, 56.9 ss_cold, 55.8 ff_hot, 56.2 ff_cold: flat over corners,
+  still not 45 %; the duty loop proposed above remains the way to move it.

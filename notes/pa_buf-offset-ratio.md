@@ -5,3 +5,4 @@
   half a supply away from the trip point, outside what the +/-0.22 V carrier can reach.
 - Fix: ROFF 10x RFB (rppd 0.5 x 300 um against 0.5 x 30 um), to the switched rail VP so that no DC path
   is left in power-down. See pa_buf-duty-not-45.md for what the offset can and cannot do.
+- Superseded: ROFF removed altogether (pa_drv-ss-cold-duty-balance.md).

@@ -9,3 +9,5 @@
 - Update (soft start, pa_drv-soft-start-whole-rail.md): the 7000 um header is now two hv headers, MPO 5000 um
   (last stage, soft rail VDDO) and MPH 2000 um (stages 1 to 5, VDDV), the same hv width in all; bufstart
   ioff_drv_ua 0.154 at ff_hot (limit 0.5).
+- Update: MPH 2000 -> 6000 um (its drop at ss_cold lost pulses, pa_drv-ss-cold-duty-balance.md): hv width 11000 um;
+  bufstart ioff_drv_ua 0.23 at ff_hot.
