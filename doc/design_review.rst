@@ -7,8 +7,8 @@ plan, what the design does now, and which run or row shows it. Figures come from
 1. WCNT of 0 to 3 started the driver before VCG and the buffer were up
 -----------------------------------------------------------------------
 Held for the plan: with WCNT = 0 the sequencer went from the synchroniser straight to RUN, and a window of one to
-three REFCLK cycles (31 to 94 ns) is shorter than the slow divider's settling (VCG to 1 % in 170 ns at ss_cold,
-divider alone) and than the buffer's start-up allowance (100 ns).
+three REFCLK cycles (31 to 94 ns) is shorter than the slow divider's settling (VCG to 1 % in 170 ns at ss_cold in
+the scratch runs that sized pa_cgbias, divider alone) and than the buffer's start-up allowance (100 ns).
 
 Now: ``rtl/pa_seq.sv`` times RUN apart from the fast-charge window. For WCNT >= 4 RUN starts when the window
 ends; for WCNT < 4 it starts after N_SLOW = 8 reference cycles (250 ns) from FAST's start, which covers the

@@ -10,9 +10,11 @@ Specification (customer's): at least 12 dBm into 50 ohm and 25 % PAE at every co
 within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at most 150 mW at typical. Supply
 1.0 to 1.1 V, -40 to 85 C. The limits are locked in `signoff/classe_pa.limits.toml`.
 
-Status: the whole chain works on transistors at every corner as schematics. Nothing is drawn yet; the model,
-the sequencer's self-checking bench and flow, and the planted faults are not built. Open items are listed, each
-with its reason, in `signoff/pending`.
+Status: the whole chain works on transistors at every corner as schematics, sequencer co-simulated: at least
+12.6 dBm into 50 ohm, wake-up in 191 to 231 ns, 1.9 uA off. Not met yet: PAE at ss_hot, ff_hot and ff_cold (20.5
+to 23.1 %, limit 25 %), and the lv stress row at ff_cold (1.330 V against 1.3 V). Nothing is drawn yet; the model,
+the sequencer's self-checking bench and flow, and the planted faults are not built. Every open item stands in
+`signoff/pending` with its reason; the last `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
 
 ## Block diagram
 
@@ -128,7 +130,7 @@ Charging acceleration, whole-circuit burst at tt (schematic, sequencer co-simula
 
 | WCNT | wake_ns | ready_ns | run |
 |---|---|---|---|
-| 4 (default) | WCNT4_WAKE | WCNT4_READY | `signoff run signoff/classe_pa.toml` (the table above, burst at tt) |
+| 4 (default) | 202.1 | 173.7 | `signoff run signoff/classe_pa.toml` (the table above, burst at tt) |
 | 0 (no acceleration) | 327.1 | 298.8 | `make wcnt0` (`signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0`) |
 
 With WCNT = 0 the sequencer waits N_SLOW = 8 reference cycles (250 ns) for the slow divider alone; with the

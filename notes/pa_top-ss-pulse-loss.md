@@ -13,5 +13,9 @@ separate ideal supply, the same circuit gives 13.4 to 13.6 dBm at ss_cold. A cle
 RC filters of 1 to 5 ohm with 0.2 to 1 nF on the buffer and driver supply, a larger driver header or rail decap,
 a stronger NAND pull-down, and a soft start from the operating point did not help.
 
-Fix: open. The chain needs margin at ss_cold against about 70 mV of supply ripple (more gain ahead of the NAND,
-a duty nearer 50 %), or its own supply.
+Fix: the chain was at its speed limit at ss_cold, with a duty balance point near 50 % that the buffer's offset
+resistor, P/N 3 inner stages and the header drops pushed it off (notes/pa_drv-ss-cold-duty-balance.md). The
+offset resistor went, the inner driver stages went to P/N 2 and both headers grew. Signoff run after the change:
+pa settles at every corner (ss_hot 12.64 dBm, ss_cold 13.15 dBm) and the burst at ss_cold gives 13.25 dBm and
+wakes in 231 ns. The balance point stays sharp (notes/pa_drv-ss-cold-duty-balance.md): a duty loop in pa_drv
+would make it robust.
