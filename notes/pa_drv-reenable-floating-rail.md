@@ -11,5 +11,13 @@ coupling pumps S1 and VDDV above VDD (their PMOS bulks are on VDD, so only the j
 them). At the first enable VDDV starts from the operating point; at the re-enable it starts near VDD, left there
 when the previous burst ended, so the peak is higher.
 
-Fix (planned, not done): put the PMOS bulks of stages 1 to 5 on VDDV and empty VDDV while the driver is off (as
-MNDO does for the last stage's rail), so the whole off chain rests at VSS and nothing is pumped against VDD.
+Attempt 1 (scratch copy, not adopted): the PMOS bulks of stages 1 to 5 on VDDV, and an 8 um NMOS emptying VDDV
+while the driver is off (as MNDO does for the last stage's rail), so the off chain rests at VSS. Bursts
+(`signoff sim signoff/classe_pa.toml burst --corner ff_cold`, and ff_hot): 1.3019 V at ff_cold, 1.2921 V at
+ff_hot; pa at tt unchanged (14.95 dBm, 26.3 %). The re-enable peak is gone; the worst pair moved to the same S1
+node at the first RUN start (197 ns), where S1 overshoots the internal supply (1.128 V) by 0.17 V while the chain
+starts. Still 1.9 mV over the row, so the change was left out of this landing (pdn, the slow corners and bufstart
+were not rerun on it).
+
+Open: the lv row leaves 0.2 V above the fast corner's 1.1 V for every coupling kick. Next: slow S1's first edges
+at the start (the NAND's enable and the hard header both ramp), then rerun every corner.
