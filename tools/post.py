@@ -61,20 +61,19 @@ def one_plot(path):
 
 
 def pa_figures(plot, par):
-    """Output power, efficiency and supply power over the last `ncyc` whole cycles; fails if not settled."""
+    """Output power, efficiency and supply power over the last `ncycles` whole cycles; fails if not settled."""
     f0, rl, ncyc, tol_db, tol_p = need(par, "f0", "rload", "ncycles", "settle_db", "settle_pct")
     t, rfo, vsup, isup, vddi, idrv, vinp, vinn, iinp, iinn = vectors(
         plot, "time", "rfo", "vsup", "i(vsup)", "vdd_int", "i(vidrv)", "rfip", "rfin", "i(vinp)", "i(vinn)")
     n = int(ncyc)
     t_stop = float(t[-1])          # the windows end with the run
-    figs = {}
-    prev = {}
-    for label, end in (("now", t_stop), ("prev", t_stop - n / f0)):
+    windows = []
+    for end in (t_stop, t_stop - n / f0):          # the last n cycles, then the n before them
         h = harmonic_powers_dbm(t, rfo, f0, end, n, rl, nharm=2)
         # ngspice gives a source's current flowing into its + node: a supply that delivers power reads negative
         pdc = -mean_power(t, vsup, isup, f0, end, n)
-        prev[label] = (h, pdc)
-    (h, pdc), (hp, pdcp) = prev["now"], prev["prev"]
+        windows.append((h, pdc))
+    (h, pdc), (hp, pdcp) = windows
     if abs(h[0] - hp[0]) > tol_db or abs(pdc - pdcp) > tol_p / 100 * abs(pdc):
         raise BenchError(f"not settled: pout {hp[0]:.3f} -> {h[0]:.3f} dBm, pdc {pdcp*1e3:.3f} -> {pdc*1e3:.3f} mW "
                          f"over successive windows of {n} cycles")
@@ -85,6 +84,7 @@ def pa_figures(plot, par):
     pout = 1e-3 * 10 ** (h[0] / 10)
     if pdc <= 0:
         raise BenchError(f"supply power {pdc:g} W is not positive")
+    figs = {}
     figs["pout_dbm"] = h[0]
     figs["h2_dbc"] = h[1] - h[0]
     figs["pdc_mw"] = pdc * 1e3
