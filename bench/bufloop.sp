@@ -21,7 +21,7 @@ RRF rfi 0 50
 VEN ens 0 {vdd}
 REN ens en 50
 xbuf vdda 0 rfi bo en pa_buf
-xdrv vdda 0 bo gp en pa_drv
+xdrv vdda 0 bo gp en en pa_drv
 XMSW dsw gp 0 0 sg13_lv_nmos w=1200u l=0.13u ng=240 m=1
 VDS vds 0 0.3
 XRDS vds dsw 0 rppd w=20e-6 l=1e-6 m=1 b=0

@@ -27,7 +27,7 @@ VEN ens 0 PULSE(0 {vdd} {ten} {tedge} {tedge} 1 2)
 REN ens en 50
 
 xbuf vddb 0 rfi bo en pa_buf
-xdrv vddd 0 bo gp en pa_drv
+xdrv vddd 0 bo gp en en pa_drv
 * load: one Class-E common-source switch, drain held near 0.3 V through a small resistor
 XMSW dsw gp 0 0 sg13_lv_nmos w=1200u l=0.13u ng=240 m=1
 VDS vds 0 0.3

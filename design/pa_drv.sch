@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {pa_drv: tapered lv chain NAND(IN,ENC) + 5 inverters (P/N 2 inside). IN->OUT non-inverting. Soft start and stop (R5).} -400 -400 0 0 0.3 0.3 {}
-T {EN rises: MPH powers stages 1-5 at once; HG falls through RS; ENC rises early (trip high); MPO on its Miller plateau ramps VDDO.} -400 -370 0 0 0.3 0.3 {}
+T {PON (buf_en) rises: MPH powers stages 1-5, S1 held high. EN rises: HG falls through RS; ENC rises early (trip high); MPO on its Miller plateau ramps VDDO.} -400 -370 0 0 0.3 0.3 {}
 T {EN falls: HG climbs to the plateau, VDDO ramps down while the chain still switches, then ENC falls: static, OUT low (R8); MPH opens, MNDO empties VDDO.} -400 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -270 0 0 {name=p900 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p901 lab=VSS}
 C {ipin.sym} -400 -230 0 0 {name=p902 lab=IN}
 C {opin.sym} -400 -210 0 0 {name=p903 lab=OUT}
 C {ipin.sym} -400 -190 0 0 {name=p904 lab=EN}
+C {ipin.sym} -400 -170 0 0 {name=p905 lab=PON}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPE
 l=0.13u
 w=4u
@@ -123,11 +124,11 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 120 650 0 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 80 680 0 0 {name=l28 lab=EN}
+C {lab_pin.sym} 80 680 0 0 {name=l28 lab=PON}
 C {lab_pin.sym} 120 710 0 0 {name=l29 lab=HN}
 C {lab_pin.sym} 120 680 0 0 {name=l30 lab=VDD}
-T {NOR(EN, ENC) PMOS on EN, rail side, 4 um: HOFF high (MPH off) only when both are low,} 160 640 0 0 0.2 0.2 {}
-T {so stages 1 to 5 are powered from EN rising (before ENC) until ENC falls} 160 658 0 0 0.2 0.2 {}
+T {NOR(PON, ENC) PMOS on PON, rail side, 4 um: HOFF high (MPH off) only when both are low,} 160 640 0 0 0.2 0.2 {}
+T {so stages 1 to 5 are powered from PON rising (FAST, before EN) until ENC falls (R15)} 160 658 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 680 0 0 {name=MPD2
 l=0.13u
 w=4u
@@ -150,10 +151,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 120 870 0 0 {name=l35 lab=HOFF}
-C {lab_pin.sym} 80 900 0 0 {name=l36 lab=EN}
+C {lab_pin.sym} 80 900 0 0 {name=l36 lab=PON}
 C {lab_pin.sym} 120 930 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 120 900 0 0 {name=l38 lab=VSS}
-T {NOR NMOS on EN: MPH (~6 pF of hv gate, 12 um) on within ~1 ns of EN rising, so VDDV is up before the NAND is enabled} 160 860 0 0 0.2 0.2 {}
+T {NOR NMOS on PON: MPH (~6 pF of hv gate, 12 um) holds VDDV at VDD through FAST, before the NAND is enabled} 160 860 0 0 0.2 0.2 {}
 T {(NAND enabled on an unpowered VDDV: S1 kicked to -0.24 V by IN, 1.34 V to the PMOS bulks at ff_hot)} 160 878 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MND2
 l=0.13u
@@ -234,7 +235,7 @@ T {NAND PMOS on IN: 3x the series pair (4 um equivalent), the P/N ratio of pa_bu
 T {so the NAND trip tracks the buffer trip over corners} 160 1538 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=MP1E
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -244,7 +245,7 @@ C {lab_pin.sym} 820 1530 0 0 {name=l61 lab=VDDV}
 C {lab_pin.sym} 780 1560 0 0 {name=l62 lab=ENC}
 C {lab_pin.sym} 820 1590 0 0 {name=l63 lab=S1}
 C {lab_pin.sym} 820 1560 0 0 {name=l64 lab=VDD}
-T {NAND PMOS on ENC: holds S1 high while disabled and the rail is up; static, minimum} 860 1520 0 0 0.2 0.2 {}
+T {NAND PMOS on ENC: holds S1 high while disabled and the rail is up; 2 um so the toggling IN can't pump S1 in FAST} 860 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1780 0 0 {name=MP2
 l=0.13u
 w=12u

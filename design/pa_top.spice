@@ -7,7 +7,7 @@
 *         made by `make` from rtl/pa_seq.sv).
 *
 * Leaf port orders (xschem schematics in design/):
-*   pa_buf    VDD VSS IN OUT EN          pa_drv    VDD VSS IN OUT EN
+*   pa_buf    VDD VSS IN OUT EN          pa_drv    VDD VSS IN OUT EN PON
 *   pa_core   VSS GP GN DP DN VCG        pa_cgbias VDD VSS VCG BIAS_ON FC
 *   pa_outnet VDD VSS DP DN RFO
 * Coils are lumped models (design/coil.spice, which the sign-off configuration gives with pa_outnet); a deck
@@ -31,10 +31,10 @@ Xcw3 fc_a VSS cparasitic c=20f
 Xcw4 drv_en_a VSS cparasitic c=20f
 * positive side: RFIP -> buffer -> driver -> gate of the switch under drain DP
 Xbufp VDDD VSS RFIP bp buf_en_a pa_buf
-Xdrvp VDDD VSS bp gp drv_en_a pa_drv
+Xdrvp VDDD VSS bp gp drv_en_a buf_en_a pa_drv
 * negative side
 Xbufn VDDD VSS RFIN bn buf_en_a pa_buf
-Xdrvn VDDD VSS bn gn drv_en_a pa_drv
+Xdrvn VDDD VSS bn gn drv_en_a buf_en_a pa_drv
 Xcore VSS gp gn dp dn vcg pa_core
 Xbias VDD VSS vcg bias_on_a fc_a pa_cgbias
 Xnet VDD VSS dp dn RFO pa_outnet

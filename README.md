@@ -12,7 +12,9 @@ within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at
 
 Status: the whole chain works on transistors at every corner as schematics, sequencer co-simulated: at least
 12.6 dBm into 50 ohm, wake-up in 191 to 231 ns, 1.9 uA off. Not met yet: PAE at ss_hot, ff_hot and ff_cold (20.5
-to 23.1 %, limit 25 %), and the lv stress row at ff_cold (1.330 V against 1.3 V). Nothing is drawn yet; the model,
+to 23.1 %, limit 25 %). The lv stress row was 1.330 V at ff_cold in the run tabled below. After the drivers' rail
+was held through FAST it read 1.293 V at ff_cold and 1.284 V at ff_hot (`signoff sim signoff/classe_pa.toml burst
+--corner ff_cold`, and ff_hot; schematic). The table has not been regenerated since that change. Nothing is drawn yet; the model,
 the sequencer's self-checking bench and flow, and the planted faults are not built. Every open item stands in
 `signoff/pending` with its reason; the last `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
 

@@ -21,3 +21,10 @@ were not rerun on it).
 
 Open: the lv row leaves 0.2 V above the fast corner's 1.1 V for every coupling kick. Next: slow S1's first edges
 at the start (the NAND's enable and the hard header both ramp), then rerun every corner.
+
+Fix (R15, adopted): pa_drv has a port PON, fed from buf_en, and the header's gate is HOFF = NOR(PON, ENC). So
+VDDV is held at VDD through FAST, and the NAND's enable PMOS MP1E (now 2 um, was 0.5 um) holds S1 there. Bursts
+(`signoff sim signoff/classe_pa.toml burst --corner ff_cold`, and ff_hot): lv_vmax_v 1.2926 V at ff_cold,
+1.2841 V at ff_hot, so the 1.3 V row is met with 7 mV of margin, short of the 1.22 V target. Other rows run on
+the change, one corner each: pa at tt 14.95 dBm and 26.37 %, bufstart at ss_cold 59.2 ns, the same as before
+the change. The worst pair after the fix was not read from the waveforms.
