@@ -1,4 +1,4 @@
-# pa_drv: first-stage node pumped above VDD at the re-enable (open)
+# pa_drv: first-stage node pumped above VDD at the re-enable (fixed by holding the rail through FAST)
 
 What failed: in the signoff run after the slow-corner fix, stress_lv read 1.330 V at ff_cold (1.299 V at ff_hot),
 over the 1.3 V row. The peak is between the NAND output S1 of xdrvp (drain of MN1I, gate of MN2) and VSS, at
@@ -19,7 +19,7 @@ node at the first RUN start (197 ns), where S1 overshoots the internal supply (1
 starts. Still 1.9 mV over the row, so the change was left out of this landing (pdn, the slow corners and bufstart
 were not rerun on it).
 
-Open: the lv row leaves 0.2 V above the fast corner's 1.1 V for every coupling kick. Next: slow S1's first edges
+Then open: the lv row leaves 0.2 V above the fast corner's 1.1 V for every coupling kick. Next: slow S1's first edges
 at the start (the NAND's enable and the hard header both ramp), then rerun every corner.
 
 Fix (R15, adopted): pa_drv has a port PON, fed from buf_en, and the header's gate is HOFF = NOR(PON, ENC). So
