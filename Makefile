@@ -9,6 +9,7 @@ export TMPDIR := /tmp
 PYTHON ?= python3
 CELLS := pa_buf pa_drv pa_core pa_cgbias pa_outnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RTL := rtl/pa_clkgate.sv rtl/pa_seq.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -19,23 +20,28 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 	signoff sim signoff/classe_pa.toml burst --corner tt
 
-build: $(NETLISTS) build/seq/pa_seq.vvp build/seq/pa_seq_gates.spice
+build: $(NETLISTS) build/seq/pa_seq.vvp build/seq/pa_seq_gates.spice build/burst_save.spice
 
 build/xschem/%.spice: design/%.sch design/coil.sym tools/xschem_netlist.sh
 	tools/xschem_netlist.sh $< build/xschem
 
 # the sequencer for d_cosim in Icarus (the burst bench)
-build/seq/pa_seq.vvp: rtl/pa_seq.sv
+build/seq/pa_seq.vvp: $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s pa_seq -o $@ $(RTL)
 
 # the sequencer as the kit's cells on transistors (the pdn bench): Yosys, then pins mapped by name
-build/seq/pa_seq_syn.v: rtl/pa_seq.sv flow/synth_seq.tcl
+build/seq/pa_seq_syn.v: $(RTL) flow/synth_seq.tcl
 	@mkdir -p $(@D)
 	LIB=$(STDLIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib OUT=$@ yosys -q -l build/seq/synth.log -c flow/synth_seq.tcl
 
 build/seq/pa_seq_gates.spice: build/seq/pa_seq_syn.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< $(STDLIB)/spice/sg13g2_stdcell.spice $@
+
+# the burst's .save cards: every MOS terminal node (the stress figures) and the vectors its post script reads
+build/burst_save.spice: bench/burst.sp design/pa_top.spice design/coil.spice $(NETLISTS) build/seq/pa_seq_gates.spice tools/savelist.py tools/stress.py
+	$(PYTHON) tools/savelist.py bench/burst.sp $@ $(NETLISTS) design/coil.spice $(STDLIB)/spice/sg13g2_stdcell.spice \
+	  -- rfo en ready vdd_int vsup xdut.gp xdut.gn
 
 test: build pytest signoff
 

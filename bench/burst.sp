@@ -1,30 +1,21 @@
-burst: the whole macro from power-down; wake-up, settled output power and peak device stress
-* The analog macro (pa_ana, design/pa_top.spice) on transistors with the sequencer (rtl/pa_seq.sv, compiled by
-* `make` to build/seq/pa_seq.vvp) co-simulated by d_cosim in Icarus. EN, REFCLK and WCNT come from 50 ohm sources
-* with 1 ns edges; the sequencer's outputs cross into the analog through dac_bridges (100 ps edges) into the kit's
-* control buffers inside pa_ana. Carrier: two complementary 0.5 V peak-to-peak trapezoids, 30 ps edges, 50 ohm.
-* Supply {vdd} through one bond wire (0.5 nH, 0.1 ohm). RFO drives 50 ohm. Coils with the lower-bound DC
-* resistance (coil_kdc = 0.4): more DC at the drains, conservative for stress.
-* Stimulus (EN):
-*   0 to 1 ns     EN falls from high: the RTL's asynchronous reset needs an edge to act in simulation (silicon
-*                 resets on the level); the analog sees only the bridges' rail value until then
-*   t_en          EN rises (default WCNT = 4); the output is held on until t_off, 600 ns later (well past 400 ns),
-*                 and the final power is the average of the last 100 ns before t_off
-*                 (the post script checks that it is flat)
-*   t_off         EN falls during full output: drains ring down
-*   t_off+20 ns   an EN glitch of 15 ns, shorter than a REFCLK cycle, while the network still rings
-*   t_re          re-enable; the run ends after READY and the output have come back
-* Figures (tools/post.py burst): wake_ns, pout_dbm (fundamental, final window, after READY), ready_ns,
-* reen_ready_ns, vdd_max_v, and over the whole run hv_vgd_max_v, hv_vds_max_v, lv_vmax_v from every sg13_hv and
-* sg13_lv device's terminals.
+burst: the whole macro from power-down, sequencer co-simulated; wake-up, settled power and peak device stress
 .include design/pa_top.spice
+* only the MOS terminal nodes and the post script's vectors are saved (made by `make` with tools/savelist.py)
+.include build/burst_save.spice
+* coils at their lower-bound DC resistance: more DC at the drains, conservative for stress
 .param coil_kdc=0.4
 .param f0=2.4e9 tc={1/f0} tedge=30p
 .param wcnt=4
-* counts under 4 wait for the slow divider (rtl/pa_seq.sv, N_SLOW): the re-enable is then followed longer
+* EN: falls at 0 to 1 ns (the RTL's asynchronous reset needs an edge in simulation), rises at t_en, falls at t_off
+* during full output, a 15 ns glitch 20 ns later while the drains ring, the re-enable at t_re. The final power is the
+* last 100 ns before t_off. EN rises 0.5 ns after a REFCLK fall, the sequencer's worst phase (its flops count falls).
+* counts under 4 wait for the slow divider (rtl/pa_seq.sv, N_SLOW); READY comes one cycle after drv_en, about
+* 250 ns after the re-enable at WCNT 4
 .param slow={wcnt >= 4 ? 0 : 1}
-.param t_en=20n t_off={t_en+600n} t_re={t_off+60n} tstop={t_re+240n+slow*120n}
+* REFCLK falls through vdd/2 at 21.125 ns (+ k x 31.25 ns); EN crosses vdd/2 at t_en + 0.5 ns
+.param t_en=21.125n t_off={t_en+600n} t_re={t_off+60n} tstop={t_re+280n+slow*120n}
 
+* SUPPLY, CARRIER, CONTROLS
 vsup vsup 0 {vdd}
 lbw vsup vbw 0.5n
 rbw vbw vdd_int 0.1
@@ -45,7 +36,7 @@ vw0 w0s 0 {vdd*(wcnt-2*floor(wcnt/2))}
 rw0 w0s w0 50
 rload rfo 0 50
 
-* sequencer, co-simulated
+* SEQUENCER (d_cosim); bridge delays set, never the 1 ns default
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/pa_seq.vvp"]
 .model tolog adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model toana dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
@@ -57,7 +48,6 @@ xrdy ready ready_i vdd_int 0 sg13g2_buf_2
 xcrdy ready 0 cparasitic c=50f
 
 .options method=gear reltol=1e-4
-.options interp
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1

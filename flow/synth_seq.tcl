@@ -2,7 +2,9 @@
 # Run from the project root by the Makefile:  LIB=<liberty> OUT=<gate netlist> yosys -q -c flow/synth_seq.tcl
 set lib $::env(LIB)
 set out $::env(OUT)
-yosys read_slang rtl/pa_seq.sv
+# the clock gate instantiates the kit's NAND2 and latch clock gate: their Liberty cells are read as black boxes
+yosys read_liberty -lib $lib
+yosys read_slang -D SYNTHESIS rtl/pa_clkgate.sv rtl/pa_seq.sv
 yosys hierarchy -check -top pa_seq
 yosys synth -top pa_seq -flatten
 yosys dfflibmap -liberty $lib

@@ -1,16 +1,4 @@
-// pa_seq: wake-up sequencer of the eurburst-classe-pa macro.
-//
-// EN low is power-down: every flop is held in reset asynchronously and REFCLK is gated off before the first flop,
-// so nothing toggles and every output is low, with or without a running REFCLK (R6, R9).
-// EN high: the gated clock runs; after a two-flop synchroniser the sequencer enters FAST:
-//   bias_on, buf_en high; fc high for WCNT reference cycles (the charging acceleration window; WCNT = 0 skips it).
-// RUN follows: fc low, drv_en and ready high. RUN starts after n_run reference cycles from FAST's start:
-//   n_run = WCNT          for WCNT >= MIN_FAST  (the window itself covers VCG and the buffer's start-up)
-//   n_run = N_SLOW        for WCNT <  MIN_FAST  (VCG must finish on the slow divider: its settling at the worst
-//                                                 corner, and the buffer's start-up, set N_SLOW)
-// so a driver never starts before VCG is at its target, and VCG never rises while a driver switches.
-// drv_en and ready rise only from synchronised state after OFF and fall at once when EN falls (R10).
-// Every output is a flop output: glitch-free, and known from the first reset.
+// pa_seq: wake-up sequencer of the eurburst-classe-pa macro (OFF, FAST for WCNT cycles, RUN, READY a cycle later).
 `timescale 1ns / 1ps
 module pa_seq #(
     parameter int unsigned MIN_FAST = 4,   // shortest window that covers VCG and buffer start-up (4 x 31.25 ns)
@@ -26,9 +14,9 @@ module pa_seq #(
     output logic       drv_en,   // to both pa_drv
     output logic       ready     // to the SoC
 );
-    // REFCLK is gated by EN before any flop: no clock edge reaches the design in power-down.
+    // REFCLK gated by EN before any flop; the flops count REFCLK's falling edges
     logic gclk;
-    assign gclk = refclk & en;
+    pa_clkgate u_clkgate (.refclk(refclk), .en(en), .gclk(gclk));
 
     // Two-flop synchroniser of EN. Its first stage may go metastable when EN rises near a clock edge;
     // nothing but the second stage reads it.
@@ -71,7 +59,8 @@ module pa_seq #(
             if (CW'(cnt + 1'b1) >= n_run) begin    // enter RUN
                 fc     <= 1'b0;
                 drv_en <= 1'b1;
-                ready  <= 1'b1;
             end
+        end else begin
+            ready <= 1'b1;                         // one cycle after drv_en: the duty loop and the drains settle
         end
 endmodule

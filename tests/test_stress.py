@@ -55,3 +55,63 @@ def test_missing_include_fails(tmp_path):
     deck.write_text("t\n.include nowhere.spice\n.end\n")
     with pytest.raises(NetlistError):
         flatten(str(deck))
+
+
+@pytest.mark.parametrize("line", [
+    "XM8 n1 n2 0 0 sg13_lv_nmos params: w=1u l=0.13u",      # params: on an instance
+    "XM8 n1 n2 0 0 sg13_lv_nmos w = 1u l=0.13u",            # spaces around '='
+    "XM8 n1 n2 0 0 sg13_lv_nmos_typo w=1u l=0.13u",         # a subcircuit nobody defines
+])
+def test_instance_not_understood_fails(tmp_path, line):
+    text = open(CASE).read().replace(".control", line + "\n.control")
+    deck = tmp_path / "d.sp"
+    deck.write_text(text)
+    with pytest.raises(NetlistError, match="neither defined nor a kit device"):
+        flatten(str(deck))
+
+
+def four_devices(tmp_path, order):
+    """Two lv and two hv devices on their own nodes, written in the given order."""
+    lines = {"xa": "XA d1 g1 s1 b1 sg13_lv_nmos w=1u l=0.13u",
+             "xb": "XB d2 g2 s2 b2 sg13_lv_pmos w=1u l=0.13u",
+             "xc": "XC d3 g3 s3 b3 sg13_hv_nmos w=1u l=0.45u",
+             "xd": "XD d4 g4 s4 b4 sg13_hv_nmos w=1u l=0.45u"}
+    deck = tmp_path / "four.sp"
+    deck.write_text("four devices\n" + "\n".join(lines[k] for k in order) + "\n.end\n")
+    return flatten(str(deck))
+
+
+def four_waves():
+    t = np.linspace(0, 1, 4)
+    z = np.zeros(4)
+    one = np.array([0.0, 1.0, 0.5, 0.0])
+    return plot_of({"time": t,
+                    # xa: d, g, s together at 0.2 V, bulk pulled to -1.0 V: only its bulk pairs see 1.2 V
+                    "d1": z + 0.2, "g1": z + 0.2, "s1": z + 0.2, "b1": -1.0 * one,
+                    # xb: drain at 0.9 V against the rest: 0.9 V, below xa's bulk pairs
+                    "d2": 0.9 * one, "g2": z, "s2": z, "b2": z,
+                    # xc sets the gate-drain peak (2.9 V) and xd the drain-source peak (3.3 V)
+                    "d3": 2.4 * one, "g3": -0.5 * one, "s3": z, "b3": z,
+                    "d4": 3.3 * one, "g4": 1.0 * one, "s4": z, "b4": z})
+
+
+@pytest.mark.parametrize("order", [("xa", "xb", "xc", "xd"), ("xb", "xa", "xd", "xc")])
+def test_bulk_pairs_and_worst_device_in_both_orders(tmp_path, order):
+    s = peak_stress(four_devices(tmp_path, order), four_waves())
+    assert s["lv_vmax_v"] == ("xa", pytest.approx(1.2))
+    assert s["hv_vgd_max_v"] == ("xc", pytest.approx(2.9))
+    assert s["hv_vds_max_v"] == ("xd", pytest.approx(3.3))
+
+
+def test_savelist_names_every_terminal_node(tmp_path):
+    import savelist
+    text = savelist.save_cards(CASE, [], ["rfo", "n1"])
+    saved = " ".join(l for l in text.splitlines() if l.startswith(".save"))
+    for node in ("rfo", "n1", "n2", "xtop.inner"):
+        assert f"v({node})" in saved
+    assert saved.count("v(n1)") == 1
+
+
+def test_savelist_fails_on_a_missing_deck(tmp_path):
+    import savelist
+    assert savelist.main(["savelist.py", str(tmp_path / "none.sp"), str(tmp_path / "out.spice"), "x.spice"]) == 1

@@ -32,3 +32,11 @@ def test_pins_mapped_by_name():
 def test_bad_netlists_fail(bad):
     with pytest.raises(NetlistError):
         to_spice(bad, KIT)
+
+
+def test_escaped_hierarchical_names():
+    net = NET.replace("wire n1;", "wire \\u_g.n1 ;").replace("(n1)", "(\\u_g.n1 )").replace(
+        "sg13g2_inv_1 _1_", "sg13g2_inv_1 \\u_g.u_inv ")
+    lines = to_spice(net, KIT).splitlines()
+    assert "Xu_g_u_inv u_g_n1 a VDD VSS sg13g2_inv_1" in lines
+    assert "X2 q_1 q_0 clk u_g_n1 a VDD VSS sg13g2_dfrbp_1" in lines

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Post scripts of the transistor benches: read the run's raw file (and netlist) and print figures.
 
-usage: post.py pa|burst|pdn [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
+usage: post.py pa|burst|pdn|pdnburst [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
 
 Each figure is printed as 'name = number'. A missing or garbled raw file, a missing vector, a window outside the
 run or an unsettled result prints an error, no figure, and exits 1.
 Bench conventions (the decks write these vectors):
   pa.raw     time rfo vsup i(vsup) vdd_int i(vidrv) rfip rfin i(vinp) i(vinn)   and the parameter file pa.par
   burst.raw  time rfo en ready vdd_int vsup + every MOS terminal node; burst.par
-  pdn.raw    time vsup i(vsup); pdn.par
+  pdn.raw    time vsup i(vsup); pdn.par      pdnburst.raw  time vsup i(vsup) ready; pdnburst.par
 A .par file holds 'name value' lines: the carrier frequency, the load, and the bench's time marks.
 """
 import math
@@ -142,9 +142,18 @@ def burst_figures(plot, par, devices):
 
 
 def pdn_figures(plot, par):
-    """Supply current in each window, averaged over whole REFCLK cycles; the worst window is idd_ua."""
+    """Supply current in each window, averaged over whole REFCLK cycles (two unless the window says); the worst
+    window is idd_ua. With burst_on and burst_off, READY must rise between them: the windows after them then start
+    from the state that a burst leaves."""
     fclk = need(par, "fref")[0]
     t, vsup, isup = vectors(plot, "time", "vsup", "i(vsup)")
+    if "burst_on" in par or "burst_off" in par:
+        t_on, t_off = need(par, "burst_on", "burst_off")
+        (ready,) = vectors(plot, "ready")
+        vdd = float(np.median(vsup))
+        rises = crossings(t, ready, vdd / 2, rising=True)
+        if not np.any((rises > t_on) & (rises < t_off)):
+            raise BenchError(f"READY did not rise during the burst ({t_on*1e9:g} to {t_off*1e9:g} ns)")
     wins = []
     k = 1
     while f"w{k}_end" in par:
@@ -164,7 +173,7 @@ def pdn_figures(plot, par):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "pdn"):
+    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "pdn", "pdnburst"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[1]

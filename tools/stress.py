@@ -6,7 +6,9 @@ subcircuit hierarchy from the top level and returns every MOS device of the kit 
   hv_vgd_max_v  the largest |V(g) - V(d)| of any sg13_hv device
   hv_vds_max_v  the largest |V(d) - V(s)| of any sg13_hv device
   lv_vmax_v     the largest |V(x) - V(y)| over the six terminal pairs of any sg13_lv device
-each with the device that sets it. A node missing from the raw file is an error, never a zero.
+each with the device that sets it. A node missing from the raw file is an error, never a zero, and so is an
+instance of a subcircuit that is neither in the deck nor one of the kit's devices: a device the reader does not
+understand is never left out.
 """
 import os
 import re
@@ -18,6 +20,11 @@ from rfmeasure import worst
 
 MOS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
 TERMINALS = ("d", "g", "s", "b")
+# the kit's other devices (resistors, capacitors, diodes, taps, bipolars, pads), defined in its model libraries
+KIT_OTHER = {"rparasitic", "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "dpantenna", "ddnwpsub",
+             "dpwdnw", "isolbox", "ntap1", "ptap1", "rhigh", "rppd", "rsil", "sg13_hv_svaricap", "schottky_nbl1",
+             "npn13g2", "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "pnpmpa",
+             "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv"}
 
 
 class NetlistError(Exception):
@@ -121,7 +128,8 @@ def flatten(path):
                 if len(ports) != len(full):
                     raise NetlistError(f"{inst}: {sub} has {len(ports)} ports, instance gives {len(full)}")
                 walk(body, inst + ".", dict(zip(ports, full)))
-            # other subcircuits (kit resistors, capacitors, coils) hold no MOS of the kit
+            elif sub not in KIT_OTHER:
+                raise NetlistError(f"{inst}: subcircuit {sub!r} is neither defined nor a kit device: {s}")
 
     walk(top, "", {})
     if not devices:

@@ -29,12 +29,21 @@ def kit_ports(path):
     return ports
 
 
+IDENT = r"(?:\\\S+|[A-Za-z_][\w$]*)"      # plain, or escaped (a hierarchical name: \u_gate.clk_b)
+
+
+def spice_name(ident):
+    """An identifier as a SPICE name: the escape dropped, each hierarchy dot an underscore."""
+    return re.sub(r"[^\w$]", "_", ident.lstrip("\\"))
+
+
 def net(name):
     name = name.strip()
-    m = re.fullmatch(r"\\?([A-Za-z_][\w$]*)\s*(?:\[(\d+)\])?", name)
+    m = re.fullmatch(rf"({IDENT})\s*(?:\[(\d+)\])?", name)
     if not m:
         raise NetlistError(f"net name not understood: {name!r}")
-    return m.group(1) if m.group(2) is None else f"{m.group(1)}_{m.group(2)}"
+    base = spice_name(m.group(1))
+    return base if m.group(2) is None else f"{base}_{m.group(2)}"
 
 
 def parse(text):
@@ -56,11 +65,11 @@ def parse(text):
             width = (int(m.group(2)), int(m.group(3))) if m.group(2) else None
             ports.append((m.group(1), m.group(4), width))
             continue
-        if re.fullmatch(r"wire\s+(?:\[\d+:\d+\]\s+)?[\w\\$]+", s):
+        if re.fullmatch(rf"wire\s+(?:\[\d+:\d+\]\s+)?{IDENT}", s):
             continue
         if s.startswith("assign"):
             raise NetlistError(f"assign is not supported (insert a buffer cell in synthesis): {s}")
-        m = re.fullmatch(r"(\w+)\s+([\w\\$]+)\s*\((.*)\)", s)
+        m = re.fullmatch(rf"(\w+)\s+({IDENT})\s*\((.*)\)", s)
         if not m:
             raise NetlistError(f"statement not understood: {s}")
         pins = {}
@@ -68,7 +77,7 @@ def parse(text):
             if not pm.group(2).strip():
                 raise NetlistError(f"{m.group(2)}: pin {pm.group(1)} is unconnected")
             pins[pm.group(1)] = net(pm.group(2))
-        insts.append((m.group(1), m.group(2).lstrip("\\"), pins))
+        insts.append((m.group(1), spice_name(m.group(2)), pins))
     return name, ports, insts
 
 

@@ -1,0 +1,33 @@
+"""Checks of the post scripts that must fail on a wrong run: each case has a known answer that a slip would change."""
+import numpy as np
+import pytest
+
+import post
+
+FREF = 32e6
+
+
+def plot_of(vecs):
+    names = list(vecs)
+    return {"names": names, "data": np.column_stack([vecs[n] for n in names])}
+
+
+def pdn_plot(ready_rises):
+    t = np.linspace(0, 400e-9, 40001)
+    i = np.where(t < 100e-9, -1e-6, np.where(t > 300e-9, -2.5e-6, -50e-3))   # 50 mA during the burst
+    ready = np.where((t > 250e-9) & (t < 290e-9), 1.1, 0.0) if ready_rises else np.zeros_like(t)
+    return plot_of({"time": t, "vsup": np.full_like(t, 1.1), "i(vsup)": i, "ready": ready})
+
+
+PDN_PAR = {"fref": FREF, "burst_on": 100e-9, "burst_off": 300e-9, "w1_end": 3 / FREF, "w2_end": 12 / FREF}
+
+
+def test_pdn_after_a_burst():
+    figs = post.pdn_figures(pdn_plot(True), PDN_PAR)
+    assert figs["idd_w1_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert figs["idd_ua"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_pdn_burst_without_ready_fails():
+    with pytest.raises(post.BenchError, match="READY did not rise"):
+        post.pdn_figures(pdn_plot(False), PDN_PAR)
