@@ -31,3 +31,32 @@ def test_pdn_after_a_burst():
 def test_pdn_burst_without_ready_fails():
     with pytest.raises(post.BenchError, match="READY did not rise"):
         post.pdn_figures(pdn_plot(False), PDN_PAR)
+
+
+def with_vector(plot, name, fn):
+    """A copy of a plot with one vector replaced by fn(time, old vector)."""
+    data = plot["data"].copy()
+    k = plot["names"].index(name)
+    data[:, k] = fn(data[:, 0], data[:, k])
+    return {"names": plot["names"], "data": data}
+
+
+def burst_case():
+    from test_post import DEVS, F0, burst_plot
+    return burst_plot(), {"f0": F0, "rload": 50.0, "final_window": 100e-9}, DEVS
+
+
+def test_burst_power_moving_in_the_final_window_fails():
+    plot, par, devs = burst_case()
+    # 0.8 dB of growth over the last 100 ns before EN falls (620 ns)
+    grow = with_vector(plot, "rfo", lambda t, v: v * np.where((t > 520e-9) & (t < 620e-9),
+                                                               1 + 0.1 * (t - 520e-9) / 100e-9, 1.0))
+    with pytest.raises(post.BenchError, match="still moves"):
+        post.burst_figures(grow, par, devs)
+
+
+def test_burst_ready_inside_the_final_window_fails():
+    plot, par, devs = burst_case()
+    late = with_vector(plot, "ready", lambda t, v: np.where(t < 560e-9, 0.0, v))
+    with pytest.raises(post.BenchError, match="after the final window's start"):
+        post.burst_figures(late, par, devs)
