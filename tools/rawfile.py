@@ -1,9 +1,4 @@
-"""Reader for ngspice raw files (binary or ASCII, real or complex), product code of the measurement scripts.
-
-read_raw(path) returns a list of plots; each plot is a dict with 'title', 'plotname', 'names' (lower case, with
-v(...) stripped from node voltages) and 'data' (numpy array, points x variables). Anything missing, empty, cut
-off or not understood raises RawError with a message that names the file and the fault.
-"""
+"""ngspice raw files (binary or ASCII, real or complex) read as plots; a missing, cut or garbled file raises RawError."""
 import os
 
 import numpy as np

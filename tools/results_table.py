@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Write the README's tables of results from a finished `signoff run` (a generator; the README says so).
+"""The README's tables of results from a finished `signoff run` (a generator: the README says so).
 
-usage: results_table.py [RUN_DIR] [README]
-RUN_DIR defaults to build/signoff/classe_pa (left by `signoff run signoff/classe_pa.toml`), README to README.md.
-It reads, for each bench and corner, the figures that the run printed ('name = number' lines of its run.log and
-post.log) or, for a run that gave none, the reason it failed; the status of each row from RUN_DIR/spec/table.md;
-and the minutes each run took (from its run.log.cmd to its last log). It replaces what lies between the README's
-markers '<!-- results:start -->' and '<!-- results:end -->'. A missing run folder or table is an error.
+usage: results_table.py [RUN_DIR] [README]      (defaults build/signoff/classe_pa and README.md)
 """
 import re
 import sys

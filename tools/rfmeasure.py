@@ -1,8 +1,4 @@
-"""RF measurements over whole carrier cycles, product code of the benches' post scripts.
-
-Every function takes plain arrays from a transient (time t in seconds, unevenly spaced as ngspice writes it) and
-raises MeasureError when the window is outside the run, too short, or the data can't give a true figure.
-"""
+"""RF figures over whole carrier cycles of a transient; a window outside the run raises MeasureError."""
 import math
 
 import numpy as np

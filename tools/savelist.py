@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Write .save cards for every terminal node of the kit's MOS devices in a deck, and for named extra vectors.
+"""The .save cards of every terminal node of the kit's MOS devices in a deck, so that a run on the simulator's own
+time points stays small (the kit's models add internal nodes that no figure reads).
 
 usage: savelist.py DECK OUT CELLS.spice ... [-- VECTOR ...]
-The deck is read with the cells' netlists included first, as the sign-off tool gives them, from the project's
-root; a device or subcircuit the reader does not understand stops it (tools/stress.py). Saving these nodes
-alone keeps a run on the simulator's own time points small: the kit's device models add internal nodes that no
-figure reads.
 """
 import os
 import sys

@@ -1,14 +1,6 @@
-"""Peak terminal-pair voltages of every sg13_hv and sg13_lv transistor in a run, product code.
+"""Peak terminal-pair voltages of every sg13_hv and sg13_lv device of a run, from its deck and raw file.
 
-flatten(path) reads a run's SPICE deck with the files it .includes (not .lib model files), expands the
-subcircuit hierarchy from the top level and returns every MOS device of the kit as (instance path, model,
-{d,g,s,b: node name as ngspice writes it in the raw file}). peak_stress(devices, plot) returns, over the run:
-  hv_vgd_max_v  the largest |V(g) - V(d)| of any sg13_hv device
-  hv_vds_max_v  the largest |V(d) - V(s)| of any sg13_hv device
-  lv_vmax_v     the largest |V(x) - V(y)| over the six terminal pairs of any sg13_lv device
-each with the device that sets it. A node missing from the raw file is an error, never a zero, and so is an
-instance of a subcircuit that is neither in the deck nor one of the kit's devices: a device the reader does not
-understand is never left out.
+An instance the reader does not understand and a node missing from the raw file are errors, never a device left out.
 """
 import os
 import re
@@ -109,6 +101,8 @@ def _instance(line):
 
 
 def flatten(path):
+    """Every MOS device of the kit in a deck and its includes (not .lib files): (instance path, model,
+    {d, g, s, b: node as the raw file names it})."""
     subckts, top, globals_ = parse(path)
     devices = []
 
@@ -149,6 +143,8 @@ def _node(plot, name, cache):
 
 
 def peak_stress(devices, plot):
+    """hv_vgd_max_v, hv_vds_max_v (sg13_hv) and lv_vmax_v (any of an sg13_lv's six terminal pairs) over the run,
+    each as (the device that sets it, the value)."""
     cache = {}
     hv_gd, hv_ds, lv = [], [], []
     for inst, model, term in devices:

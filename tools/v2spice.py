@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Turn a flat gate-level Verilog netlist of sg13g2 cells (as Yosys writes it) into a SPICE subcircuit.
-
-Each instance's pins are mapped to the kit's cell subcircuit BY NAME (the kit orders ports outputs first, then
-inputs, then VDD VSS), never by position. A bus bit name[i] becomes the net name_i. Anything the script does not
-understand (an assign, a cell the kit lacks, a pin the cell lacks, an unconnected pin) stops it with an error.
+"""A flat gate-level Verilog netlist of sg13g2 cells (as Yosys writes it) as a SPICE subcircuit, pins mapped by name.
 
 usage: v2spice.py NETLIST.v KIT_CELLS.spice OUT.spice
-The written file says that it is generated and by what.
 """
 import re
 import sys
