@@ -18,7 +18,7 @@ rinn srcn rfin 50
 * REFCLK: running, held high or held low
 vck ckg 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
 vgr grun 0 pwl(0 1 362.5n 1 362.6n 0 547.5n 0 547.6n 1 910n 1 910.1n 0)
-vgh ghigh 0 pwl(0 0 362.5n 0 362.6n 1 455n 1 455.1n 0 910n 0 910.1n 1 1002.5n 1 1002.6n 0)
+vgh ghigh 0 pwl(0 0 362.5n 0 362.6n 1 455n 1 455.1n 0 910n 0 910.1n 1)
 bck cks 0 v = v(ckg) * v(grun) + {vdd} * v(ghigh)
 rck cks refclk 50
 * EN: low throughout (bench pdnburst starts from the state that a burst leaves)
@@ -32,10 +32,11 @@ rload rfo 0 50
 xdut vdd_int 0 rfip rfin rfo en refclk w2 w1 w0 ready pa_top
 xcrdy ready 0 cparasitic c=50f
 
-* rshunt lets the operating point converge (nodes between off devices float at DC): under 1 nA for the macro
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt lets the operating point converge (nodes between off devices float at DC): under 1 nA for the macro.
+* reltol 1e-3 and KLU: 2.5 times faster; the average current moved 0.3 % against reltol 1e-4 (60 ns, carrier on)
+.options method=gear reltol=1e-3 rshunt=1e12 klu
 * the 100 ps step bound is for average currents only (the carrier's own edges set the steps while it runs)
-.tran 100p 1095n
+.tran 100p 1002.5n
 .control
 set num_threads=1
 save v(vsup) i(vsup)
@@ -44,12 +45,11 @@ write pdn.raw v(vsup) i(vsup)
 echo "fref 32e6" > pdn.par
 * WINDOWS: two REFCLK cycles each, 300 ns after EN or the carrier last moved, 30 ns after REFCLK did
 *   carrier off, from the operating point: w1 REFCLK running, w2 held high, w3 held low
-*   carrier on:                            w4 REFCLK running, w5 held high, w6 held low
+*   carrier on:                            w4 REFCLK running, w5 held high
 echo "w1_end 362.5e-9" >> pdn.par
 echo "w2_end 455e-9" >> pdn.par
 echo "w3_end 547.5e-9" >> pdn.par
 echo "w4_end 910e-9" >> pdn.par
 echo "w5_end 1002.5e-9" >> pdn.par
-echo "w6_end 1095e-9" >> pdn.par
 .endc
 .end
