@@ -6,7 +6,10 @@ pa: whole chain enabled and settled; output power, efficiency and supply power o
 * power). The run lasts ncyc_run = 160 carrier cycles; the post script (tools/post.py pa) takes the figures over the
 * last 30 cycles (ncycles in pa.par) and fails unless they agree with the 30 cycles before (settled).
 * Figures: pout_dbm (fundamental at RFO), h2_dbc, pdc_mw (supply, at the source), pdrv_mw (buffers and drivers,
-* through the ammeter vidrv), pin_mw (carrier power into the pins), pae_pct = (pout - pin) / pdc.
+* through the ammeter vidrv), pin_mw (carrier power into the pins), pae_pct = (pout - pin) / pdc; over the same
+* last 30 cycles, from nodes inside the macro: duty_pct_p, duty_pct_n (switch gates xdut.gp, xdut.gn above VDD/2),
+* vd_on_v (a drain's voltage when its own gate crosses VDD/2 rising, the worse side and cycle), vbb_ripple_mv
+* (peak-to-peak of the CG well bias xdut.vbb).
 .include design/pa_top.spice
 .param coil_kdc=1
 .param f0=2.4e9 tc={1/f0} tedge=30p
@@ -30,8 +33,9 @@ xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
 .control
 set num_threads=1
 save v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn)
+save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb)
 run
-write pa.raw v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn)
+write pa.raw v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb)
 echo "f0 2.4e9" > pa.par
 echo "rload 50" >> pa.par
 echo "ncycles 30" >> pa.par

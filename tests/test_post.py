@@ -1,10 +1,11 @@
-"""Bench post scripts on synthetic runs: the worst window, an unsettled run, a missing parameter."""
+"""Bench post scripts on synthetic runs: the worst window, an unsettled run, a missing parameter, the switch figures."""
 import math
 
 import numpy as np
 import pytest
 
 import post
+from rawgen import write_raw
 
 F0 = 2.4e9
 
@@ -25,14 +26,38 @@ def test_pdn_worst_window_in_both_orders():
         assert figs["idd_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
-def pa_plot(grow):
-    t = np.linspace(0, 80 / F0, 80 * 256 + 1)
+def gate(t, t_rise, duty, vdd=1.05, edge=30e-12):
+    """Trapezoid 0..vdd of period 1/F0, each edge centred on its VDD/2 crossing: rise at t_rise, fall duty/F0 later."""
+    ph = ((t - t_rise) * F0 + 0.5) % 1.0 - 0.5                      # cycle phase, rising crossing at 0
+    e = edge * F0 / 2
+    up = np.clip((ph + e) / (2 * e), 0, 1)
+    down = np.clip((duty - ph + e) / (2 * e), 0, 1)
+    ph2 = ph + 1.0                                                   # the previous cycle's pulse, still falling
+    down2 = np.clip((duty - ph2 + e) / (2 * e), 0, 1)
+    return vdd * np.maximum(np.minimum(up, down), np.minimum(1.0, down2) * (ph < -e))
+
+
+def switch_vectors(t, dp, dn, vbb):
+    """Gates: p rises at phase 0 with duty 45 %, n rises at phase 0.5 with duty 55 %."""
+    return {"xdut.gp": gate(t, 0.0, 0.45), "xdut.gn": gate(t, 0.5 / F0, 0.55), "xdut.dp": dp, "xdut.dn": dn,
+            "xdut.vbb": vbb}
+
+
+def pa_vectors(grow, t=None):
+    t = np.linspace(0, 80 / F0, 80 * 256 + 1) if t is None else t
     amp = 1.0 + grow * t / t[-1]
     v = amp * np.sin(2 * math.pi * F0 * t)
     z = np.zeros_like(t)
-    return plot_of({"time": t, "rfo": v, "vsup": np.full_like(t, 1.05), "i(vsup)": np.full_like(t, -0.05),
-                    "vdd_int": np.full_like(t, 1.05), "i(vidrv)": np.full_like(t, 0.01),
-                    "rfip": z, "rfin": z, "i(vinp)": z, "i(vinn)": z})
+    w = 2 * math.pi * F0 * t
+    vecs = {"time": t, "rfo": v, "vsup": np.full_like(t, 1.05), "i(vsup)": np.full_like(t, -0.05),
+            "vdd_int": np.full_like(t, 1.05), "i(vidrv)": np.full_like(t, 0.01),
+            "rfip": z, "rfin": z, "i(vinp)": z, "i(vinn)": z}
+    vecs.update(switch_vectors(t, 1.2 - np.cos(w), -0.2 + 0.5 * np.cos(w), np.full_like(t, 0.45)))
+    return vecs
+
+
+def pa_plot(grow):
+    return plot_of(pa_vectors(grow))
 
 
 PAR = {"f0": F0, "rload": 50.0, "ncycles": 30, "settle_db": 0.05, "settle_pct": 1.0}
@@ -44,6 +69,62 @@ def test_pa_settled_figures():
     assert figs["pdc_mw"] == pytest.approx(52.5, rel=1e-3)
     assert figs["pdrv_mw"] == pytest.approx(10.5, rel=1e-3)
     assert figs["pae_pct"] == pytest.approx(100 * 10 / 52.5, rel=1e-3)
+
+
+def read_back(tmp_path, vecs):
+    """The vectors through a binary raw file, as the bench writes them (v() around node names)."""
+    names = ["time"] + [f"v({n})" if not n.startswith("i(") else n for n in list(vecs)[1:]]
+    path = tmp_path / "pa.raw"
+    write_raw(path, names, np.column_stack([vecs[n] for n in vecs]))
+    return post.one_plot(str(path))
+
+
+def test_pa_switch_figures_each_side(tmp_path):
+    # p: gate duty 45 %, drain 1.2 - cos(wt): 0.2 V at its own turn-on (phase 0), 2.2 V at the other side's
+    # n: gate duty 55 %, drain -0.2 + 0.5 cos(wt): -0.7 V at its own turn-on (phase 0.5), 0.3 V at the other's
+    # so the worse side is n with 0.7 V (a magnitude); swapped sides would give 2.2 V, a signed maximum 0.2 V.
+    # Uneven time points, as ngspice writes them.
+    rng = np.random.default_rng(3)
+    t = np.concatenate(([0.0], np.sort(rng.uniform(0, 80 / F0, 80 * 256)), [80 / F0]))
+    vecs = pa_vectors(0.0, t)
+    vbb = 0.45 + 0.006 * np.sin(2 * math.pi * 2 * F0 * t)            # 12 mV peak-to-peak at 2 f0
+    vbb[t < 40 / F0] += 0.05                                           # a step before the last 30 cycles
+    vecs["xdut.vbb"] = vbb
+    figs = post.pa_figures(read_back(tmp_path, vecs), PAR)
+    assert figs["duty_pct_p"] == pytest.approx(45.0, abs=0.05)
+    assert figs["duty_pct_n"] == pytest.approx(55.0, abs=0.05)
+    assert figs["vd_on_v"] == pytest.approx(0.7, abs=0.005)
+    assert figs["vbb_ripple_mv"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_pa_turn_on_worse_side_p(tmp_path):
+    # p: 1.4 - 0.8 cos(wt): 0.6 V at its turn-on; n: 1.0 + 0.75 cos(wt): 0.25 V at its turn-on
+    t = np.linspace(0, 80 / F0, 80 * 256 + 1)
+    w = 2 * math.pi * F0 * t
+    vecs = pa_vectors(0.0, t)
+    vecs["xdut.dp"] = 1.4 - 0.8 * np.cos(w)
+    vecs["xdut.dn"] = 1.0 + 0.75 * np.cos(w)
+    figs = post.pa_figures(read_back(tmp_path, vecs), PAR)
+    assert figs["vd_on_v"] == pytest.approx(0.6, abs=0.005)
+
+
+def test_pa_turn_on_worst_cycle():
+    # one late cycle of the p side turns on at 0.9 V: the window's worst, not its mean or first, is printed
+    vecs = pa_vectors(0.0)
+    t = vecs["time"]
+    k = int(75 * 256)
+    bump = np.exp(-((t - t[k]) * F0 * 20) ** 2) * 0.7                # 0.2 V + 0.7 V at the turn-on of cycle 75
+    vecs["xdut.dp"] = vecs["xdut.dp"] + bump
+    vecs["xdut.dn"] = -0.2 + 0.3 * np.cos(2 * math.pi * F0 * t)       # n: 0.5 V at its turn-on
+    figs = post.pa_figures(plot_of(vecs), PAR)
+    assert figs["vd_on_v"] == pytest.approx(0.9, abs=0.005)
+
+
+def test_pa_gate_that_does_not_switch_fails():
+    vecs = pa_vectors(0.0)
+    vecs["xdut.gn"] = np.zeros_like(vecs["time"])
+    with pytest.raises(post.MeasureError):
+        post.pa_figures(plot_of(vecs), PAR)
 
 
 def test_pa_unsettled_fails():

@@ -6,7 +6,8 @@ usage: post.py pa|burst|pdn [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, els
 Each figure is printed as 'name = number'. A missing or garbled raw file, a missing vector, a window outside the
 run or an unsettled result prints an error, no figure, and exits 1.
 Bench conventions (the decks write these vectors):
-  pa.raw     time rfo vsup i(vsup) vdd_int i(vidrv) rfip rfin i(vinp) i(vinn)   and the parameter file pa.par
+  pa.raw     time rfo vsup i(vsup) vdd_int i(vidrv) rfip rfin i(vinp) i(vinn), and inside the macro the switch
+             gates xdut.gp xdut.gn, the drains xdut.dp xdut.dn and the well bias xdut.vbb; the parameter file pa.par
   burst.raw  time rfo en ready vdd_int vsup + every MOS terminal node; burst.par
   pdn.raw    time vsup i(vsup); pdn.par
 A .par file holds 'name value' lines: the carrier frequency, the load, and the bench's time marks.
@@ -19,8 +20,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rawfile import RawError, read_raw, vectors  # noqa: E402
-from rfmeasure import (MeasureError, crossing, crossings, cycle_power, dbm, harmonic_powers_dbm,  # noqa: E402
-                       mean_over, mean_power, settle_time, worst)
+from rfmeasure import (MeasureError, at_crossings, crossing, crossings, cycle_power, dbm, duty,  # noqa: E402
+                       harmonic_powers_dbm, mean_over, mean_power, peak_to_peak, settle_time, worst)
 from stress import NetlistError, flatten, peak_stress  # noqa: E402
 
 
@@ -91,6 +92,29 @@ def pa_figures(plot, par):
     figs["pdrv_mw"] = pdrv * 1e3
     figs["pin_mw"] = pin * 1e3
     figs["pae_pct"] = 100 * (pout - pin) / pdc
+    figs.update(switch_figures(plot, f0, t_stop, n))
+    return figs
+
+
+def switch_figures(plot, f0, t_stop, n):
+    """Switch-gate duty of each side, drain voltage at turn-on and well-bias ripple over the last n cycles.
+
+    The level is VDD/2 of the supply source. vd_on_v is the magnitude of a side's drain voltage at the instant its
+    own gate crosses VDD/2 rising, the largest over the window and over the two sides.
+    """
+    t, vsup, gp, gn, dp, dn, vbb = vectors(plot, "time", "vsup", "xdut.gp", "xdut.gn", "xdut.dp", "xdut.dn",
+                                           "xdut.vbb")
+    half = float(np.median(vsup)) / 2
+    figs = {"duty_pct_p": 100 * duty(t, gp, half, f0, t_stop, n),
+            "duty_pct_n": 100 * duty(t, gn, half, f0, t_stop, n)}
+    sides = []
+    for side, g, d in (("p", gp, dp), ("n", gn, dn)):
+        _, vd = at_crossings(t, g, half, d, f0, t_stop, n, rising=True)
+        sides.append((side, float(np.max(np.abs(vd)))))
+    side, vd_on = worst(sides, "max")
+    print(f"# vd_on_v is side {side}")
+    figs["vd_on_v"] = vd_on
+    figs["vbb_ripple_mv"] = 1e3 * peak_to_peak(t, vbb, f0, t_stop, n)
     return figs
 
 

@@ -117,6 +117,52 @@ def crossing(t, v, level, rising=True, after=None):
     return float(c[0])
 
 
+def window(t, f0, t_stop, ncycles):
+    """Start and end of the ncycles whole cycles of f0 that end at t_stop; fails outside the run."""
+    t = np.asarray(t, dtype=float)
+    if ncycles < 1 or f0 <= 0:
+        raise MeasureError("need at least one cycle and a positive frequency")
+    t_start = t_stop - ncycles / f0
+    if t.size < 2 or t_start < t[0] - 1e-18 or t_stop > t[-1] + 1e-18:
+        raise MeasureError(f"window {t_start:.4g}..{t_stop:.4g} s is outside the run {t[0]:.4g}..{t[-1]:.4g} s")
+    return t_start, t_stop
+
+
+def duty(t, v, level, f0, t_stop, ncycles):
+    """Fraction of the ncycles whole cycles ending at t_stop that v spends above level (crossings interpolated)."""
+    t0, t1 = window(t, f0, t_stop, ncycles)
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = np.concatenate((crossings(t, v, level, True), crossings(t, v, level, False)))
+    edges = np.sort(edges[(edges > t0) & (edges < t1)])
+    if edges.size < 2 * ncycles - 2:          # a window's ends may fall on crossings
+        raise MeasureError(f"{edges.size} crossings of {level:g} in {ncycles} cycles: the signal does not switch")
+    bounds = np.concatenate(([t0], edges, [t1]))
+    mids = 0.5 * (bounds[:-1] + bounds[1:])
+    high = np.interp(mids, t, v) > level
+    return float(np.sum(np.diff(bounds)[high]) / (t1 - t0))
+
+
+def at_crossings(t, v_ref, level, v, f0, t_stop, ncycles, rising=True):
+    """Values of v at each crossing of level by v_ref inside the window: (crossing times, values of v)."""
+    t0, t1 = window(t, f0, t_stop, ncycles)
+    c = crossings(t, v_ref, level, rising)
+    c = c[(c >= t0) & (c <= t1)]
+    if c.size < ncycles:
+        raise MeasureError(f"{c.size} crossings of {level:g} in {ncycles} cycles: the reference does not switch")
+    return c, np.interp(c, np.asarray(t, dtype=float), np.asarray(v, dtype=float))
+
+
+def peak_to_peak(t, v, f0, t_stop, ncycles):
+    """Largest minus smallest value of v in the window, on the simulator's own points and the window's ends."""
+    t0, t1 = window(t, f0, t_stop, ncycles)
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = v[(t > t0) & (t < t1)]
+    y = np.concatenate((inside, np.interp([t0, t1], t, v)))
+    return float(np.max(y) - np.min(y))
+
+
 def worst(items, sense):
     """Pick the worst of (name, value) pairs: sense 'max' takes the largest value, 'min' the smallest."""
     items = list(items)

@@ -171,7 +171,7 @@ item stands on a row of `signoff/pending`, with its reason.
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
-| pa | pa_ana (buffers, drivers, core, bias, network) with every control high, from the operating point; 160 carrier cycles; figures over the last 30, which must agree with the 30 before | pout_dbm, pae_pct, pdc_mw, pdrv_mw, pin_mw, h2_dbc |
+| pa | pa_ana (buffers, drivers, core, bias, network) with every control high, from the operating point; 160 carrier cycles; figures over the last 30, which must agree with the 30 before | pout_dbm, pae_pct, pdc_mw, pdrv_mw, pin_mw, h2_dbc, duty_pct_p, duty_pct_n, vd_on_v, vbb_ripple_mv |
 | burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises, 600 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable | wake_ns, pout_dbm, ready_ns, reen_ready_ns, vdd_max_v, hv_vgd_max_v, hv_vds_max_v, lv_vmax_v |
 | pdn | pa_top with the sequencer as sg13g2 cells on transistors, EN low; windows with carrier on/off and REFCLK running/stopped | idd_ua (worst window), idd_wN_ua |
 | bufloop | one pa_buf at its operating point, self-bias loop broken by a Middlebrook probe (.ac) | pm_deg |
