@@ -8,7 +8,8 @@
 *
 * Leaf port orders (xschem schematics in design/):
 *   pa_buf    VDD VSS IN OUT EN          pa_drv    VDD VSS IN OUT EN PON
-*   pa_core   VSS GP GN DP DN VCG        pa_cgbias VDD VSS VCG BIAS_ON FC
+*   pa_core   VDD VSS GP GN DP DN VCG VBB    pa_cgbias VDD VSS VCG VBB BIAS_ON FC
+*   (pa_core's VDD ties the deep n-well ring around the CG p-well; VBB is that well's bias from pa_cgbias)
 *   pa_outnet VDD VSS DP DN RFO
 * Coils are lumped models (design/coil.spice, which the sign-off configuration gives with pa_outnet); a deck
 * sets .param coil_kdc (1 for power, 0.4 for stress).
@@ -35,8 +36,8 @@ Xdrvp VDDD VSS bp gp drv_en_a buf_en_a pa_drv
 * negative side
 Xbufn VDDD VSS RFIN bn buf_en_a pa_buf
 Xdrvn VDDD VSS bn gn drv_en_a buf_en_a pa_drv
-Xcore VSS gp gn dp dn vcg pa_core
-Xbias VDD VSS vcg bias_on_a fc_a pa_cgbias
+Xcore VDD VSS gp gn dp dn vcg vbb pa_core
+Xbias VDD VSS vcg vbb bias_on_a fc_a pa_cgbias
 Xnet VDD VSS dp dn RFO pa_outnet
 .ends pa_ana
 
