@@ -374,7 +374,7 @@ m=12
 spiceprefix=X}
 C {lab_pin.sym} 4700 270 0 0 {name=l89 lab=VBB}
 C {lab_pin.sym} 4700 330 0 0 {name=l90 lab=VSS}
-T {CDB: 12 x 75 um x 75 um, 91 to 101 pF: pa bench (ff_hot, 3 k source) ripple 26 / 13 / 8 mV at 40 / 80 / 140 pF; the p-well to deep n-well junction adds more, not simulated} 4740 260 0 0 0.2 0.2 {}
+T {CDB: 12 x 75 um x 75 um, 91 to 101 pF: pa bench (ff_hot, 3 k source) ripple 26 / 13 / 8 mV at 40 / 80 / 140 pF; pa with this cell 4.9 (tt) to 12.3 mV (ff_cold); the p-well to deep n-well junction adds more C, not simulated} 4740 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 6100 300 0 0 {name=CWB
 model=cparasitic
 C=200f
