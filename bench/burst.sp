@@ -56,5 +56,6 @@ write burst.raw
 echo "f0 2.4e9" > burst.par
 echo "rload 50" >> burst.par
 echo "final_window 100e-9" >> burst.par
+echo "duty_cycles 10" >> burst.par
 .endc
 .end

@@ -155,7 +155,11 @@ def burst_plot(ready_low_between=True):
         ready = np.where((t > 645e-9) & (t < 650e-9), vdd, ready)
     amp = np.clip((t - 200e-9) / 40e-9, 0, 1) * (t < 625e-9)     # the drains stop 5 ns after EN falls
     rfo = amp * np.sin(2 * math.pi * F0 * t)
+    phase = (t * F0) % 1.0                                        # switch gates: 45 % and 52 % duty, unequal
+    gp = np.where(phase < 0.45, vdd, 0.0)
+    gn = np.where((phase >= 0.40) & (phase < 0.92), vdd, 0.0)
     return plot_of({"time": t, "rfo": rfo, "en": en, "ready": ready, "vdd_int": np.full_like(t, vdd),
+                    "xdut.gp": gp, "xdut.gn": gn,
                     "vsup": np.full_like(t, vdd), "n1": 3.0 * amp, "n2": np.full_like(t, 1.0)})
 
 
@@ -163,13 +167,19 @@ DEVS = [("xcg", "sg13_hv_nmos", {"d": "n1", "g": "n2", "s": "0", "b": "0"}),
         ("xsw", "sg13_lv_nmos", {"d": "n2", "g": "n2", "s": "0", "b": "0"})]
 
 
+BURST_PAR = {"f0": F0, "rload": 50.0, "final_window": 100e-9, "duty_cycles": 10}
+
+
 def test_burst_wake_and_power():
-    figs = post.burst_figures(burst_plot(), {"f0": F0, "rload": 50.0, "final_window": 100e-9}, DEVS)
+    figs = post.burst_figures(burst_plot(), BURST_PAR, DEVS)
     # within 1 dB once the amplitude reaches 10**(-1/20): 200 + 0.891 * 40 = 235.6 ns, i.e. 215.6 ns after EN
     assert figs["wake_ns"] == pytest.approx(215.6, abs=1.0)      # one carrier cycle is 0.42 ns
     assert figs["pout_dbm"] == pytest.approx(10.0, abs=0.02)
     assert figs["ready_ns"] == pytest.approx(180.0, abs=0.2)
     assert figs["reen_ready_ns"] == pytest.approx(200.0, abs=0.2)
+    assert figs["ready_margin_ns"] == pytest.approx(180.0 - 215.6, abs=1.0)
+    assert figs["duty_ready_pct_p"] == pytest.approx(45.0, abs=0.5)
+    assert figs["duty_ready_pct_n"] == pytest.approx(52.0, abs=0.5)
     assert figs["hv_vds_max_v"] == pytest.approx(3.0, abs=1e-3)
     assert figs["hv_vgd_max_v"] == pytest.approx(2.0, abs=1e-3)
     assert figs["lv_vmax_v"] == pytest.approx(1.0, abs=1e-3)
@@ -177,4 +187,4 @@ def test_burst_wake_and_power():
 
 def test_burst_ready_during_glitch_fails():
     with pytest.raises(post.BenchError, match="READY rose"):
-        post.burst_figures(burst_plot(False), {"f0": F0, "rload": 50.0, "final_window": 100e-9}, DEVS)
+        post.burst_figures(burst_plot(False), BURST_PAR, DEVS)

@@ -42,8 +42,8 @@ def with_vector(plot, name, fn):
 
 
 def burst_case():
-    from test_post import DEVS, F0, burst_plot
-    return burst_plot(), {"f0": F0, "rload": 50.0, "final_window": 100e-9}, DEVS
+    from test_post import BURST_PAR, DEVS, burst_plot
+    return burst_plot(), BURST_PAR, DEVS
 
 
 def test_burst_power_moving_in_the_final_window_fails():

@@ -123,10 +123,12 @@ def burst_figures(plot, par, devices):
 
     EN's edges are read from its waveform: the first rise is the wake-up's reference, the first fall after it
     ends the first enable, whose last `final_window` seconds give the final power (it must be flat within
-    0.1 dB); the last rise is the re-enable, after which READY must rise again.
+    0.1 dB); the last rise is the re-enable, after which READY must rise again. The switch gates' duty is taken
+    over the `duty_cycles` carrier cycles from READY.
     """
-    f0, rl, t_fin = need(par, "f0", "rload", "final_window")
-    t, rfo, en, ready, vddi, vsup = vectors(plot, "time", "rfo", "en", "ready", "vdd_int", "vsup")
+    f0, rl, t_fin, n_duty = need(par, "f0", "rload", "final_window", "duty_cycles")
+    t, rfo, en, ready, vddi, vsup, gp, gn = vectors(plot, "time", "rfo", "en", "ready", "vdd_int", "vsup",
+                                                    "xdut.gp", "xdut.gn")
     vdd = float(np.median(vsup))
     t_rise = crossing(t, en, vdd / 2, rising=True)
     t_off = crossing(t, en, vdd / 2, rising=False, after=t_rise)
@@ -150,6 +152,10 @@ def burst_figures(plot, par, devices):
     t_re = crossings(t, en, vdd / 2, rising=True)[-1]
     if t_re <= t_off:
         raise BenchError("EN never rises again after the first enable")
+    figs["ready_margin_ns"] = figs["ready_ns"] - figs["wake_ns"]
+    t_duty = t_ready + int(n_duty) / f0
+    figs["duty_ready_pct_p"] = 100 * duty(t, gp, vdd / 2, f0, t_duty, int(n_duty))
+    figs["duty_ready_pct_n"] = 100 * duty(t, gn, vdd / 2, f0, t_duty, int(n_duty))
     figs["reen_ready_ns"] = (crossing(t, ready, vdd / 2, rising=True, after=t_re) - t_re) * 1e9
     # READY must stay low from EN's fall to the re-enable (glitch and ring-down included)
     sel = (t > t_off + 2e-9) & (t < t_re)
