@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 module pa_seq #(
     parameter int unsigned MIN_FAST = 4,   // shortest window that covers VCG and buffer start-up (4 x 31.25 ns)
-    parameter int unsigned N_SLOW   = 8    // wait for counts under MIN_FAST: 250 ns covers the divider alone
-                                           // (VCG to 1 % in 235 ns at ss_cold) and the buffer's start-up
+    parameter int unsigned N_SLOW   = 48   // wait for counts under MIN_FAST: 1.5 us covers the slow dividers alone
+                                           // (VBB's slow path has a 330 ns time constant; 2 % takes 1.3 us)
 ) (
     input  logic       en,       // asynchronous enable; low = power-down and reset
     input  logic       refclk,   // 32 MHz reference
