@@ -18,8 +18,8 @@ rinn srcn rfin 50
 * REFCLK running
 vck cks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
 rck cks refclk 50
-* EN: one burst through READY (about 240 ns), then low
-ven ens 0 pwl(0 0 10n 0 11n {vdd} 270n {vdd} 271n 0)
+* EN: one burst through READY (about 270 ns), then low
+ven ens 0 pwl(0 0 10n 0 11n {vdd} 300n {vdd} 301n 0)
 ren ens en 50
 vw2 w2s 0 {vdd}
 rw2 w2s w2 50
@@ -32,7 +32,7 @@ xcrdy ready 0 cparasitic c=50f
 * rshunt and reltol as in bench pdn
 .options method=gear reltol=1e-3 rshunt=1e12 klu
 * the 100 ps step bound is for average currents only (the carrier's own edges set the steps while it runs)
-.tran 100p 633.5n
+.tran 100p 663.5n
 .control
 set num_threads=1
 save v(vsup) i(vsup) v(ready)
@@ -40,8 +40,8 @@ run
 write pdnburst.raw v(vsup) i(vsup) v(ready)
 echo "fref 32e6" > pdnburst.par
 echo "burst_on 10e-9" >> pdnburst.par
-echo "burst_off 270e-9" >> pdnburst.par
+echo "burst_off 300e-9" >> pdnburst.par
 * WINDOW: two REFCLK cycles, 300 ns after EN fell
-echo "w1_end 633.5e-9" >> pdnburst.par
+echo "w1_end 663.5e-9" >> pdnburst.par
 .endc
 .end

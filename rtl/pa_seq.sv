@@ -1,4 +1,4 @@
-// pa_seq: wake-up sequencer of the eurburst-classe-pa macro (OFF, FAST for WCNT cycles, RUN, READY a cycle later).
+// pa_seq: wake-up sequencer of the eurburst-classe-pa macro (OFF, FAST for WCNT cycles, RUN, READY two cycles later).
 `timescale 1ns / 1ps
 module pa_seq #(
     parameter int unsigned MIN_FAST = 4,   // shortest window that covers VCG and buffer start-up (4 x 31.25 ns)
@@ -30,6 +30,7 @@ module pa_seq #(
     logic [CW-1:0] cnt;
     logic [2:0]    w_q;      // WCNT captured at FAST's start
     logic          started;  // FAST or RUN
+    logic          run_q;    // RUN's first cycle done
 
     logic [CW-1:0] n_run;
     assign n_run = (w_q >= MIN_FAST) ? CW'(w_q) : CW'(N_SLOW);
@@ -43,6 +44,7 @@ module pa_seq #(
             buf_en  <= 1'b0;
             fc      <= 1'b0;
             drv_en  <= 1'b0;
+            run_q   <= 1'b0;
             ready   <= 1'b0;
         end else if (!started) begin
             if (awake) begin                       // enter FAST
@@ -61,6 +63,7 @@ module pa_seq #(
                 drv_en <= 1'b1;
             end
         end else begin
-            ready <= 1'b1;                         // one cycle after drv_en: the duty loop and the drains settle
+            // two cycles after drv_en: the last stage's soft-started rail takes 30 to 60 ns at ss_cold
+            {ready, run_q} <= {run_q, 1'b1};
         end
 endmodule
