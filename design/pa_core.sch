@@ -76,42 +76,5 @@ T {(R20). tt, 8.6 mm CG, first-cut network: PAE 29.6 / 30.2 / 29.9 % and gate 0.
 T {ss_hot (worst corner), 6.7 mm CG: 27.3 % at 1.2 mm, 25.9 % at 0.8 mm; 1.6 mm 25.8 % (26.2 % at 1.2 mm, same network). The last stage of the driver} 60 282 0 0 0.17 0.17 {}
 T {is to be scaled to 1.5 / 1.8 / 2.1 pC an edge (ss_hot / tt / ff_hot): its present edges on this gate are 70 to 110 ps (10-90 %), and 45 % duty} 60 298 0 0 0.17 0.17 {}
 T {on such edges loses 1.7 dB at ss_hot (notes/pa_core-duty-and-edges.md).} 60 314 0 0 0.17 0.17 {}
-C {sg13g2_pr/cap_cpara.sym} -200 100 0 0 {name=CP1
-model=cparasitic
-C=50f
-spiceprefix=X}
-C {lab_pin.sym} -200 70 0 0 {name=l17 lab=DP}
-C {lab_pin.sym} -200 130 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -140 100 0 0 {name=CP2
-model=cparasitic
-C=50f
-spiceprefix=X}
-C {lab_pin.sym} -140 70 0 0 {name=l19 lab=DN}
-C {lab_pin.sym} -140 130 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=CP3
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {lab_pin.sym} -200 270 0 0 {name=l21 lab=SP}
-C {lab_pin.sym} -200 330 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -140 300 0 0 {name=CP4
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {lab_pin.sym} -140 270 0 0 {name=l23 lab=SN}
-C {lab_pin.sym} -140 330 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 480 0 0 {name=CP5
-model=cparasitic
-C=30f
-spiceprefix=X}
-C {lab_pin.sym} -200 450 0 0 {name=l25 lab=GP}
-C {lab_pin.sym} -200 510 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -140 480 0 0 {name=CP6
-model=cparasitic
-C=30f
-spiceprefix=X}
-C {lab_pin.sym} -140 450 0 0 {name=l27 lab=GN}
-C {lab_pin.sym} -140 510 0 0 {name=l28 lab=VSS}
-T {Estimated wire loads (kit cparasitic): DP/DN 50 fF = ~300 um of wide top-metal drain bus to the outnet} -420 560 0 0 0.17 0.17 {}
-T {at ~0.15 fF/um; SP/SN 20 fF = short strap between stacked CS and CG arrays; GP/GN 30 fF = ~200 um gate bus} -420 576 0 0 0.17 0.17 {}
-T {from the last driver stage. Device junctions come from w, ng in the kit subcircuit (as=0 path).} -420 592 0 0 0.17 0.17 {}
+T {No wire loads here: the drawn core (layout/draw.tcl) is extracted; the drain and gate buses to the outnet and the} -420 560 0 0 0.17 0.17 {}
+T {drivers are pa_ana wiring, estimated in design/pa_top.spice. Device junctions come from w, ng in the kit subcircuit.} -420 576 0 0 0.17 0.17 {}
