@@ -3,6 +3,7 @@
 #   make test     what CI runs: the measurement scripts' tests, then `signoff run` on each configuration, whole
 #   make build    xschem netlists of the leaf cells, the sequencer for d_cosim and as sg13g2 cells
 #   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
+#   make layout   pa_core and pa_cgbias drawn by Magic (layout/draw.tcl) into build/layout/; layout-png: doc/ PNGs
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -13,7 +14,7 @@ STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff wcnt0 clean
+.PHONY: all build test pytest signoff wcnt0 layout layout-png clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -42,8 +43,24 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/pa_core.gds build/layout/pa_cgbias.gds
+
+layout: $(LAYOUTS)
+
+# Magic leaves EXTBlock out of its GDS: layout/extblock.py adds it over each rppd
+$(LAYOUTS) &: layout/draw.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -E '^(CENTROID|SIZE|MAGIC DRC [a-z_]+: [0-9]+$$)' build/layout.log
+	$${PYTHON_EXE:-python3} layout/extblock.py $(LAYOUTS)
+
+layout-png: $(LAYOUTS) layout/png.py
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/pa_core.gds doc/pa_core_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/pa_cgbias.gds doc/pa_cgbias_layout.png
 
 wcnt0: build
 	signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0

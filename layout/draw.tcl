@@ -1,0 +1,537 @@
+# Draws pa_core, then pa_cgbias, into build/layout/ (GDS and .mag); run by `make layout`.
+
+# ---- SIZES: edit a number, run make layout ----
+# pa_core: M1/M2 CS sg13_lv_nmos L 0.13, M3/M4 CG sg13_hv_nmos L 0.45 (instances of cg_ng fingers)
+set cs_w     5.0     ;# CS finger width, um
+set cs_ng    240     ;# CS fingers a side
+set cs_unit  30      ;# CS fingers in one diffusion
+set cg_w     3.0     ;# CG finger width, um
+set cg_ng    32      ;# CG fingers in one instance (96 um)
+set cg_n     125     ;# CG instances a side
+set cols     4       ;# device columns a side, even: ABBA ABBA across the array
+# pa_cgbias: its device, resistor and decap lists (section pa_cgbias)
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+set errors 0
+
+# ---- DRAWING PRIMITIVES ----
+proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc r {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2 idx} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    port make $idx
+}
+proc newcell {name} {
+    cellname create $name
+    load $name
+}
+# via stack from metal lo to metal hi over one area (vias are drawn with their enclosure, as Magic's types are)
+proc stack {lo hi x1 y1 x2 y2} {
+    set via {- via1 via2 via3 via4}
+    for {set m $lo} {$m < $hi} {incr m} {
+        r m$m $x1 $y1 $x2 $y2
+        r [lindex $via $m] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    }
+    r m$hi $x1 $y1 $x2 $y2
+}
+
+# ---- FINGER UNIT ----
+# One diffusion of nf fingers (source, drain, source ... from the left), a contacted poly strap on the top (side t),
+# the bottom (side b) or both, metal1 on every source and drain, metal2 straps for source (S) and
+# drain (D). A dummy gets no straps: its metal1 joins gate, source, drain and the tap below (or above).
+set kind(lv) {L 0.13 diff ndiff fet nfet dc ndc tap psd tapc psc}
+set kind(hv) {L 0.45 diff hvndiff fet hvnfet dc hvndc tap hvpsd tapc hvpsc}
+set kind(lvp) {L 0.13 diff pdiff fet pfet dc pdc tap nsd tapc nsc}
+set kind(hvp) {L 0.45 diff hvpdiff fet hvpfet dc hvpdc tap hvnsd tapc hvnsc}
+proc unit_len {k nf} { upvar #0 kind kind; array set p $kind($k); return [expr {($nf + 1) * 0.38 + $nf * $p(L)}] }
+proc unit {k x y w nf sides dummy {tapgap 0.55}} {
+    upvar #0 kind kind
+    array set p $kind($k)
+    set len [unit_len $k $nf]
+    r $p(diff) $x $y [expr {$x + $len}] [expr {$y + $w}]
+    set y1 $y; set y2 [expr {$y + $w}]
+    if {[string match *b* $sides]} { set y1 [expr {$y - 0.65}] }
+    if {[string match *t* $sides]} { set y2 [expr {$y + $w + 0.65}] }
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x + 0.38 + $i * (0.38 + $p(L))}]
+        r poly $gx [expr {$y1 == $y ? $y - 0.18 : $y1}] [expr {$gx + $p(L)}] [expr {$y2 == $y + $w ? $y + $w + 0.18 : $y2}]
+        r $p(fet) $gx $y [expr {$gx + $p(L)}] [expr {$y + $w}]
+    }
+    set gx1 [expr {$x + 0.38}]; set gx2 [expr {$x + $len - 0.38}]
+    if {$gx2 - $gx1 < 0.30} { set gx1 [expr {($gx1 + $gx2) / 2.0 - 0.15}]; set gx2 [expr {$gx1 + 0.30}] }
+    foreach s {b t} yy [list [expr {$y - 0.65}] [expr {$y + $w + 0.25}]] {
+        if {![string match *$s* $sides]} continue
+        r poly $gx1 $yy $gx2 [expr {$yy + 0.40}]
+        r pc [expr {$gx1 + 0.07}] [expr {$yy + 0.12}] [expr {$gx2 - 0.07}] [expr {$yy + 0.28}]
+        r m1 [expr {$x + 0.06}] [expr {$yy + 0.02}] [expr {$x + $len - 0.06}] [expr {$yy + 0.38}]
+    }
+    set h [expr {($w - 0.60) / 2.0}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x + 0.11 + $j * (0.38 + $p(L))}]
+        r $p(dc) $cx [expr {$y + 0.07}] [expr {$cx + 0.16}] [expr {$y + $w - 0.07}]
+        if {$dummy ne "0"} {
+            set lo [expr {$dummy eq "up" ? $y + 0.02 : $y - $tapgap - 0.33}]
+            set hi [expr {$dummy eq "up" ? $y + $w + $tapgap + 0.33 : $y + $w - 0.02}]
+            if {[string match *b* $sides]} { set lo [expr {min($lo, $y - 0.63)}] }
+            if {[string match *t* $sides]} { set hi [expr {max($hi, $y + $w + 0.63)}] }
+            r m1 [expr {$cx - 0.05}] $lo [expr {$cx + 0.21}] $hi
+            continue
+        }
+        r m1 [expr {$cx - 0.05}] [expr {$y + 0.02}] [expr {$cx + 0.21}] [expr {$y + $w - 0.02}]
+        # even: source, on the lower strap unless the unit is turned (sides b)
+        set lower [expr {($j % 2 == 0) != ($sides eq "b")}]
+        set sy [expr {$lower ? $y + 0.10 : $y + $w - 0.10 - $h}]
+        r via1 [expr {$cx - 0.02}] [expr {$sy + 0.05}] [expr {$cx + 0.18}] [expr {$sy + $h - 0.05}]
+    }
+    if {$dummy eq "0"} {
+        r m2 $x [expr {$y + 0.10}] [expr {$x + $len}] [expr {$y + 0.10 + $h}]
+        r m2 $x [expr {$y + $w - 0.10 - $h}] [expr {$x + $len}] [expr {$y + $w - 0.10}]
+    }
+}
+# tap strip: diffusion 0.40 tall, one contact row, metal1 from xm1 to xm2
+proc tapstrip {k x1 x2 y xm1 xm2} {
+    upvar #0 kind kind
+    array set p $kind($k)
+    r $p(tap) $x1 $y $x2 [expr {$y + 0.40}]
+    r $p(tapc) [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.28}]
+    r m1 $xm1 [expr {$y + 0.07}] $xm2 [expr {$y + 0.33}]
+}
+
+# ---- COMMON-CENTROID PLAN ----
+# Columns 0 and last are dummies; active columns 1..2*cols run A B B A ... (A = P side, B = N side).
+# Units fill each column from the bottom; a column's extra slots at the top are dummies.
+proc side_of {c ncol} { if {$c == 0 || $c == $ncol - 1} { return D }; return [expr {(($c - 1) % 4) in {0 3} ? "A" : "B"}] }
+proc fill {n per ncol rows} {
+    # per-column counts for one side: base in every column, the remainder to mirrored column pairs from outside in
+    set base [expr {$n / $per}]; set extra [expr {$n % $per}]
+    set cols {}
+    for {set c 1} {$c < $ncol - 1} {incr c} { if {[side_of $c $ncol] eq "A"} { lappend cols $c } }
+    set order {}
+    for {set i 0} {$i < [llength $cols] / 2} {incr i} { lappend order [lindex $cols $i] [lindex $cols end-$i] }
+    foreach c $cols { set cnt($c) $base }
+    foreach c [lrange $order 0 [expr {$extra - 1}]] { incr cnt($c) }
+    # each B column beside an A column gets its count (A B B A: 1-2, 4-3)
+    foreach c $cols { set cnt([expr {($c - 1) % 4 == 0 ? $c + 1 : $c - 1}]) $cnt($c) }
+    for {set c 0} {$c < $ncol} {incr c} {
+        if {![info exists cnt($c)]} { set cnt($c) 0 }
+        if {$cnt($c) > $rows} { error "column $c needs $cnt($c) slots of $rows" }
+    }
+    return [array get cnt]
+}
+proc centroid {name slots} {
+    # slots: list of {side x y}; prints A against B centroid offset
+    foreach s {A B} { set n($s) 0; set sx($s) 0.0; set sy($s) 0.0 }
+    foreach t $slots {
+        lassign $t s x y
+        if {$s eq "D"} continue
+        incr n($s); set sx($s) [expr {$sx($s) + $x}]; set sy($s) [expr {$sy($s) + $y}]
+    }
+    puts [format "CENTROID %s: A %d units, B %d units, offset dx %.3f um dy %.3f um" $name $n(A) $n(B) \
+        [expr {$sx(A) / $n(A) - $sx(B) / $n(B)}] [expr {$sy(A) / $n(A) - $sy(B) / $n(B)}]]
+}
+
+# ---- pa_core ----
+proc pa_core {} {
+    foreach v {cs_w cs_ng cs_unit cg_w cg_ng cg_n cols} { upvar #0 $v $v }
+    if {$cols % 2} { error "cols must be even (ABBA)" }
+    if {$cs_ng % $cs_unit} { error "cs_ng ($cs_ng) is no multiple of cs_unit ($cs_unit)" }
+    newcell pa_core
+    set ncol [expr {2 * $cols + 2}]
+    set lcg [unit_len hv $cg_ng]; set lcs [unit_len lv $cs_unit]
+    set pitch [g [expr {max($lcg, $lcs) + 1.56}]]
+    set mid [g [expr {$pitch / 2.0}]]
+    if {$mid - 0.75 < 3.0} { error "column too narrow" }
+    # column-relative x: left part (drain above, VSS below), gate gap, right part (SP/SN)
+    set xl1 1.0; set xl2 [expr {$mid - 0.75}]; set xg1 [expr {$mid - 0.25}]; set xg2 [expr {$mid + 0.35}]
+    set xr1 [expr {$mid + 0.85}]; set xr2 [expr {$pitch - 1.0}]
+    set xL 0.0; set xR [expr {$ncol * $pitch}]
+    # rows
+    set cs_units [expr {$cs_ng / $cs_unit}]
+    set rcs [expr {($cs_units + $cols - 1) / $cols}]
+    set rcg [expr {($cg_n + $cols - 1) / $cols}]
+    set rcg [expr {$rcg + $rcg % 2}]
+    array set ncs [fill $cs_units $cols $ncol $rcs]
+    array set ncg [fill $cg_n $cols $ncol $rcg]
+
+    # y plan, bottom up: GN bus, GP bus (TopMetal1), VSS band, CS rows, SP and SN lines, ring, CG row pairs, ring, DP and DN buses (TopMetal2)
+    set ygn 0.0; set ygp 6.64; set yvss 13.5
+    set ycs [expr {$yvss + 5.0}]
+    set cspitch [expr {$cs_w + 2.30}]
+    set ycs_top [expr {$ycs + $rcs * $cspitch}]
+    set ysp [expr {$ycs_top + 0.9}]; set ysn [expr {$ysp + 3.0}]
+    set yring1 [expr {$ysn + 2.5 + 2.0}]
+    set ycg [expr {$yring1 + 2.2 + 1.5}]
+    set cgpair [expr {2 * $cg_w + 3.05}]
+    set ycg_top [expr {$ycg + ($rcg / 2) * $cgpair}]
+    set yring2 [expr {$ycg_top + 0.40 + 1.5}]
+    set ydp [expr {$yring2 + 2.2 + 4.0}]; set ydn [expr {$ydp + 20.0 + 6.0}]
+
+    # VSS band (metal1 to metal4) and the CS tap strips, joined at both edges
+    stack 1 4 [expr {$xL - 3.2}] $yvss [expr {$xR + 3.2}] [expr {$yvss + 4.6}]
+    for {set i 0} {$i <= $rcs} {incr i} {
+        tapstrip lv [expr {$xL + 0.3}] [expr {$xR - 0.3}] [expr {$ycs + $i * $cspitch}] [expr {$xL - 3.2}] [expr {$xR + 3.2}]
+    }
+    r m1 [expr {$xL - 3.2}] $yvss [expr {$xL - 1.7}] [expr {$ycs_top + 0.40}]
+    r m1 [expr {$xR + 1.7}] $yvss [expr {$xR + 3.2}] [expr {$ycs_top + 0.40}]
+
+    # SP and SN lines (metal5) join the columns of a side
+    r m5 $xL $ysp $xR [expr {$ysp + 2.5}]
+    r m5 $xL $ysn $xR [expr {$ysn + 2.5}]
+
+    # GP and GN buses
+    r m6 $xL $ygn $xR [expr {$ygn + 5.0}]
+    r m6 $xL $ygp $xR [expr {$ygp + 5.0}]
+
+    set slots_cs {}; set slots_cg {}
+    for {set c 0} {$c < $ncol} {incr c} {
+        set xs [expr {$xL + $c * $pitch}]
+        set side [side_of $c $ncol]
+        # CS rows: gate straps on both sides, VSS on the lower metal2 strap, SP/SN on the upper
+        set ux [expr {$xs + $mid - $lcs / 2.0}]
+        for {set i 0} {$i < $rcs} {incr i} {
+            set y [expr {$ycs + $i * $cspitch + 1.35}]
+            set dummy [expr {$i >= $ncs($c) ? "down" : 0}]
+            unit lv $ux $y $cs_w $cs_unit bt $dummy 0.95
+            lappend slots_cs [list [expr {$dummy eq "0" ? $side : "D"}] [expr {$ux + $lcs / 2.0}] [expr {$y + $cs_w / 2.0}]]
+            if {$dummy ne "0"} continue
+            set h [expr {($cs_w - 0.60) / 2.0}]
+            # VSS: strap to metal3 pad, metal4 column
+            set sy1 [expr {$y + 0.10}]; set sy2 [expr {$sy1 + $h}]
+            r m3 [expr {$xs + $xl1}] $sy1 [expr {$xs + $xl2}] $sy2
+            r via2 [expr {max($ux, $xs + $xl1) + 0.05}] [expr {$sy1 + 0.05}] [expr {$xs + $xl2 - 0.05}] [expr {$sy2 - 0.05}]
+            r via3 [expr {$xs + $xl1 + 0.05}] [expr {$sy1 + 0.05}] [expr {$xs + $xl2 - 0.05}] [expr {$sy2 - 0.05}]
+            # SP/SN: strap to the metal3 and metal4 column
+            set dy1 [expr {$y + $cs_w - 0.10 - $h}]; set dy2 [expr {$dy1 + $h}]
+            r via2 [expr {$xs + $xr1 + 0.05}] [expr {$dy1 + 0.05}] [expr {min($ux + $lcs, $xs + $xr2) - 0.05}] [expr {$dy2 - 0.05}]
+            r via3 [expr {$xs + $xr1 + 0.05}] [expr {$dy1 + 0.05}] [expr {$xs + $xr2 - 0.05}] [expr {$dy2 - 0.05}]
+            # gate straps up to the metal5 gate line
+            foreach gy [list [expr {$y - 0.63}] [expr {$y + $cs_w + 0.27}]] {
+                r via1 [expr {$xs + $xg1 + 0.05}] [expr {$gy + 0.08}] [expr {$xs + $xg2 - 0.05}] [expr {$gy + 0.28}]
+                stack 2 4 [expr {$xs + $xg1}] [expr {$gy - 0.02}] [expr {$xs + $xg2}] [expr {$gy + 0.38}]
+                r via4 [expr {$xs + $xg1 + 0.05}] [expr {$gy + 0.03}] [expr {$xs + $xg2 - 0.05}] [expr {$gy + 0.33}]
+            }
+        }
+        if {$side ne "D"} {
+            # columns: VSS metal4 (left), SP/SN metal3 and metal4 (right, on up through the CG rows), gate metal5
+            r m4 [expr {$xs + $xl1}] [expr {$yvss + 1.0}] [expr {$xs + $xl2}] [expr {$ycs_top - 1.0}]
+            set ytop_sp [expr {$ycg_top - 0.3}]
+            r m3 [expr {$xs + $xr1}] [expr {$ycs + 1.0}] [expr {$xs + $xr2}] $ytop_sp
+            r m4 [expr {$xs + $xr1}] [expr {$ycs + 1.0}] [expr {$xs + $xr2}] $ytop_sp
+            set ybus [expr {$side eq "A" ? $ygp : $ygn}]
+            r m5 [expr {$xs + $mid - 1.5}] $ybus [expr {$xs + $mid + 1.5}] [expr {$ycs_top - 0.1}]
+            # this column's SP/SN to the side's metal5 line
+            set yl [expr {$side eq "A" ? $ysp : $ysn}]
+            r via4 [expr {$xs + $xr1 + 0.05}] [expr {$yl + 0.05}] [expr {$xs + $xr2 - 0.05}] [expr {$yl + 2.45}]
+            r via5 [expr {$xs + $mid - 1.4}] [expr {$ybus + 0.5}] [expr {$xs + $mid + 1.4}] [expr {$ybus + 4.5}]
+        }
+        # CG row pairs: row a gate strap on top, row b (turned) on the bottom; taps below a and above b
+        set ux [expr {$xs + $mid - $lcg / 2.0}]
+        for {set k 0} {$k < $rcg} {incr k} {
+            set yp [expr {$ycg + ($k / 2) * $cgpair}]
+            if {$k % 2 == 0} {
+                set y [expr {$yp + 0.95}]; set sides t; set dmode down
+            } else {
+                set y [expr {$yp + 0.95 + $cg_w + 1.55}]; set sides b; set dmode up
+            }
+            set dummy [expr {$k >= $ncg($c) ? $dmode : 0}]
+            unit hv $ux $y $cg_w $cg_ng $sides $dummy
+            lappend slots_cg [list [expr {$dummy eq "0" ? $side : "D"}] [expr {$ux + $lcg / 2.0}] [expr {$y + $cg_w / 2.0}]]
+            if {$dummy ne "0"} continue
+            set h [expr {($cg_w - 0.60) / 2.0}]
+            set lo1 [expr {$y + 0.10}]; set hi1 [expr {$y + $cg_w - 0.10 - $h}]
+            if {$sides eq "t"} { set sy1 $lo1; set dy1 $hi1 } else { set sy1 $hi1; set dy1 $lo1 }
+            # gate strap to the VCG metal2 line of the pair
+            set gy [expr {$sides eq "t" ? $y + $cg_w + 0.27 : $y - 0.63}]
+            r via1 [expr {$ux + 0.5}] [expr {$gy + 0.08}] [expr {$ux + $lcg - 0.5}] [expr {$gy + 0.28}]
+            # drain: metal2 strap, stacked to metal5, TopVia1 to the TopMetal1 column
+            stack 3 5 [expr {$xs + $xl1}] $dy1 [expr {$xs + $xl2}] [expr {$dy1 + $h}]
+            r via2 [expr {$xs + $xl1 + 0.05}] [expr {$dy1 + 0.05}] [expr {$xs + $xl2 - 0.05}] [expr {$dy1 + $h - 0.05}]
+            set vc [expr {$dy1 + $h / 2.0}]
+            r via5 [expr {$xs + $xl1 + 0.4}] [expr {$vc - 0.31}] [expr {$xs + $xl2 - 0.6}] [expr {$vc + 0.31}]
+            # source: metal2 strap to the SP/SN column
+            r via2 [expr {$xs + $xr1 + 0.05}] [expr {$sy1 + 0.05}] [expr {$xs + $xr2 - 0.05}] [expr {$sy1 + $h - 0.05}]
+            r via3 [expr {$xs + $xr1 + 0.05}] [expr {$sy1 + 0.05}] [expr {$xs + $xr2 - 0.05}] [expr {$sy1 + $h - 0.05}]
+        }
+        if {$side ne "D"} {
+            # TopMetal1 drain column up to its TopMetal2 bus
+            set yb [expr {$side eq "A" ? $ydp : $ydn}]
+            r m6 [expr {$xs + 0.8}] [expr {$ycg + 0.5}] [expr {$xs + $mid - 0.5}] [expr {$yb + 20.0}]
+            r via6 [expr {$xs + 1.3}] [expr {$yb + 1.0}] [expr {$xs + $mid - 1.0}] [expr {$yb + 19.0}]
+        }
+    }
+    centroid CS $slots_cs
+    centroid CG $slots_cg
+
+    # CG taps (VBB), VCG metal2 lines over each pair's gate straps, edge lines
+    for {set p 0} {$p <= $rcg / 2} {incr p} {
+        tapstrip hv [expr {$xL + 0.3}] [expr {$xR - 0.3}] [expr {$ycg + $p * $cgpair}] [expr {$xL - 3.2}] [expr {$xR + 3.2}]
+        if {$p < $rcg / 2} {
+            set gz [expr {$ycg + $p * $cgpair + 0.95 + $cg_w}]
+            r m2 [expr {$xL - 1.2}] [expr {$gz + 0.27}] [expr {$xR + 1.2}] [expr {$gz + 1.28}]
+        }
+    }
+    set ye1 [expr {$ycg}]; set ye2 [expr {$ycg_top + 0.40}]
+    set yexit [expr {$yring2 + 2.2 + 2.0}]
+    foreach {vb1 vb2 vg1 vg2} [list [expr {$xL - 3.2}] [expr {$xL - 1.7}] [expr {$xL - 1.2}] [expr {$xL + 0.3}] \
+                                  [expr {$xR + 1.7}] [expr {$xR + 3.2}] [expr {$xR - 0.3}] [expr {$xR + 1.2}]] {
+        r m1 $vb1 $ye1 $vb2 $ye2
+        r m2 $vb1 $ye1 $vb2 $yexit
+        r via1 [expr {$vb1 + 0.05}] [expr {$ye1 + 0.10}] [expr {$vb2 - 0.05}] [expr {$ye2 - 0.10}]
+        r m2 $vg1 [expr {$ycg + 0.95 + $cg_w}] $vg2 $yexit
+    }
+
+    # isolated p-well: deep n-well, n-well ring with its tap to VDD
+    set rx1 [expr {$xL - 6.2}]; set rx2 [expr {$xR + 6.2}]
+    r dnwell [expr {$rx1 + 1.2}] [expr {$yring1 + 1.2}] [expr {$rx2 - 1.2}] [expr {$yring2 + 1.0}]
+    foreach {a1 b1 a2 b2} [list $rx1 $yring1 $rx2 [expr {$yring1 + 2.2}]  $rx1 $yring2 $rx2 [expr {$yring2 + 2.2}] \
+                               $rx1 $yring1 [expr {$rx1 + 2.2}] [expr {$yring2 + 2.2}] \
+                               [expr {$rx2 - 2.2}] $yring1 $rx2 [expr {$yring2 + 2.2}]] {
+        r nwell $a1 $b1 $a2 $b2
+    }
+    set t1 [expr {$rx1 + 0.8}]; set t2 [expr {$rx2 - 0.8}]; set u1 [expr {$yring1 + 0.8}]; set u2 [expr {$yring2 + 1.4}]
+    foreach {a1 b1 a2 b2} [list $t1 $u1 $t2 [expr {$u1 + 0.6}]  $t1 [expr {$u2 - 0.6}] $t2 $u2 \
+                               $t1 $u1 [expr {$t1 + 0.6}] $u2  [expr {$t2 - 0.6}] $u1 $t2 $u2] {
+        r hvnsd $a1 $b1 $a2 $b2
+        r m1 [expr {$a1 - 0.05}] [expr {$b1 - 0.05}] [expr {$a2 + 0.05}] [expr {$b2 + 0.05}]
+    }
+    foreach {a1 b1 a2 b2} [list [expr {$t1 + 0.12}] [expr {$u1 + 0.12}] [expr {$t2 - 0.12}] [expr {$u1 + 0.48}] \
+                               [expr {$t1 + 0.12}] [expr {$u2 - 0.48}] [expr {$t2 - 0.12}] [expr {$u2 - 0.12}] \
+                               [expr {$t1 + 0.12}] [expr {$u1 + 0.80}] [expr {$t1 + 0.48}] [expr {$u2 - 0.80}] \
+                               [expr {$t2 - 0.48}] [expr {$u1 + 0.80}] [expr {$t2 - 0.12}] [expr {$u2 - 0.80}]] {
+        r hvnsc $a1 $b1 $a2 $b2
+    }
+
+    # DP and DN buses
+    r m7 $xL $ydp $xR [expr {$ydp + 20.0}]
+    r m7 $xL $ydn $xR [expr {$ydn + 20.0}]
+
+    # ports, in the schematic's order
+    pin VDD  m1 $t1 $u1 [expr {$t1 + 0.6}] [expr {$u1 + 0.6}] 1
+    pin VSS  m4 $xL $yvss [expr {$xL + 4.0}] [expr {$yvss + 4.6}] 2
+    pin GP   m6 $xL $ygp [expr {$xL + 5.0}] [expr {$ygp + 5.0}] 3
+    pin GN   m6 $xL $ygn [expr {$xL + 5.0}] [expr {$ygn + 5.0}] 4
+    pin DP   m7 $xL $ydp [expr {$xL + 5.0}] [expr {$ydp + 20.0}] 5
+    pin DN   m7 $xL $ydn [expr {$xL + 5.0}] [expr {$ydn + 20.0}] 6
+    pin VCG  m2 [expr {$xL - 1.2}] [expr {$yexit - 1.0}] [expr {$xL + 0.3}] $yexit 7
+    pin VBB  m2 [expr {$xL - 3.2}] [expr {$yexit - 1.0}] [expr {$xL - 1.7}] $yexit 8
+    puts [format "SIZE pa_core: %.1f x %.1f um, CS %d x %d fingers of %.2f um a side, CG %d x %d fingers of %.2f um a side" \
+        [expr {$rx2 - $rx1}] [expr {$ydn + 20.0}] $cs_units $cs_unit $cs_w $cg_n $cg_ng $cg_w]
+}
+
+# ---- pa_cgbias ----
+# One row of devices over the VCG decap; each terminal rises on a metal3 stub to its net's metal4 track above the row.
+# A block is added by appending to the device list (name kind w nf S D G) or the resistor list (name w l A B).
+set cgb_dev {
+    {MNI1 lv  4.0  2 VSS  BONB  BIAS_ON}
+    {MNN2 lv  4.0  2 VSS  nn1   BIAS_ON}
+    {MNN1 lv  4.0  2 nn1  FCN   FC}
+    {MNI2 lv  0.5  1 VSS  FCE   FCN}
+    {MNF  lv  2.0  1 VSS  nf2   FCE}
+    {MNC  lv  4.0  8 VSS  nc1   BONB}
+    - 
+    {MPI1 lvp 4.0  4 VDD  BONB  BIAS_ON}
+    {MPN1 lvp 4.0  2 VDD  FCN   FC}
+    {MPN2 lvp 4.0  2 VDD  FCN   BIAS_ON}
+    {MPI2 lvp 1.0  1 VDD  FCE   FCN}
+    -
+    {MPS  hvp 10.0 160 VDD ns1  BONB}
+    {MPF  hvp 10.0 120 VDD nf1  FCN}
+    -
+}
+set cgb_res {
+    {RS1 16.0   8.0 ns1 VCG}
+    {RF1 16.0   7.6 nf1 VCG}
+    {RC1 16.0   7.4 VCG nc1}
+    {RS2  1.0 113.5 VCG VSS}
+    {RF2  1.0 111.6 VCG nf2}
+}
+set cgb_nets {VSS VDD BIAS_ON FC BONB FCN FCE nn1 ns1 nf1 nf2 nc1 VCG}   ;# one metal4 track each, bottom up
+set cgb_ports {VDD VSS VCG BIAS_ON FC}                                    ;# the schematic's order
+set cgb_cap {75.0 75.0 3 7}   ;# cap_cmim w, l, rows, columns (21 in parallel)
+
+# metal3 stub from a terminal (metal1 or metal2 at ylo..yhi) up to its net's track
+proc stub {net x1 x2 ylo yhi from} {
+    upvar #0 trk trk span span
+    set yt $trk($net)
+    if {$from eq "m1"} {
+        r via1 [expr {$x1 + 0.05}] [expr {$ylo + 0.08}] [expr {$x2 - 0.05}] [expr {$yhi - 0.08}]
+        r m2 $x1 $ylo $x2 $yhi
+    }
+    r via2 [expr {$x1 + 0.05}] [expr {$ylo + 0.05}] [expr {$x2 - 0.05}] [expr {$yhi - 0.05}]
+    r m3 $x1 $ylo $x2 [expr {$yt + 1.0}]
+    r via3 [expr {$x1 + 0.05}] [expr {$yt + 0.05}] [expr {$x2 - 0.05}] [expr {$yt + 0.95}]
+    lappend span($net) $x1 $x2
+}
+# a device of the row at x, diffusion from y; returns its right end
+proc cgb_device {d x y} {
+    lassign $d name k w nf S D G
+    upvar #0 kind kind
+    array set p $kind($k)
+    set len [unit_len $k $nf]
+    set ws [expr {$len > 20 ? 3.0 : 0.4}]
+    if {$w >= 2.0} {
+        unit $k $x $y $w $nf t 0
+        set h [expr {($w - 0.60) / 2.0}]
+        set sx $x
+        if {$len < 1.4} { set sx [expr {$x - 1.0}]; r m2 $sx [expr {$y + 0.10}] $x [expr {$y + 0.10 + $h}] }
+        stub $S $sx [expr {$sx + $ws}] [expr {$y + 0.10}] [expr {$y + 0.10 + $h}] m2
+        stub $D [expr {$x + $len - $ws}] [expr {$x + $len}] [expr {$y + $w - 0.10 - $h}] [expr {$y + $w - 0.10}] m2
+    } else {
+        # one finger narrower than the straps: source by a metal1 tab below, drain by a metal2 pad on its stripe
+        r $p(diff) $x $y [expr {$x + $len}] [expr {$y + $w}]
+        r poly [expr {$x + 0.38}] [expr {$y - 0.18}] [expr {$x + 0.38 + $p(L)}] [expr {$y + $w + 0.65}]
+        r $p(fet) [expr {$x + 0.38}] $y [expr {$x + 0.38 + $p(L)}] [expr {$y + $w}]
+        set xc [expr {$x + 0.38 + $p(L) / 2.0}]
+        r poly [expr {$xc - 0.15}] [expr {$y + $w + 0.25}] [expr {$xc + 0.15}] [expr {$y + $w + 0.65}]
+        r pc [expr {$xc - 0.08}] [expr {$y + $w + 0.37}] [expr {$xc + 0.08}] [expr {$y + $w + 0.53}]
+        foreach j {0 1} {
+            set cx [expr {$x + 0.11 + $j * (0.38 + $p(L))}]
+            r $p(dc) $cx [expr {$y + 0.07}] [expr {$cx + 0.16}] [expr {$y + $w - 0.07}]
+            r m1 [expr {$cx - 0.05}] [expr {$y + 0.02}] [expr {$cx + 0.21}] [expr {$y + $w - 0.02}]
+        }
+        r m1 [expr {$x + 0.06}] [expr {$y - 0.90}] [expr {$x + 0.32}] [expr {$y + 0.02}]
+        r m1 [expr {$x - 1.0}] [expr {$y - 0.90}] [expr {$x + 0.32}] [expr {$y - 0.50}]
+        stub $S [expr {$x - 1.0}] [expr {$x - 0.6}] [expr {$y - 0.90}] [expr {$y - 0.50}] m1
+        set dx [expr {$x + 0.11 + 0.38 + $p(L)}]
+        stub $D [expr {$dx - 0.07}] [expr {$dx + 0.23}] $y [expr {$y + $w}] m1
+    }
+    # gate: strap metal1 carried past the right end to the stub
+    set gy [expr {$y + $w + 0.27}]
+    r m1 [expr {$x + 0.06}] $gy [expr {$x + $len + 1.0}] [expr {$gy + 0.36}]
+    stub $G [expr {$x + $len + 0.5}] [expr {$x + $len + 0.9}] [expr {$gy - 0.02}] [expr {$gy + 0.38}] m1
+    return [expr {$x + $len + 1.0}]
+}
+# an rppd bar from x along x, width w from y: contacted poly heads, metal1 tabs out to the stubs
+proc cgb_res {rr x y} {
+    lassign $rr name w l A B
+    set ws [expr {$w > 4 ? 3.0 : 0.4}]
+    set hy [expr {min($w, 4.0)}]
+    r pres $x $y [expr {$x + $l}] [expr {$y + $w}]
+    foreach e {0 1} {
+        set ex [expr {$e ? $x + $l : $x}]; set s [expr {$e ? 1 : -1}]
+        set a [expr {$ex + $s * 0.43}]
+        r poly [expr {min($ex, $a)}] $y [expr {max($ex, $a)}] [expr {$y + $w}]
+        set c1 [expr {$ex + $s * 0.20}]; set c2 [expr {$ex + $s * 0.36}]
+        r pc [expr {min($c1, $c2)}] [expr {$y + 0.07}] [expr {max($c1, $c2)}] [expr {$y + $w - 0.07}]
+        set h1 [expr {$ex + $s * 0.15}]; set h2 [expr {$ex + $s * 0.41}]; set m2 [expr {$ex + $s * (0.91 + $ws)}]
+        r m1 [expr {min($h1, $h2)}] [expr {$y + 0.02}] [expr {max($h1, $h2)}] [expr {$y + $w - 0.02}]
+        r m1 [expr {min($h1, $m2)}] [expr {$y + 0.02}] [expr {max($h1, $m2)}] [expr {$y + $hy - 0.02}]
+        set t1 [expr {$ex + $s * 0.91}]; set t2 [expr {$ex + $s * (0.91 + $ws)}]
+        stub [expr {$e ? $B : $A}] [expr {min($t1, $t2)}] [expr {max($t1, $t2)}] [expr {$y + 0.02}] [expr {$y + $hy - 0.02}] m1
+    }
+    return [expr {$x + $l + 0.91 + $ws}]
+}
+
+proc pa_cgbias {} {
+    foreach v {cgb_dev cgb_res cgb_nets cgb_ports cgb_cap trk span} { upvar #0 $v $v }
+    newcell pa_cgbias
+    array unset span
+    lassign $cgb_cap cw cl crows ccols
+    # DECAP: cap_cmim array, bottom plates one metal5 sheet (VSS), top plates by TopVia2 to TopMetal2 rows (VCG)
+    set cp [expr {$cw + 3.0}]
+    set xc2 [expr {2.0 + ($ccols - 1) * $cp + $cw}]; set yc2 [expr {2.0 + ($crows - 1) * ($cl + 3.0) + $cl}]
+    r m5 1.4 1.4 [expr {$xc2 + 0.6}] [expr {$yc2 + 0.6}]
+    for {set i 0} {$i < $crows} {incr i} {
+        set y [expr {2.0 + $i * ($cl + 3.0)}]
+        for {set j 0} {$j < $ccols} {incr j} {
+            set x [expr {2.0 + $j * $cp}]
+            r mimcap $x $y [expr {$x + $cw}] [expr {$y + $cl}]
+            # top plate contact in TopMetal1 strips under 30 um (slot rule), each with TopVia2 to the row's TopMetal2
+            set ns [expr {int(ceil(($cw - 0.4) / 28.0))}]
+            set sw [expr {floor((($cw - 0.4 - ($ns - 1) * 1.7) / $ns) / 0.01) * 0.01}]
+            for {set t 0} {$t < $ns} {incr t} {
+                set sx [expr {$x + 0.2 + $t * ($sw + 1.7)}]
+                r mimcc $sx [expr {$y + 0.2}] [expr {$sx + $sw}] [expr {$y + $cl - 0.2}]
+                r via6 [expr {$sx + 1.0}] [expr {$y + $cl / 2.0 - 9.5}] [expr {$sx + $sw - 1.0}] [expr {$y + $cl / 2.0 + 9.5}]
+            }
+        }
+        r m7 -22.0 [expr {$y + $cl / 2.0 - 10.0}] [expr {$xc2 - 1.5}] [expr {$y + $cl / 2.0 + 10.0}]
+    }
+    # DEVICES: one row above the decap
+    set y [expr {$yc2 + 12.0}]
+    set ytr [expr {$y + 19.0}]
+    set k 0
+    foreach n $cgb_nets { set trk($n) [expr {$ytr + $k * 2.0}]; incr k }
+    set x 4.0; set group {}; set gx $x
+    foreach d $cgb_dev {
+        if {$d eq "-"} {
+            # close a group: its wells and taps
+            set k [lindex $group 0 1]
+            set x1 [expr {$gx - 2.0}]; set x2 [expr {$x + 1.0}]
+            if {$k eq "lvp" || $k eq "hvp"} {
+                set e [expr {$k eq "hvp" ? 0.8 : 0.4}]
+                set hmax 0; foreach g $group { set hmax [expr {max($hmax, [lindex $g 2])}] }
+                r nwell [expr {$x1 - $e}] [expr {$y - 2.0 - $e}] [expr {$x2 + $e}] [expr {$y + $hmax + 0.65 + $e}]
+                tapstrip $k $x1 [expr {$x2 - 0.0}] [expr {$y - 2.0}] [expr {$x1 - 0.0}] $x2
+                r m1 [expr {$x1 + 0.1}] [expr {$y - 2.05}] [expr {$x1 + 1.1}] [expr {$y - 1.55}]
+                stub VDD [expr {$x1 + 0.1}] [expr {$x1 + 1.1}] [expr {$y - 2.05}] [expr {$y - 1.55}] m1
+            } else {
+                tapstrip lv $x1 $x2 [expr {$y - 2.0}] $x1 $x2
+                r m1 [expr {$x1 + 0.1}] [expr {$y - 2.05}] [expr {$x1 + 1.1}] [expr {$y - 1.55}]
+                stub VSS [expr {$x1 + 0.1}] [expr {$x1 + 1.1}] [expr {$y - 2.05}] [expr {$y - 1.55}] m1
+            }
+            set x [expr {$x + ($k eq "hvp" || [lindex $group 0 1] eq "lvp" ? 6.0 : 4.0)}]
+            set group {}; set gx $x
+            continue
+        }
+        if {![llength $group]} { set x [expr {$x + 1.6}]; set gx $x }
+        lappend group $d
+        set x [expr {[cgb_device $d [expr {$x + ([lindex $d 2] < 2.0 ? 1.2 : 0.0)}] $y] + 2.0}]
+    }
+    # resistors, over the substrate (their body terminal is VSS)
+    set x [expr {$x + 4.0}]
+    foreach rr $cgb_res { set x [expr {[cgb_res $rr [expr {$x + 4.5}] $y] + 2.0}] }
+    set xend $x
+    # TRACKS: metal4, each over the extent of its stubs
+    foreach n $cgb_nets {
+        set xs [lsort -real $span($n)]
+        r m4 [expr {[lindex $xs 0] - 0.5}] $trk($n) [expr {[lindex $xs end] + 0.5}] [expr {$trk($n) + 1.0}]
+    }
+    # decap to VSS: metal5 strip up to the VSS track; to VCG: TopMetal2 spine, TopVia2, TopVia1, metal5, via4
+    r m5 1.4 $yc2 4.4 [expr {$trk(VSS) + 1.0}]
+    r via4 1.45 [expr {$trk(VSS) + 0.05}] 4.35 [expr {$trk(VSS) + 0.95}]
+    r m4 1.4 $trk(VSS) 4.4 [expr {$trk(VSS) + 1.0}]
+    set yv $trk(VCG)
+    r m7 -22.0 [expr {2.0 + $cl / 2.0 - 10.0}] -2.0 [expr {$yv + 4.0}]
+    r via6 -21.5 [expr {$yv - 16.0}] -2.5 [expr {$yv + 3.5}]
+    r m6 -22.0 [expr {$yv - 16.5}] -2.0 [expr {$yv + 4.0}]
+    r via5 -21.4 [expr {$yv - 0.4}] -2.6 [expr {$yv + 1.4}]
+    r m5 -21.5 [expr {$yv - 0.5}] -2.5 [expr {$yv + 1.5}]
+    r via4 -21.45 [expr {$yv + 0.05}] -2.55 [expr {$yv + 0.95}]
+    r m4 -21.5 $yv [expr {[lindex [lsort -real $span(VCG)] 0]}] [expr {$yv + 1.0}]
+    # ports, in the schematic's order
+    set i 1
+    foreach n $cgb_ports {
+        set x0 [expr {$n eq "VCG" ? -21.5 : [lindex [lsort -real $span($n)] 0] - 0.5}]
+        pin $n m4 $x0 $trk($n) [expr {$x0 + 1.0}] [expr {$trk($n) + 1.0}] $i
+        incr i
+    }
+    puts [format "SIZE pa_cgbias: %.1f x %.1f um" [expr {max($xend, $xc2) + 22.0}] [expr {$trk(VCG) + 4.0}]]
+}
+
+proc finish {name} {
+    upvar #0 out out errors errors
+    # GDS first: after a DRC run Magic writes resistor implants wrongly
+    gds write $out/$name.gds
+    save $out/$name
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] { incr n [llength $boxes]; puts "MAGIC DRC $name: $why ([llength $boxes]) [lindex $boxes 0]" }
+    puts "MAGIC DRC $name: $n"
+    incr errors $n
+}
+
+pa_core
+finish pa_core
+pa_cgbias
+finish pa_cgbias
+if {$errors} { puts "MAGIC DRC: $errors errors"; exit 1 }
+quit -noprompt
