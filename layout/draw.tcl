@@ -160,7 +160,7 @@ proc pa_core {} {
 
     # y plan, bottom up: GN bus, GP bus (TopMetal1), VSS band, CS rows, SP and SN lines, ring, CG row pairs, ring, DP and DN buses (TopMetal2)
     set ygn 0.0; set ygp 6.64; set yvss 13.5
-    set ycs [expr {$yvss + 5.0}]
+    set ycs [expr {$yvss + 12.6}]
     set cspitch [expr {$cs_w + 2.30}]
     set ycs_top [expr {$ycs + $rcs * $cspitch}]
     set ysp [expr {$ycs_top + 0.9}]; set ysn [expr {$ysp + 3.0}]
@@ -172,7 +172,7 @@ proc pa_core {} {
     set ydp [expr {$yring2 + 2.2 + 4.0}]; set ydn [expr {$ydp + 20.0 + 6.0}]
 
     # VSS band (metal1 to metal4) and the CS tap strips, joined at both edges
-    stack 1 4 [expr {$xL - 3.2}] $yvss [expr {$xR + 3.2}] [expr {$yvss + 4.6}]
+    stack 1 4 [expr {$xL - 3.2}] $yvss [expr {$xR + 3.2}] [expr {$yvss + 12.0}]
     for {set i 0} {$i <= $rcs} {incr i} {
         tapstrip lv [expr {$xL + 0.3}] [expr {$xR - 0.3}] [expr {$ycs + $i * $cspitch}] [expr {$xL - 3.2}] [expr {$xR + 3.2}]
     }
@@ -200,15 +200,15 @@ proc pa_core {} {
             lappend slots_cs [list [expr {$dummy eq "0" ? $side : "D"}] [expr {$ux + $lcs / 2.0}] [expr {$y + $cs_w / 2.0}]]
             if {$dummy ne "0"} continue
             set h [expr {($cs_w - 0.60) / 2.0}]
-            # VSS: strap to metal3 pad, metal4 column
-            set sy1 [expr {$y + 0.10}]; set sy2 [expr {$sy1 + $h}]
-            r m3 [expr {$xs + $xl1}] $sy1 [expr {$xs + $xl2}] $sy2
-            r via2 [expr {max($ux, $xs + $xl1) + 0.05}] [expr {$sy1 + 0.05}] [expr {$xs + $xl2 - 0.05}] [expr {$sy2 - 0.05}]
-            r via3 [expr {$xs + $xl1 + 0.05}] [expr {$sy1 + 0.05}] [expr {$xs + $xl2 - 0.05}] [expr {$sy2 - 0.05}]
-            # SP/SN: strap to the metal3 and metal4 column
-            set dy1 [expr {$y + $cs_w - 0.10 - $h}]; set dy2 [expr {$dy1 + $h}]
-            r via2 [expr {$xs + $xr1 + 0.05}] [expr {$dy1 + 0.05}] [expr {min($ux + $lcs, $xs + $xr2) - 0.05}] [expr {$dy2 - 0.05}]
-            r via3 [expr {$xs + $xr1 + 0.05}] [expr {$dy1 + 0.05}] [expr {$xs + $xr2 - 0.05}] [expr {$dy2 - 0.05}]
+            # VSS and SP/SN: each strap under a metal3 pad as wide as the column, via2 along the whole strap;
+            # VSS pad to the left metal4 column, SP/SN pad to the right one
+            set sy1 [expr {$y + 0.10}]; set sy2 [expr {$sy1 + $h - 0.10}]
+            set dy2 [expr {$y + $cs_w - 0.10}]; set dy1 [expr {$dy2 - $h + 0.10}]
+            foreach {a b x1 x2} [list $sy1 $sy2 $xl1 $xl2  $dy1 $dy2 $xr1 $xr2] {
+                r m3 [expr {$xs + $xl1}] $a [expr {$xs + $xr2}] $b
+                r via2 [expr {$ux + 0.05}] [expr {$a + 0.05}] [expr {$ux + $lcs - 0.05}] [expr {$b - 0.05}]
+                r via3 [expr {$xs + $x1 + 0.05}] [expr {$a + 0.05}] [expr {$xs + $x2 - 0.05}] [expr {$b - 0.05}]
+            }
             # gate straps up to the metal5 gate line
             foreach gy [list [expr {$y - 0.63}] [expr {$y + $cs_w + 0.27}]] {
                 r via1 [expr {$xs + $xg1 + 0.05}] [expr {$gy + 0.08}] [expr {$xs + $xg2 - 0.05}] [expr {$gy + 0.28}]
@@ -217,10 +217,10 @@ proc pa_core {} {
             }
         }
         if {$side ne "D"} {
-            # columns: VSS metal4 (left), SP/SN metal3 and metal4 (right, on up through the CG rows), gate metal5
+            # columns: VSS metal4 (left), SP/SN metal4 (right, on up through the CG rows with metal3), gate metal5
             r m4 [expr {$xs + $xl1}] [expr {$yvss + 1.0}] [expr {$xs + $xl2}] [expr {$ycs_top - 1.0}]
             set ytop_sp [expr {$ycg_top - 0.3}]
-            r m3 [expr {$xs + $xr1}] [expr {$ycs + 1.0}] [expr {$xs + $xr2}] $ytop_sp
+            r m3 [expr {$xs + $xr1}] [expr {$ycs_top + 0.5}] [expr {$xs + $xr2}] $ytop_sp
             r m4 [expr {$xs + $xr1}] [expr {$ycs + 1.0}] [expr {$xs + $xr2}] $ytop_sp
             set ybus [expr {$side eq "A" ? $ygp : $ygn}]
             r m5 [expr {$xs + $mid - 1.5}] $ybus [expr {$xs + $mid + 1.5}] [expr {$ycs_top - 0.1}]
@@ -311,12 +311,14 @@ proc pa_core {} {
     r m7 $xL $ydn $xR [expr {$ydn + 20.0}]
 
     # ports, in the schematic's order
+    # the buses' labels at their middles, where the level above feeds them
+    set xm [expr {($xL + $xR) / 2.0}]
     pin VDD  m1 $t1 $u1 [expr {$t1 + 0.6}] [expr {$u1 + 0.6}] 1
-    pin VSS  m4 $xL $yvss [expr {$xL + 4.0}] [expr {$yvss + 4.6}] 2
-    pin GP   m6 $xL $ygp [expr {$xL + 5.0}] [expr {$ygp + 5.0}] 3
-    pin GN   m6 $xL $ygn [expr {$xL + 5.0}] [expr {$ygn + 5.0}] 4
-    pin DP   m7 $xL $ydp [expr {$xL + 5.0}] [expr {$ydp + 20.0}] 5
-    pin DN   m7 $xL $ydn [expr {$xL + 5.0}] [expr {$ydn + 20.0}] 6
+    pin VSS  m4 [expr {$xm - 2.0}] $yvss [expr {$xm + 2.0}] [expr {$yvss + 12.0}] 2
+    pin GP   m6 [expr {$xm - 2.5}] $ygp [expr {$xm + 2.5}] [expr {$ygp + 5.0}] 3
+    pin GN   m6 [expr {$xm - 2.5}] $ygn [expr {$xm + 2.5}] [expr {$ygn + 5.0}] 4
+    pin DP   m7 [expr {$xm - 2.5}] $ydp [expr {$xm + 2.5}] [expr {$ydp + 20.0}] 5
+    pin DN   m7 [expr {$xm - 2.5}] $ydn [expr {$xm + 2.5}] [expr {$ydn + 20.0}] 6
     pin VCG  m2 [expr {$xL - 1.2}] [expr {$yexit - 1.0}] [expr {$xL + 0.3}] $yexit 7
     pin VBB  m2 [expr {$xL - 3.2}] [expr {$yexit - 1.0}] [expr {$xL - 1.7}] $yexit 8
     puts [format "SIZE pa_core: %.1f x %.1f um, CS %d x %d fingers of %.2f um a side, CG %d x %d fingers of %.2f um a side" \
