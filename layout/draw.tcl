@@ -7,7 +7,7 @@ set cs_ng    240     ;# CS fingers a side
 set cs_unit  30      ;# CS fingers in one diffusion
 set cg_w     3.0     ;# CG finger width, um
 set cg_ng    32      ;# CG fingers in one instance (96 um)
-set cg_n     125     ;# CG instances a side
+set cg_n     78      ;# CG instances a side
 set cols     4       ;# device columns a side, even: ABBA ABBA across the array
 # pa_cgbias: its device, resistor and decap lists (section pa_cgbias)
 
