@@ -28,7 +28,7 @@ vctl ctl 0 {vdd}
 rload rfo 0 50
 xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1
