@@ -60,3 +60,18 @@ def test_burst_ready_inside_the_final_window_fails():
     late = with_vector(plot, "ready", lambda t, v: np.where(t < 560e-9, 0.0, v))
     with pytest.raises(post.BenchError, match="after the final window's start"):
         post.burst_figures(late, par, devs)
+
+
+def test_pa_pin_and_h2_signs():
+    from test_post import F0, PAR, pa_vectors
+    vecs = pa_vectors(0.0)
+    t = vecs["time"]
+    w = 2 * np.pi * F0 * t
+    vecs["rfo"] = np.sin(w) + 0.1 * np.sin(2 * w)                 # h2 20 dB under the fundamental
+    # each source delivers into its pin (ngspice: current into the source's + node reads negative)
+    vecs["rfip"], vecs["i(vinp)"] = 0.25 * np.sin(w), -0.004 * np.sin(w)    # 0.5 mW
+    vecs["rfin"], vecs["i(vinn)"] = -0.25 * np.sin(w), 0.008 * np.sin(w)    # 1.0 mW
+    figs = post.pa_figures(plot_of(vecs), PAR)
+    assert figs["h2_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert figs["pin_mw"] == pytest.approx(1.5, rel=1e-2)
+    assert figs["pae_pct"] == pytest.approx(100 * (10.0 - 1.5) / 52.5, rel=1e-2)

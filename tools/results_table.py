@@ -10,9 +10,12 @@ from pathlib import Path
 START, END = "<!-- results:start -->", "<!-- results:end -->"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 SHOWN = {
-    "pa": ["pout_dbm", "pae_pct", "pdc_mw", "pdrv_mw", "h2_dbc"],
-    "burst": ["wake_ns", "pout_dbm", "ready_ns", "vdd_max_v", "hv_vgd_max_v", "hv_vds_max_v", "lv_vmax_v"],
-    "pdn": ["idd_ua"],
+    "pa": ["pout_dbm", "pae_pct", "pdc_mw", "pdrv_mw", "h2_dbc", "duty_pct_p", "duty_pct_n", "vd_on_v",
+           "vbb_ripple_mv"],
+    "burst": ["wake_ns", "pout_dbm", "ready_ns", "ready_margin_ns", "duty_ready_pct_p", "duty_ready_pct_n",
+              "vdd_max_v", "hv_vgd_max_v", "hv_vds_max_v", "lv_vmax_v"],
+    "pdn": ["idd_ua", "idd_w1_ua", "idd_w2_ua", "idd_w3_ua", "idd_w4_ua", "idd_w5_ua"],
+    "pdnburst": ["idd_ua"],
     "bufloop": ["pm_deg"],
     "bufstart": ["settle_ns", "duty_pct"],
 }

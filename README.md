@@ -10,11 +10,15 @@ Specification (customer's): at least 12 dBm into 50 ohm and 25 % PAE at every co
 within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at most 150 mW at typical. Supply
 1.0 to 1.1 V, -40 to 85 C. The limits are locked in `signoff/classe_pa.limits.toml`.
 
-Status: the whole chain works on transistors at every corner as schematics, sequencer co-simulated: at least
-12.6 dBm into 50 ohm, wake-up in 191 to 230 ns, 1.9 uA off, lv stress at most 1.293 V (ff_cold). Not met yet: PAE
-at ss_hot, ff_hot and ff_cold (20.5 to 22.9 %, limit 25 %). Nothing is drawn yet; the model, the sequencer's
-self-checking bench and flow, and the planted faults are not built. Every open item stands in `signoff/pending`
-with its reason; the last `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
+Status: the whole chain works on transistors at every corner as schematics, sequencer co-simulated. The core's
+common-gate pair sits in an isolated p-well with about 0.45 V of forward body bias; PAE and output power meet the
+specification's rows at every corner on the schematic (the figures below). Not met yet: the switch-gate duty (56
+to 57 %, open loop; the duty loop is not in), zero-voltage turn-on (the drain is at 1.5 to 2.5 V when the switch
+turns on), and the 30 % PAE design target at ss_hot and ff_hot. pa_core is drawn and passes DRC and LVS; the
+drawn pa_cgbias is the first cut's cell, without the well-bias divider, and nothing is yet judged on an extracted
+core. The model, the sequencer's self-checking bench and flow, the crossings and two planted faults are not built.
+Every open item stands in `signoff/pending` with its reason; `signoff run` ends SIGNOFF OPEN, which is not a
+sign-off.
 
 ## Block diagram
 
@@ -39,10 +43,10 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 | VDD, VSS | supply | 1.0 to 1.1 V; the benches feed it through 0.5 nH and 0.1 ohm (one bond wire) |
 | RFIP, RFIN | in | differential carrier, each side 0.5 V peak-to-peak, 30 ps edges, from 50 ohm; AC-coupled inside |
 | EN | in | asynchronous enable, active high; low = power-down and reset of the sequencer |
-| REFCLK | in | 32 MHz reference; may run or stop while EN is low (gated inside before any flop) |
-| WCNT[2:0] | in | fast-charge window in REFCLK cycles; default 4 (125 ns); counts under 4 wait 8 cycles for the slow divider |
+| REFCLK | in | 32 MHz reference; may run or stop, high or low, while EN is low (blocked by a NAND2 on EN, then the kit's clock-gating cell); the sequencer counts its falling edges |
+| WCNT[2:0] | in | fast-charge window in REFCLK cycles; default 4 (125 ns); counts under 4 wait 48 cycles (1.5 us) for the slow dividers |
 | RFO | out | single-ended RF into 50 ohm |
-| READY | out | rises with the driver's start; falls at once when EN falls |
+| READY | out | rises two REFCLK cycles after the drivers start; falls at once when EN falls |
 
 ## Key results
 
@@ -126,28 +130,31 @@ Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by si
 | bufstart | 5 | 0.5 | 2.3 |
 <!-- results:end -->
 
-Charging acceleration, whole-circuit burst at tt (schematic, sequencer co-simulated):
+Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns
+above is that case. With WCNT under 4 the sequencer waits 48 reference cycles (1.5 us) for the slow dividers alone
+(the VBB divider's time constant is 330 ns, `notes/pa_cgbias-slow-path-strength.md`). `make wcnt0` runs that case;
+it was not run on this design (the last record, 327 ns at N_SLOW = 8, belongs to the first cut's core).
 
-| WCNT | wake_ns | ready_ns | run |
+## Layout
+
+| Cell | Drawn by | Checks (configuration) | State |
 |---|---|---|---|
-| 4 (default) | 202.1 | 173.7 | `signoff run signoff/classe_pa.toml` (the table above, burst at tt) |
-| 0 (no acceleration) | 327.1 | 298.8 | `make wcnt0` (`signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0`) |
+| pa_core | `layout/draw.tcl` (Magic, `make layout`): CS and CG pairs in ABBA common-centroid columns with end dummies, the CG pair in one isolated p-well inside a deep n-well ring, drains on TopMetal | `signoff/pa_core.toml`: DRC (the kit's KLayout deck and Magic), LVS, extraction with resistance, the stack's on-resistance row, the planted layout fault | DRC and LVS pass |
+| pa_cgbias | the same script | `signoff/pa_cgbias.toml`: DRC, LVS, the VCG ratio row | draws the first cut's cell: LVS fails against the schematic with the VBB dividers (pending) |
 
-With WCNT = 0 the sequencer waits N_SLOW = 8 reference cycles (250 ns) for the slow divider alone; with the
-default count RUN starts when the 125 ns fast window ends. The divider's settling times behind N_SLOW (to 1 % in
-135 ns at tt, 170 ns at ss_cold without the fast path) come from scratch runs made while sizing pa_cgbias; they
-are written beside its devices and in notes/pa_cgbias-*.md, and no committed bench reproduces them yet.
+![pa_core](doc/pa_core_layout.png)
 
 ## Building and testing
 
-Tools the project needs, all on the machine's image: `signoff` (the project's sign-off command), ngspice 45,
-xschem, Icarus Verilog, Yosys (with read_slang), Python 3 with numpy and pytest, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `.ci/run` installs the Python packages and checks the rest.
+Tools the project needs, all on the machine's image: `signoff` (the project's sign-off command), ngspice 45 (with
+its ivlng code model for d_cosim), xschem, Icarus Verilog, Yosys (with read_slang), Magic, Netgen, KLayout, Python 3
+with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and checks the rest.
 
 - `make`: netlists the leaf schematics, compiles and synthesises the sequencer, then runs the typical
   whole-circuit burst (`signoff sim signoff/classe_pa.toml burst --corner tt`) and prints its figures.
-- `make test`: the test command, what CI runs: the measurement scripts' tests (pytest), then
-  `signoff run signoff/classe_pa.toml`, whole.
+- `make test`: the test command, what CI runs: the measurement scripts' tests (pytest), the layouts, then
+  `signoff run` on each configuration (`classe_pa`, `pa_cgbias`, `pa_core`), whole.
+- `make layout`: pa_core and pa_cgbias drawn by Magic into build/layout/ (GDS is never committed).
 - `make wcnt0`: the burst at tt with WCNT = 0 (a record, not a gate).
 
 `signoff run` ends with its verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
@@ -158,13 +165,14 @@ item stands on a row of `signoff/pending`, with its reason.
 | Folder | What |
 |---|---|
 | `design/` | xschem leaf cells (`pa_buf`, `pa_drv`, `pa_core`, `pa_cgbias`, `pa_outnet`), `coil.spice` and its symbol, `pa_top.spice` (hand-written levels above) |
-| `rtl/` | `pa_seq.sv`, the wake-up sequencer |
+| `rtl/` | `pa_seq.sv`, the wake-up sequencer; `pa_clkgate.sv`, its REFCLK block (the kit's NAND2 and clock-gating cell) |
+| `layout/` | `draw.tcl`, the Magic script that draws pa_core and pa_cgbias; `extblock.py`, `png.py` (the layout plots in doc/) |
 | `flow/` | `synth_seq.tcl`: Yosys synthesis of the sequencer to sg13g2 cells (for the pdn bench) |
-| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `bufloop`, `bufstart` |
-| `tools/` | measurement scripts (raw files, harmonics, envelope and wake time, device stress), the gate-netlist to SPICE generator, the xschem netlister, this table's generator |
-| `tests/` | pytest tests of the scripts; `cases/` inputs the project writes |
+| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnburst`, `bufloop`, `bufstart`; `core_ron`, `cgbias_vcg` for the drawn cells |
+| `tools/` | measurement scripts (raw files, harmonics, duty, envelope and wake time, device stress), the burst's save list, the gate-netlist to SPICE generator, the xschem netlister, this table's generator |
+| `tests/` | pytest tests of the scripts; `cases/` inputs the project writes; `faults/` planted faults (deliberate test bugs applied by signoff to a copy) |
 | `signoff/` | configuration, copy of the locked limits, `pending` |
-| `doc/`, `docs/` | `docs/review.md`: the design review's findings and the runs that close them; `doc/design_review.rst`: cases of the second review |
+| `doc/` | `design_review.rst`: the design review's findings R1 to R24 and the second review's cases, with the runs that close them; the layout plots |
 | `notes/` | one short note per design failure met, with cause and fix |
 
 ## Benches and what they measure
@@ -172,8 +180,9 @@ item stands on a row of `signoff/pending`, with its reason.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | pa | pa_ana (buffers, drivers, core, bias, network) with every control high, from the operating point; 160 carrier cycles; figures over the last 30, which must agree with the 30 before | pout_dbm, pae_pct, pdc_mw, pdrv_mw, pin_mw, h2_dbc, duty_pct_p, duty_pct_n, vd_on_v, vbb_ripple_mv |
-| burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises, 600 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable | wake_ns, pout_dbm, ready_ns, reen_ready_ns, vdd_max_v, hv_vgd_max_v, hv_vds_max_v, lv_vmax_v |
-| pdn | pa_top with the sequencer as sg13g2 cells on transistors, EN low; windows with carrier on/off and REFCLK running/stopped | idd_ua (worst window), idd_wN_ua |
+| burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises just after a REFCLK fall (the worst phase), 600 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable; stress on the simulator's own time points | wake_ns, pout_dbm, ready_ns, ready_margin_ns, duty_ready_pct_p/n, reen_ready_ns, vdd_max_v, hv_vgd_max_v, hv_vds_max_v, lv_vmax_v |
+| pdn | pa_top with the sequencer as sg13g2 cells on transistors, EN low; windows of two REFCLK cycles, 300 ns after the carrier moved: carrier off with REFCLK running, held high, held low; carrier on with REFCLK running, held high | idd_ua (worst window), idd_wN_ua |
+| pdnburst | as pdn, carrier on: a burst through READY, then EN low; one window 300 ns later, REFCLK running | idd_ua |
 | bufloop | one pa_buf at its operating point, self-bias loop broken by a Middlebrook probe (.ac) | pm_deg |
 | bufstart | pa_buf, pa_drv and a switch from EN rising with the carrier on | settle_ns |
 
