@@ -13,9 +13,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/pa_clkgate.sv rtl/pa_seq.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# pa_core's configuration runs apart (make signoff-pa-core): its resistance extraction alone takes about 30 minutes
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/pa_core.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff wcnt0 layout layout-png clean
+.PHONY: all build test pytest signoff signoff-pa-core wcnt0 layout layout-png clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -67,6 +68,9 @@ $(LAYOUTS) &: layout/draw.tcl layout/extblock.py
 layout-png: $(LAYOUTS) layout/png.py
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/pa_core.gds doc/pa_core_layout.png
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/pa_cgbias.gds doc/pa_cgbias_layout.png
+
+signoff-pa-core: build layout
+	signoff run signoff/pa_core.toml
 
 wcnt0: build
 	signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0
