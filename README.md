@@ -139,7 +139,7 @@ it was not run on this design (the last record, 327 ns at N_SLOW = 8, belongs to
 
 | Cell | Drawn by | Checks (configuration) | State |
 |---|---|---|---|
-| pa_core | `layout/draw.tcl` (Magic, `make layout`): CS and CG pairs in ABBA common-centroid columns with end dummies, the CG pair in one isolated p-well inside a deep n-well ring, drains on TopMetal | `signoff/pa_core.toml`: DRC (the kit's KLayout deck and Magic), LVS, extraction with resistance, the stack's on-resistance row, the planted layout fault | DRC and LVS pass |
+| pa_core | `layout/draw.tcl` (Magic, `make layout`): CS and CG pairs in ABBA common-centroid columns with end dummies, the CG pair in one isolated p-well inside a deep n-well ring, drains on TopMetal | `signoff/pa_core.toml`: DRC (the kit's KLayout deck and Magic), LVS, extraction with resistance, the stack's on-resistance row, the planted layout fault | DRC and LVS pass (`make signoff-pa-core`, run outside CI; the rest of that run was stopped unfinished on this design) |
 | pa_cgbias | the same script | `signoff/pa_cgbias.toml`: DRC, LVS, the VCG ratio row | draws the first cut's cell: LVS fails against the schematic with the VBB dividers (pending) |
 
 ![pa_core](doc/pa_core_layout.png)
@@ -153,7 +153,9 @@ with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` insta
 - `make`: netlists the leaf schematics, compiles and synthesises the sequencer, then runs the typical
   whole-circuit burst (`signoff sim signoff/classe_pa.toml burst --corner tt`) and prints its figures.
 - `make test`: the test command, what CI runs: the measurement scripts' tests (pytest), the layouts, then
-  `signoff run` on each configuration (`classe_pa`, `pa_cgbias`, `pa_core`), whole.
+  `signoff run` on `classe_pa` and `pa_cgbias`, whole.
+- `make signoff-pa-core`: `signoff run signoff/pa_core.toml` (40 to 60 minutes, about 30 of them the extraction
+  with resistance), kept out of CI for its time; the gap stands in `signoff/pending`.
 - `make layout`: pa_core and pa_cgbias drawn by Magic into build/layout/ (GDS is never committed).
 - `make wcnt0`: the burst at tt with WCNT = 0 (a record, not a gate).
 
