@@ -104,7 +104,123 @@ State: shown: the signoff run took 20 minutes on 8 cores (burst up to 19 min a c
 Revision 2: R12 to R24
 ======================
 
-@R12_24@
+R12: PAE missed at three corners; the stack turned on at 2.0 to 2.4 V
+----------------------------------------------------------------------
+Answer: the CG pair (``pa_core``) in the kit's isolated p-well with its bulk on VBB = 0.45 VDD (``pa_cgbias``), 7.5 mm
+a side (was 12 mm); the network retuned (L0 1.1 nH, R 24 ohm, Cs 19.6 pF, Lch 0.2 nH). Notes:
+``notes/pa_core-ss-hot-width.md``, ``notes/pa_outnet-zero-voltage-turn-on.md``, ``notes/pa_core-pae-short-of-30.md``.
+
+Shown by: pa at every corner in the README's run: pae_pct and vd_on_v.
+
+State: the locked PAE row is met at every corner on the schematic; the 30 % design target is missed at ss_hot and
+ff_hot, and the drain is still at 1.5 to 2.5 V at turn-on (row vd_on pending): a smaller L0 reaches 0.3 to 0.7 V
+but costs more PAE than it saves. Open.
+
+R13: the switch-gate duty is set open loop
+------------------------------------------
+Answer: a duty loop in ``pa_drv`` (stage 2 current-starved, filter held in OFF and FAST).
+
+Shown by: rows duty_p, duty_n and their mismatch rows (pa).
+
+State: open: the loop is not in this design; the duty is 56 to 57 % at every corner (pending rows).
+
+R14: no series header in the fast path; the chain at ss -40 C and 0.90 V
+-------------------------------------------------------------------------
+Answer: to come with the duty loop's driver.
+
+Shown by: bufstart at ss_cold and 0.90 V (not a row yet).
+
+State: open; the drivers' stages 1 to 5 still sit under the header MPH.
+
+R15: lv stress at ff_cold from the drivers' floating first-stage rail
+---------------------------------------------------------------------
+Answer: the header held on through FAST by PON (buf_en) and a 2 um NAND enable PMOS
+(``notes/pa_drv-reenable-floating-rail.md``).
+
+Shown by: burst lv_vmax_v at ff_hot and ff_cold (README's run).
+
+State: lv_vmax_v 1.29 V at ff_hot, 1.29 V at ff_cold in the README's run (limit 1.3 V, target 1.22 V).
+
+R16: the slow VCG divider was as strong as the fast path
+--------------------------------------------------------
+Answer: the slow top is 598 ohm, a quarter of the fast path's strength; the VBB divider follows the same rule (3 k
+slow, 200 ohm fast); counts under 4 wait 48 REFCLK cycles for the slow dividers
+(``notes/pa_cgbias-slow-path-strength.md``, ``notes/pa_cgbias-vbb-foot-order.md``).
+
+Shown by: burst wake_ns at WCNT 4 at every corner (README's run); the bias cell with the core as load (scratch
+deck, all corners): VCG within 2 % 45 to 75 ns and VBB 56 to 91 ns after BIAS_ON.
+
+State: closed at WCNT 4; the WCNT 0 burst (``make wcnt0``) was not run on this design.
+
+R17: READY before the output; a runt clock edge at EN rising
+------------------------------------------------------------
+Answer: REFCLK blocked by a NAND2 on EN, then the kit's latch clock gate (``rtl/pa_clkgate.sv``): the flops count
+REFCLK's falls, and EN rising with REFCLK high makes no short pulse. READY two cycles after drv_en (one was not
+enough at ss_cold: ``notes/pa_seq-ready-before-output.md``). The burst's EN rises 0.5 ns after a REFCLK fall.
+
+Shown by: burst ready_margin_ns (row ready_after_wake) at every corner; the seq bench's phase sweep is not built.
+
+State: ready_margin_ns 33.3 at tt, 21.7 at ss_hot, 5.01 at ss_cold, 44.5 at ff_hot, 40.7 at ff_cold in the README's run (row ready_after_wake); the sequencer bench's phase sweep is not built.
+
+R18: capacitance-only extraction would hide wiring loss
+-------------------------------------------------------
+Answer: ``signoff/pa_core.toml`` extracts the drawn core with resistance (``parasitics = "rc"``).
+
+Shown by: pa_core's configuration (DRC, LVS, the stack's on-resistance row on the extraction).
+
+State: open: pout and pae in ``signoff/classe_pa.toml`` are still judged on the schematic; the p-well's spreading
+resistance is not added.
+
+R19: measurement tests that could not fail
+------------------------------------------
+Answer: tests with known, unequal answers: bulk pairs in the lv stress and the worst device in both orders
+(``tests/test_stress.py``), power moving in the final window and READY inside it (``tests/test_post_checks.py``),
+pout, Pin and h2 of the pa bench with known values (``tests/test_post.py``); an instance the stress reader does not
+understand (``params:``, spaces around ``=``, an unknown subcircuit) is an error; the burst saves every MOS terminal
+node and no other internal node, without interpolation (``tools/savelist.py``, ``notes/bench-burst-raw-size.md``);
+pdn windows of two REFCLK cycles 300 ns after the carrier moved, REFCLK held high too, and pdnburst from a burst's
+end (``notes/bench-pdn-run-time.md``). Each new test was run against a copy of the script with its slip put in, and
+failed there.
+
+Shown by: ``make pytest``; pdn and pdnburst at ff_hot.
+
+State: closed.
+
+R20: PAE estimate left out the switch gates' charge
+---------------------------------------------------
+Answer: CS and CG widths chosen in pa bench searches with the real driver (the comments beside M1 to M4 in
+``pa_core``): 1.2 mm CS, 7.5 mm CG.
+
+Shown by: pa pae_pct and pdrv_mw at every corner.
+
+State: open against the 30 % target at ss_hot and ff_hot; the driver's last stage is not yet scaled to the gate
+(1.5 to 2.1 pC an edge) and its 70 to 110 ps edges overlap the switch current (``notes/pa_core-duty-and-edges.md``).
+
+R21: the duty loop's filter starts railed
+-----------------------------------------
+State: open with R13 (no loop yet).
+
+R22: the buffer's trip cannot be the actuator
+---------------------------------------------
+State: open with R13 (no loop yet).
+
+R23: VBB ripple through the drain-well capacitance
+--------------------------------------------------
+Answer: VBB decoupled at the well (12 cap_cmim units in ``pa_cgbias``), printed by pa; the well's bulk current is
+-3 to +3 uA averaged over time.
+
+Shown by: pa vbb_ripple_mv at every corner (row vbb_ripple).
+
+State: closed on the schematic (at most about 12 mV, limit 20 mV); the well's spreading resistance is not yet added
+to an extraction.
+
+R24: the clock-gating cell toggles with REFCLK running
+------------------------------------------------------
+Answer: the NAND2 on EN holds the gating cell's clock still while EN is low.
+
+Shown by: pdn at ff_hot, REFCLK running and held high and low (README's run).
+
+State: pdn idd_ua 1.25 uA (worst of five windows) and pdnburst 1.34 uA at ff_hot in the README's run (limit 5 uA, target 3 uA); the first cut read 1.86 uA with REFCLK ANDed into the flops.
 
 Second review: cases that held
 ==============================
