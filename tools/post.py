@@ -48,10 +48,10 @@ def read_par(path):
 
 
 def need(par, *keys):
-    missing = [k for k in keys if k not in par]
+    missing = [key for key in keys if key not in par]
     if missing:
         raise BenchError(f"parameter file lacks {', '.join(missing)}")
-    return [par[k] for k in keys]
+    return [par[key] for key in keys]
 
 
 def one_plot(path):
@@ -63,59 +63,59 @@ def one_plot(path):
 
 def pa_figures(plot, par):
     """Output power, efficiency and supply power over the last `ncycles` whole cycles; fails if not settled."""
-    f0, rl, ncyc, tol_db, tol_p = need(par, "f0", "rload", "ncycles", "settle_db", "settle_pct")
-    t, rfo, vsup, isup, vddi, idrv, vinp, vinn, iinp, iinn = vectors(
+    f0, r_load, n_cycles, tol_db, tol_pct = need(par, "f0", "rload", "ncycles", "settle_db", "settle_pct")
+    t, rfo, vsup, isup, v_drivers, i_drivers, v_in_p, v_in_n, i_in_p, i_in_n = vectors(
         plot, "time", "rfo", "vsup", "i(vsup)", "vdd_int", "i(vidrv)", "rfip", "rfin", "i(vinp)", "i(vinn)")
-    n = int(ncyc)
+    cycles = int(n_cycles)
     t_stop = float(t[-1])          # the windows end with the run
     windows = []
-    for end in (t_stop, t_stop - n / f0):          # the last n cycles, then the n before them
-        h = harmonic_powers_dbm(t, rfo, f0, end, n, rl, nharm=2)
+    for end in (t_stop, t_stop - cycles / f0):          # the last window, then the one before it
+        harmonics = harmonic_powers_dbm(t, rfo, f0, end, cycles, r_load, nharm=2)
         # ngspice gives a source's current flowing into its + node: a supply that delivers power reads negative
-        pdc = -mean_power(t, vsup, isup, f0, end, n)
-        windows.append((h, pdc))
-    (h, pdc), (hp, pdcp) = windows
-    if abs(h[0] - hp[0]) > tol_db or abs(pdc - pdcp) > tol_p / 100 * abs(pdc):
-        raise BenchError(f"not settled: pout {hp[0]:.3f} -> {h[0]:.3f} dBm, pdc {pdcp*1e3:.3f} -> {pdc*1e3:.3f} mW "
-                         f"over successive windows of {n} cycles")
+        pdc = -mean_power(t, vsup, isup, f0, end, cycles)
+        windows.append((harmonics, pdc))
+    (harmonics, pdc), (harmonics_before, pdc_before) = windows
+    if abs(harmonics[0] - harmonics_before[0]) > tol_db or abs(pdc - pdc_before) > tol_pct / 100 * abs(pdc):
+        raise BenchError(f"not settled: pout {harmonics_before[0]:.3f} -> {harmonics[0]:.3f} dBm, "
+                         f"pdc {pdc_before*1e3:.3f} -> {pdc*1e3:.3f} mW over successive windows of {cycles} cycles")
     # buffers and drivers: the ammeter vidrv (0 V, + node on vdd_int) feeds their VDDD port
-    pdrv = mean_power(t, vddi, idrv, f0, t_stop, n)
+    pdrv = mean_power(t, v_drivers, i_drivers, f0, t_stop, cycles)
     # RF input power delivered into the two macro pins by the 50 ohm sources (current into the pin is -i(source))
-    pin = -mean_power(t, vinp, iinp, f0, t_stop, n) - mean_power(t, vinn, iinn, f0, t_stop, n)
-    pout = 1e-3 * 10 ** (h[0] / 10)
+    pin = -mean_power(t, v_in_p, i_in_p, f0, t_stop, cycles) - mean_power(t, v_in_n, i_in_n, f0, t_stop, cycles)
+    pout = 1e-3 * 10 ** (harmonics[0] / 10)
     if pdc <= 0:
         raise BenchError(f"supply power {pdc:g} W is not positive")
-    figs = {}
-    figs["pout_dbm"] = h[0]
-    figs["h2_dbc"] = h[1] - h[0]
-    figs["pdc_mw"] = pdc * 1e3
-    figs["pdrv_mw"] = pdrv * 1e3
-    figs["pin_mw"] = pin * 1e3
-    figs["pae_pct"] = 100 * (pout - pin) / pdc
-    figs.update(switch_figures(plot, f0, t_stop, n))
-    return figs
+    figures = {}
+    figures["pout_dbm"] = harmonics[0]
+    figures["h2_dbc"] = harmonics[1] - harmonics[0]
+    figures["pdc_mw"] = pdc * 1e3
+    figures["pdrv_mw"] = pdrv * 1e3
+    figures["pin_mw"] = pin * 1e3
+    figures["pae_pct"] = 100 * (pout - pin) / pdc
+    figures.update(switch_figures(plot, f0, t_stop, cycles))
+    return figures
 
 
-def switch_figures(plot, f0, t_stop, n):
-    """Switch-gate duty of each side, drain voltage at turn-on and well-bias ripple over the last n cycles.
+def switch_figures(plot, f0, t_stop, cycles):
+    """Switch-gate duty of each side, drain voltage at turn-on and well-bias ripple over the last `cycles` cycles.
 
     The level is VDD/2 of the supply source. vd_on_v is the magnitude of a side's drain voltage at the instant its
     own gate crosses VDD/2 rising, the largest over the window and over the two sides.
     """
-    t, vsup, gp, gn, dp, dn, vbb = vectors(plot, "time", "vsup", "xdut.gp", "xdut.gn", "xdut.dp", "xdut.dn",
-                                           "xdut.vbb")
+    t, vsup, gate_p, gate_n, drain_p, drain_n, vbb = vectors(plot, "time", "vsup", "xdut.gp", "xdut.gn", "xdut.dp",
+                                                             "xdut.dn", "xdut.vbb")
     half = float(np.median(vsup)) / 2
-    figs = {"duty_pct_p": 100 * duty(t, gp, half, f0, t_stop, n),
-            "duty_pct_n": 100 * duty(t, gn, half, f0, t_stop, n)}
+    figures = {"duty_pct_p": 100 * duty(t, gate_p, half, f0, t_stop, cycles),
+               "duty_pct_n": 100 * duty(t, gate_n, half, f0, t_stop, cycles)}
     sides = []
-    for side, g, d in (("p", gp, dp), ("n", gn, dn)):
-        _, vd = at_crossings(t, g, half, d, f0, t_stop, n, rising=True)
-        sides.append((side, float(np.max(np.abs(vd)))))
+    for side, gate, drain in (("p", gate_p, drain_p), ("n", gate_n, drain_n)):
+        _, drain_at_turn_on = at_crossings(t, gate, half, drain, f0, t_stop, cycles, rising=True)
+        sides.append((side, float(np.max(np.abs(drain_at_turn_on)))))
     side, vd_on = worst(sides, "max")
     print(f"# vd_on_v is side {side}")
-    figs["vd_on_v"] = vd_on
-    figs["vbb_ripple_mv"] = 1e3 * peak_to_peak(t, vbb, f0, t_stop, n)
-    return figs
+    figures["vd_on_v"] = vd_on
+    figures["vbb_ripple_mv"] = 1e3 * peak_to_peak(t, vbb, f0, t_stop, cycles)
+    return figures
 
 
 def burst_figures(plot, par, devices):
@@ -126,49 +126,49 @@ def burst_figures(plot, par, devices):
     0.1 dB); the last rise is the re-enable, after which READY must rise again. The switch gates' duty is taken
     over the `duty_cycles` carrier cycles from READY.
     """
-    f0, rl, t_fin, n_duty = need(par, "f0", "rload", "final_window", "duty_cycles")
-    t, rfo, en, ready, vddi, vsup, gp, gn = vectors(plot, "time", "rfo", "en", "ready", "vdd_int", "vsup",
-                                                    "xdut.gp", "xdut.gn")
+    f0, r_load, final_window, duty_cycles = need(par, "f0", "rload", "final_window", "duty_cycles")
+    t, rfo, en, ready, v_internal, vsup, gate_p, gate_n = vectors(plot, "time", "rfo", "en", "ready", "vdd_int",
+                                                                  "vsup", "xdut.gp", "xdut.gn")
     vdd = float(np.median(vsup))
     t_rise = crossing(t, en, vdd / 2, rising=True)
     t_off = crossing(t, en, vdd / 2, rising=False, after=t_rise)
     t_ready = crossing(t, ready, vdd / 2, rising=True, after=t_rise)
-    t_final0 = t_off - t_fin
-    if t_ready > t_final0:
+    t_final = t_off - final_window
+    if t_ready > t_final:
         raise BenchError(f"READY rose {(t_ready - t_rise)*1e9:.1f} ns after EN, after the final window's start")
-    ncyc = int(math.floor(t_fin * f0))
-    h = harmonic_powers_dbm(t, rfo, f0, t_off, ncyc, rl, nharm=1)
-    ends, p = cycle_power(t, rfo, f0, t_rise, t_off, rl)
-    pf = p[ends > t_final0]
-    half = len(pf) // 2
+    final_cycles = int(math.floor(final_window * f0))
+    harmonics = harmonic_powers_dbm(t, rfo, f0, t_off, final_cycles, r_load, nharm=1)
+    ends, cycle_powers = cycle_power(t, rfo, f0, t_rise, t_off, r_load)
+    final_powers = cycle_powers[ends > t_final]
+    half = len(final_powers) // 2
     if half < 2:
         raise BenchError("final window holds too few cycles")
-    d = abs(10 * math.log10(np.mean(pf[half:]) / np.mean(pf[:half])))
-    if d > 0.1:
-        raise BenchError(f"output power still moves {d:.2f} dB within the final window")
-    wake = settle_time(ends, p, t_rise, float(np.mean(pf)), tol_db=1.0)
-    figs = {"wake_ns": wake * 1e9, "pout_dbm": h[0], "ready_ns": (t_ready - t_rise) * 1e9,
-            "vdd_max_v": float(np.max(vddi))}
-    t_re = crossings(t, en, vdd / 2, rising=True)[-1]
-    if t_re <= t_off:
+    drift_db = abs(10 * math.log10(np.mean(final_powers[half:]) / np.mean(final_powers[:half])))
+    if drift_db > 0.1:
+        raise BenchError(f"output power still moves {drift_db:.2f} dB within the final window")
+    wake = settle_time(ends, cycle_powers, t_rise, float(np.mean(final_powers)), tol_db=1.0)
+    figures = {"wake_ns": wake * 1e9, "pout_dbm": harmonics[0], "ready_ns": (t_ready - t_rise) * 1e9,
+               "vdd_max_v": float(np.max(v_internal))}
+    t_reenable = crossings(t, en, vdd / 2, rising=True)[-1]
+    if t_reenable <= t_off:
         raise BenchError("EN never rises again after the first enable")
-    figs["ready_margin_ns"] = figs["ready_ns"] - figs["wake_ns"]
-    t_duty = t_ready + int(n_duty) / f0
-    figs["duty_ready_pct_p"] = 100 * duty(t, gp, vdd / 2, f0, t_duty, int(n_duty))
-    figs["duty_ready_pct_n"] = 100 * duty(t, gn, vdd / 2, f0, t_duty, int(n_duty))
-    figs["reen_ready_ns"] = (crossing(t, ready, vdd / 2, rising=True, after=t_re) - t_re) * 1e9
+    figures["ready_margin_ns"] = figures["ready_ns"] - figures["wake_ns"]
+    t_duty = t_ready + int(duty_cycles) / f0
+    figures["duty_ready_pct_p"] = 100 * duty(t, gate_p, vdd / 2, f0, t_duty, int(duty_cycles))
+    figures["duty_ready_pct_n"] = 100 * duty(t, gate_n, vdd / 2, f0, t_duty, int(duty_cycles))
+    figures["reen_ready_ns"] = (crossing(t, ready, vdd / 2, rising=True, after=t_reenable) - t_reenable) * 1e9
     # READY must stay low from EN's fall to the re-enable (glitch and ring-down included)
-    sel = (t > t_off + 2e-9) & (t < t_re)
-    if np.any(ready[sel] > vdd / 2):
+    between = (t > t_off + 2e-9) & (t < t_reenable)
+    if np.any(ready[between] > vdd / 2):
         raise BenchError("READY rose between EN's fall and the re-enable")
     stress = peak_stress(devices, plot)
-    for k in ("hv_vgd_max_v", "hv_vds_max_v", "lv_vmax_v"):
-        if k not in stress:
-            raise BenchError(f"no device gives {k}")
-        inst, val = stress[k]
-        figs[k] = val
-        print(f"# {k} set by {inst}")
-    return figs
+    for figure in ("hv_vgd_max_v", "hv_vds_max_v", "lv_vmax_v"):
+        if figure not in stress:
+            raise BenchError(f"no device gives {figure}")
+        device, value = stress[figure]
+        figures[figure] = value
+        print(f"# {figure} set by {device}")
+    return figures
 
 
 def pdn_figures(plot, par):
@@ -184,22 +184,22 @@ def pdn_figures(plot, par):
         rises = crossings(t, ready, vdd / 2, rising=True)
         if not np.any((rises > t_on) & (rises < t_off)):
             raise BenchError(f"READY did not rise during the burst ({t_on*1e9:g} to {t_off*1e9:g} ns)")
-    wins = []
-    k = 1
-    while f"w{k}_end" in par:
-        end = par[f"w{k}_end"]
-        n = int(par[f"w{k}_cycles"]) if f"w{k}_cycles" in par else 2
-        wins.append((f"w{k}", -1e6 * mean_over(t, isup, fclk, end, n)))
-        k += 1
-    if not wins:
+    currents = []
+    number = 1
+    while f"w{number}_end" in par:
+        end = par[f"w{number}_end"]
+        cycles = int(par[f"w{number}_cycles"]) if f"w{number}_cycles" in par else 2
+        currents.append((f"w{number}", -1e6 * mean_over(t, isup, fclk, end, cycles)))
+        number += 1
+    if not currents:
         raise BenchError("parameter file names no window")
-    figs = {}
-    for name, val in wins:
-        figs[f"idd_{name}_ua"] = val
-    name, val = worst(wins, "max")
-    figs["idd_ua"] = val
-    print(f"# idd_ua is window {name}")
-    return figs
+    figures = {}
+    for window, current in currents:
+        figures[f"idd_{window}_ua"] = current
+    window, current = worst(currents, "max")
+    figures["idd_ua"] = current
+    print(f"# idd_ua is window {window}")
+    return figures
 
 
 def main(argv):
@@ -212,20 +212,20 @@ def main(argv):
         plot = one_plot(os.path.join(run, f"{bench}.raw"))
         par = read_par(os.path.join(run, f"{bench}.par"))
         if bench == "pa":
-            figs = pa_figures(plot, par)
+            figures = pa_figures(plot, par)
         elif bench == "burst":
-            figs = burst_figures(plot, par, flatten(os.path.join(run, "run.sp")))
+            figures = burst_figures(plot, par, flatten(os.path.join(run, "run.sp")))
         else:
-            figs = pdn_figures(plot, par)
+            figures = pdn_figures(plot, par)
     except (RawError, MeasureError, NetlistError, BenchError) as e:
         print(f"post {bench}: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        if not math.isfinite(v):
-            print(f"post {bench}: {k} is not finite", file=sys.stderr)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"post {bench}: {name} is not finite", file=sys.stderr)
             return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -8,30 +8,35 @@ class MeasureError(Exception):
     pass
 
 
-def resample_cycles(t, v, f0, t_stop, ncycles, per_cycle=512):
-    """Resample v on a uniform grid over the ncycles whole cycles of f0 that end at t_stop."""
+def window(t, f0, t_stop, ncycles):
+    """Start and end of the ncycles whole cycles of f0 that end at t_stop; fails outside the run."""
     t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
     if ncycles < 1 or f0 <= 0:
         raise MeasureError("need at least one cycle and a positive frequency")
     t_start = t_stop - ncycles / f0
     if t.size < 2 or t_start < t[0] - 1e-18 or t_stop > t[-1] + 1e-18:
         raise MeasureError(f"window {t_start:.4g}..{t_stop:.4g} s is outside the run {t[0]:.4g}..{t[-1]:.4g} s")
-    n = ncycles * per_cycle
-    grid = t_start + (np.arange(n) + 0.5) * (t_stop - t_start) / n
-    return grid, np.interp(grid, t, v)
+    return t_start, t_stop
+
+
+def resample_cycles(t, v, f0, t_stop, ncycles, per_cycle=512):
+    """Resample v on a uniform grid over the ncycles whole cycles of f0 that end at t_stop."""
+    t_start, t_stop = window(t, f0, t_stop, ncycles)
+    points = ncycles * per_cycle
+    grid = t_start + (np.arange(points) + 0.5) * (t_stop - t_start) / points
+    return grid, np.interp(grid, np.asarray(t, dtype=float), np.asarray(v, dtype=float))
 
 
 def harmonics(t, v, f0, t_stop, ncycles, nharm=3, per_cycle=512):
-    """Peak amplitude and phase of harmonics 0..nharm of v over whole cycles (index 0 is the mean)."""
-    _, y = resample_cycles(t, v, f0, t_stop, ncycles, per_cycle)
-    n = y.size
-    k = np.arange(n)
-    out = []
-    for h in range(nharm + 1):
-        c = np.sum(y * np.exp(-2j * math.pi * h * ncycles * k / n)) / n
-        out.append(abs(c) if h == 0 else 2 * abs(c))
-    return np.array(out)
+    """Peak amplitude of harmonics 0..nharm of v over whole cycles (index 0 is the mean)."""
+    _, samples = resample_cycles(t, v, f0, t_stop, ncycles, per_cycle)
+    points = samples.size
+    index = np.arange(points)
+    amplitudes = []
+    for harmonic in range(nharm + 1):
+        phasor = np.sum(samples * np.exp(-2j * math.pi * harmonic * ncycles * index / points)) / points
+        amplitudes.append(abs(phasor) if harmonic == 0 else 2 * abs(phasor))
+    return np.array(amplitudes)
 
 
 def dbm(p_watt):
@@ -111,17 +116,6 @@ def crossing(t, v, level, rising=True, after=None):
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}"
                            + ("" if after is None else f" after {after:.4g} s"))
     return float(c[0])
-
-
-def window(t, f0, t_stop, ncycles):
-    """Start and end of the ncycles whole cycles of f0 that end at t_stop; fails outside the run."""
-    t = np.asarray(t, dtype=float)
-    if ncycles < 1 or f0 <= 0:
-        raise MeasureError("need at least one cycle and a positive frequency")
-    t_start = t_stop - ncycles / f0
-    if t.size < 2 or t_start < t[0] - 1e-18 or t_stop > t[-1] + 1e-18:
-        raise MeasureError(f"window {t_start:.4g}..{t_stop:.4g} s is outside the run {t[0]:.4g}..{t[-1]:.4g} s")
-    return t_start, t_stop
 
 
 def duty(t, v, level, f0, t_stop, ncycles):
