@@ -47,7 +47,7 @@ xdut vdd_int vdd_int 0 rfip rfin rfo bias_on buf_en fc drv_en pa_ana
 xrdy ready ready_i vdd_int 0 sg13g2_buf_2
 xcrdy ready 0 cparasitic c=50f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3 klu
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1
