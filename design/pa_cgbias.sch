@@ -242,13 +242,8 @@ spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l59 lab=VCG}
 C {lab_pin.sym} 500 330 0 0 {name=l60 lab=VSS}
 T {CD: 13 x 75 um x 75 um: 98.8 pF at cap bcs (7.60 pF each) >= 20 x 2 x 2.41 pF (Cgd at ff) = 96.4 pF (20.5 x); holds VCG against drain coupling} 540 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 300 0 0 {name=CW
-model=cparasitic
-C=200f
-spiceprefix=X}
-C {lab_pin.sym} 1900 270 0 0 {name=l61 lab=VCG}
-C {lab_pin.sym} 1900 330 0 0 {name=l62 lab=VSS}
-T {CW: estimated wire load of the VCG net across the core, about 1 mm at 0.2 fF/um} 1940 260 0 0 0.2 0.2 {}
+T {No wire loads here: the drawn cell (layout/draw.tcl) is extracted; the VCG and VBB nets across the core are pa_ana} 1900 260 0 0 0.2 0.2 {}
+T {wiring, estimated in design/pa_top.spice.} 1900 280 0 0 0.2 0.2 {}
 T {VBB, the CG well bias (R12, R23): 0.45 VDD while BIAS_ON (0.449 V ss, 0.473 V tt, 0.496 V ff), VSS in power-down} 4700 -500 0 0 0.3 0.3 {}
 T {Slow path: divider on while BIAS_ON; VBB = RB2/(MPB+RB1+RB2) VDD = 0.450 VDD (0.4486 to 0.4514 across corners); 3.0 k Thevenin, 87 uA at tt} 4700 -450 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -350 0 0 {name=MPB
@@ -375,10 +370,3 @@ spiceprefix=X}
 C {lab_pin.sym} 4700 270 0 0 {name=l89 lab=VBB}
 C {lab_pin.sym} 4700 330 0 0 {name=l90 lab=VSS}
 T {CDB: 12 x 75 um x 75 um, 91 to 101 pF: pa bench (ff_hot, 3 k source) ripple 26 / 13 / 8 mV at 40 / 80 / 140 pF; pa with this cell 4.9 (tt) to 12.3 mV (ff_cold); the p-well to deep n-well junction adds more C, not simulated} 4740 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6100 300 0 0 {name=CWB
-model=cparasitic
-C=200f
-spiceprefix=X}
-C {lab_pin.sym} 6100 270 0 0 {name=l91 lab=VBB}
-C {lab_pin.sym} 6100 330 0 0 {name=l92 lab=VSS}
-T {CWB: estimated wire load of the VBB net to the well taps, about 1 mm at 0.2 fF/um} 6140 260 0 0 0.2 0.2 {}

@@ -17,7 +17,8 @@
 * Estimated wire loads of the top-level nets are the kit's cparasitic (it follows the corner like wiring):
 *   control nets from the logic edge to the blocks, about 150 um of Metal2 each: 20 fF;
 *   drain buses DP/DN from the core to the outnet, about 300 um of wide top metal: 50 fF each;
-*   gate buses GP/GN from the last driver stage to the core, about 200 um: 30 fF each.
+*   gate buses GP/GN from the last driver stage to the core, about 200 um: 30 fF each;
+*   VCG across the core and VBB to the well taps, about 1 mm each at 0.2 fF/um: 200 fF each.
 
 * pa_ana: VDD feeds the core's network, the bias and the control buffers; VDDD feeds the input buffers and
 * the driver chains. pa_top joins them; the pa bench puts an ammeter between them to print pdrv_mw.
@@ -36,6 +37,8 @@ Xcwdp dp VSS cparasitic c=50f
 Xcwdn dn VSS cparasitic c=50f
 Xcwgp gp VSS cparasitic c=30f
 Xcwgn gn VSS cparasitic c=30f
+Xcwvcg vcg VSS cparasitic c=200f
+Xcwvbb vbb VSS cparasitic c=200f
 * positive side: RFIP -> buffer -> driver -> gate of the switch under drain DP
 Xbufp VDDD VSS RFIP bp buf_en_a pa_buf
 Xdrvp VDDD VSS bp gp drv_en_a buf_en_a pa_drv
