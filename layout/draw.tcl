@@ -9,7 +9,45 @@ set cg_w     3.0     ;# CG finger width, um
 set cg_ng    32      ;# CG fingers in one instance (96 um)
 set cg_n     78      ;# CG instances a side
 set cols     4       ;# device columns a side, even: ABBA ABBA across the array
-# pa_cgbias: its device, resistor and decap lists (section pa_cgbias)
+# pa_cgbias: one row of devices over the decap, a row of rppd bars above the tracks (section pa_cgbias)
+# device: name kind finger-w fingers S D G; "-" closes a group (one well and its tap)
+set cgb_dev {
+    {MNI1 lv   4.0   2 VSS  BONB  BIAS_ON}
+    {MNN2 lv   4.0   2 VSS  nn1   BIAS_ON}
+    {MNN1 lv   4.0   2 nn1  FCN   FC}
+    {MNI2 lv   4.0   1 VSS  FCE   FCN}
+    {MNF  lv   2.0   1 VSS  nf2   FCE}
+    {MNC  lv   4.0   8 VSS  nc1   BONB}
+    {MNBF lv   5.0  16 VSS  nbf2  FCE}
+    {MNBC lv   4.0   8 VSS  nbc1  BONB}
+    -
+    {MPI1 lvp  4.0   4 VDD  BONB  BIAS_ON}
+    {MPN1 lvp  4.0   6 VDD  FCN   FC}
+    {MPN2 lvp  4.0   6 VDD  FCN   BIAS_ON}
+    {MPI2 lvp  2.0   1 VDD  FCE   FCN}
+    -
+    {MPS  hvp 10.0  80 VDD  ns1   BONB}
+    {MPF  hvp 10.0 120 VDD  nf1   FCN}
+    {MPB  hvp 10.0  20 VDD  nb1   BONB}
+    {MPBF hvp 10.0 160 VDD  nbf1  FCN}
+    -
+}
+# resistor: name w l A B bars (a long one folded into bars in series, l each)
+set cgb_res {
+    {RS1  4.0   8.5  ns1  VCG  1}
+    {RS2  1.0  58.0  VCG  VSS  8}
+    {RF1 16.0   7.6  nf1  VCG  1}
+    {RF2  1.0  55.8  VCG  nf2  2}
+    {RC1 16.0  13.4  VCG  nc1  1}
+    {RB1  1.0  25.5  nb1  VBB  1}
+    {RB2  1.0  21.2  VBB  VSS  1}
+    {RBF1 4.0  6.42  nbf1 VBB  1}
+    {RBF2 4.0  5.28  VBB  nbf2 1}
+    {RBC  4.0  3.9   VBB  nbc1 1}
+}
+set cgb_nets {VSS VDD BIAS_ON FC BONB FCN FCE nn1 ns1 nf1 nf2 nc1 nb1 nbf1 nbf2 nbc1 VBB VCG}  ;# metal4 tracks, bottom up
+set cgb_ports {VDD VSS VCG VBB BIAS_ON FC}                                                     ;# the schematic's order
+set cgb_cap {75.0 75.0 5 5 13}  ;# cap_cmim w, l, rows, columns; the first 13 from the top left on VCG (CD), the rest on VBB (CDB)
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -326,35 +364,9 @@ proc pa_core {} {
 }
 
 # ---- pa_cgbias ----
-# One row of devices over the VCG decap; each terminal rises on a metal3 stub to its net's metal4 track above the row.
-# A block is added by appending to the device list (name kind w nf S D G) or the resistor list (name w l A B).
-set cgb_dev {
-    {MNI1 lv  4.0  2 VSS  BONB  BIAS_ON}
-    {MNN2 lv  4.0  2 VSS  nn1   BIAS_ON}
-    {MNN1 lv  4.0  2 nn1  FCN   FC}
-    {MNI2 lv  0.5  1 VSS  FCE   FCN}
-    {MNF  lv  2.0  1 VSS  nf2   FCE}
-    {MNC  lv  4.0  8 VSS  nc1   BONB}
-    - 
-    {MPI1 lvp 4.0  4 VDD  BONB  BIAS_ON}
-    {MPN1 lvp 4.0  2 VDD  FCN   FC}
-    {MPN2 lvp 4.0  2 VDD  FCN   BIAS_ON}
-    {MPI2 lvp 1.0  1 VDD  FCE   FCN}
-    -
-    {MPS  hvp 10.0 160 VDD ns1  BONB}
-    {MPF  hvp 10.0 120 VDD nf1  FCN}
-    -
-}
-set cgb_res {
-    {RS1 16.0   8.0 ns1 VCG}
-    {RF1 16.0   7.6 nf1 VCG}
-    {RC1 16.0   7.4 VCG nc1}
-    {RS2  1.0 113.5 VCG VSS}
-    {RF2  1.0 111.6 VCG nf2}
-}
-set cgb_nets {VSS VDD BIAS_ON FC BONB FCN FCE nn1 ns1 nf1 nf2 nc1 VCG}   ;# one metal4 track each, bottom up
-set cgb_ports {VDD VSS VCG BIAS_ON FC}                                    ;# the schematic's order
-set cgb_cap {75.0 75.0 3 7}   ;# cap_cmim w, l, rows, columns (21 in parallel)
+# Row 1, over the decap: the devices, in groups of one well. Each terminal rises on a metal3 stub to its net's metal4
+# track above the row. Row 2, above the tracks: the rppd bars; each head falls on a metal5 stub to its track.
+# Decap: VCG units' top plates join a TopMetal2 spine on the left, VBB units' one on the right.
 
 # metal3 stub from a terminal (metal1 or metal2 at ylo..yhi) up to its net's track
 proc stub {net x1 x2 ylo yhi from} {
@@ -369,38 +381,34 @@ proc stub {net x1 x2 ylo yhi from} {
     r via3 [expr {$x1 + 0.05}] [expr {$yt + 0.05}] [expr {$x2 - 0.05}] [expr {$yt + 0.95}]
     lappend span($net) $x1 $x2
 }
-# a device of the row at x, diffusion from y; returns its right end
+# metal5 stub from a metal1 terminal above the tracks down to its net's track
+proc stubdown {net x1 x2 ylo yhi} {
+    upvar #0 trk trk span span
+    set yt $trk($net)
+    stack 1 5 $x1 $ylo $x2 $yhi
+    r m5 $x1 $yt $x2 $yhi
+    r via4 [expr {$x1 + 0.05}] [expr {$yt + 0.05}] [expr {$x2 - 0.05}] [expr {$yt + 0.95}]
+    lappend span($net) $x1 $x2
+}
+# a device of row 1 at x, diffusion from y; returns its right end. A long one gets a source and drain stub every 40 um.
 proc cgb_device {d x y} {
     lassign $d name k w nf S D G
     upvar #0 kind kind
-    array set p $kind($k)
     set len [unit_len $k $nf]
     set ws [expr {$len > 20 ? 3.0 : 0.4}]
-    if {$w >= 2.0} {
-        unit $k $x $y $w $nf t 0
-        set h [expr {($w - 0.60) / 2.0}]
-        set sx $x
+    unit $k $x $y $w $nf t 0
+    set h [expr {($w - 0.60) / 2.0}]
+    set n [expr {int(ceil($len / 40.0))}]
+    set step [expr {($len - $ws) / (2 * $n - 1)}]
+    for {set i 0} {$i < 2 * $n} {incr i} {
+        set sx [expr {$x + $i * $step}]
+        if {$i % 2} {
+            stub $D $sx [expr {$sx + $ws}] [expr {$y + $w - 0.10 - $h}] [expr {$y + $w - 0.10}] m2
+            continue
+        }
+        # a one-finger source strap is too short for a via2: a metal2 pad to its left
         if {$len < 1.4} { set sx [expr {$x - 1.0}]; r m2 $sx [expr {$y + 0.10}] $x [expr {$y + 0.10 + $h}] }
         stub $S $sx [expr {$sx + $ws}] [expr {$y + 0.10}] [expr {$y + 0.10 + $h}] m2
-        stub $D [expr {$x + $len - $ws}] [expr {$x + $len}] [expr {$y + $w - 0.10 - $h}] [expr {$y + $w - 0.10}] m2
-    } else {
-        # one finger narrower than the straps: source by a metal1 tab below, drain by a metal2 pad on its stripe
-        r $p(diff) $x $y [expr {$x + $len}] [expr {$y + $w}]
-        r poly [expr {$x + 0.38}] [expr {$y - 0.18}] [expr {$x + 0.38 + $p(L)}] [expr {$y + $w + 0.65}]
-        r $p(fet) [expr {$x + 0.38}] $y [expr {$x + 0.38 + $p(L)}] [expr {$y + $w}]
-        set xc [expr {$x + 0.38 + $p(L) / 2.0}]
-        r poly [expr {$xc - 0.15}] [expr {$y + $w + 0.25}] [expr {$xc + 0.15}] [expr {$y + $w + 0.65}]
-        r pc [expr {$xc - 0.08}] [expr {$y + $w + 0.37}] [expr {$xc + 0.08}] [expr {$y + $w + 0.53}]
-        foreach j {0 1} {
-            set cx [expr {$x + 0.11 + $j * (0.38 + $p(L))}]
-            r $p(dc) $cx [expr {$y + 0.07}] [expr {$cx + 0.16}] [expr {$y + $w - 0.07}]
-            r m1 [expr {$cx - 0.05}] [expr {$y + 0.02}] [expr {$cx + 0.21}] [expr {$y + $w - 0.02}]
-        }
-        r m1 [expr {$x + 0.06}] [expr {$y - 0.90}] [expr {$x + 0.32}] [expr {$y + 0.02}]
-        r m1 [expr {$x - 1.0}] [expr {$y - 0.90}] [expr {$x + 0.32}] [expr {$y - 0.50}]
-        stub $S [expr {$x - 1.0}] [expr {$x - 0.6}] [expr {$y - 0.90}] [expr {$y - 0.50}] m1
-        set dx [expr {$x + 0.11 + 0.38 + $p(L)}]
-        stub $D [expr {$dx - 0.07}] [expr {$dx + 0.23}] $y [expr {$y + $w}] m1
     }
     # gate: strap metal1 carried past the right end to the stub
     set gy [expr {$y + $w + 0.27}]
@@ -408,40 +416,70 @@ proc cgb_device {d x y} {
     stub $G [expr {$x + $len + 0.5}] [expr {$x + $len + 0.9}] [expr {$gy - 0.02}] [expr {$gy + 0.38}] m1
     return [expr {$x + $len + 1.0}]
 }
-# an rppd bar from x along x, width w from y: contacted poly heads, metal1 tabs out to the stubs
+# rppd of row 2 from x, its first bar at y: bars of l stacked at 1.2 um gaps, joined end to end on metal1 in series;
+# contacted poly heads, metal1 tabs out to the stubs (the far terminal of an even count one stub further out)
 proc cgb_res {rr x y} {
-    lassign $rr name w l A B
+    lassign $rr name w l A B nb
     set ws [expr {$w > 4 ? 3.0 : 0.4}]
     set hy [expr {min($w, 4.0)}]
-    r pres $x $y [expr {$x + $l}] [expr {$y + $w}]
-    foreach e {0 1} {
-        set ex [expr {$e ? $x + $l : $x}]; set s [expr {$e ? 1 : -1}]
-        set a [expr {$ex + $s * 0.43}]
-        r poly [expr {min($ex, $a)}] $y [expr {max($ex, $a)}] [expr {$y + $w}]
-        set c1 [expr {$ex + $s * 0.20}]; set c2 [expr {$ex + $s * 0.36}]
-        r pc [expr {min($c1, $c2)}] [expr {$y + 0.07}] [expr {max($c1, $c2)}] [expr {$y + $w - 0.07}]
-        set h1 [expr {$ex + $s * 0.15}]; set h2 [expr {$ex + $s * 0.41}]; set m2 [expr {$ex + $s * (0.91 + $ws)}]
-        r m1 [expr {min($h1, $h2)}] [expr {$y + 0.02}] [expr {max($h1, $h2)}] [expr {$y + $w - 0.02}]
-        r m1 [expr {min($h1, $m2)}] [expr {$y + 0.02}] [expr {max($h1, $m2)}] [expr {$y + $hy - 0.02}]
-        set t1 [expr {$ex + $s * 0.91}]; set t2 [expr {$ex + $s * (0.91 + $ws)}]
-        stub [expr {$e ? $B : $A}] [expr {min($t1, $t2)}] [expr {max($t1, $t2)}] [expr {$y + 0.02}] [expr {$y + $hy - 0.02}] m1
+    set pitch [expr {$w + 1.2}]
+    for {set i 0} {$i < $nb} {incr i} {
+        set yb [expr {$y + $i * $pitch}]
+        r pres $x $yb [expr {$x + $l}] [expr {$yb + $w}]
+        foreach e {0 1} {
+            set ex [expr {$e ? $x + $l : $x}]; set s [expr {$e ? 1 : -1}]
+            set a [expr {$ex + $s * 0.43}]
+            r poly [expr {min($ex, $a)}] $yb [expr {max($ex, $a)}] [expr {$yb + $w}]
+            set c1 [expr {$ex + $s * 0.20}]; set c2 [expr {$ex + $s * 0.36}]
+            r pc [expr {min($c1, $c2)}] [expr {$yb + 0.07}] [expr {max($c1, $c2)}] [expr {$yb + $w - 0.07}]
+            set h1 [expr {$ex + $s * 0.15}]; set h2 [expr {$ex + $s * 0.41}]
+            r m1 [expr {min($h1, $h2)}] [expr {$yb + 0.02}] [expr {max($h1, $h2)}] [expr {$yb + $w - 0.02}]
+            # this end: A (first bar, left), B (last bar, its free end), or a link to the next bar
+            if {$i == 0 && !$e} {
+                set net $A; set out 0.91
+            } elseif {$i == $nb - 1 && $e == ($nb % 2)} {
+                set net $B; set out [expr {$nb % 2 ? 0.91 : 0.91 + $ws + 1.0}]
+            } else {
+                if {$e == $i % 2 || $i == $nb - 1} continue
+                set m [expr {$ex + $s * 0.91}]
+                r m1 [expr {min($h1, $m)}] [expr {$yb + 0.02}] [expr {max($h1, $m)}] [expr {$yb + $pitch + $w - 0.02}]
+                continue
+            }
+            set t1 [expr {$ex + $s * $out}]; set t2 [expr {$ex + $s * ($out + $ws)}]
+            r m1 [expr {min($h1, $t2)}] [expr {$yb + 0.02}] [expr {max($h1, $t2)}] [expr {$yb + $hy - 0.02}]
+            stubdown $net [expr {min($t1, $t2)}] [expr {max($t1, $t2)}] [expr {$yb + 0.02}] [expr {$yb + $hy - 0.02}]
+        }
     }
     return [expr {$x + $l + 0.91 + $ws}]
+}
+# TopMetal2 spine from the decap up to a net's track: TopVia2, TopMetal1, TopVia1, metal5, via4 onto the track
+proc spine {x1 x2 ybot yt} {
+    r m7 $x1 $ybot $x2 [expr {$yt + 4.0}]
+    r via6 [expr {$x1 + 0.5}] [expr {$yt - 16.0}] [expr {$x2 - 0.5}] [expr {$yt + 3.5}]
+    r m6 $x1 [expr {$yt - 16.5}] $x2 [expr {$yt + 4.0}]
+    r via5 [expr {$x1 + 0.6}] [expr {$yt - 0.4}] [expr {$x2 - 0.6}] [expr {$yt + 1.4}]
+    r m5 [expr {$x1 + 0.5}] [expr {$yt - 0.5}] [expr {$x2 - 0.5}] [expr {$yt + 1.5}]
+    r via4 [expr {$x1 + 0.55}] [expr {$yt + 0.05}] [expr {$x2 - 0.55}] [expr {$yt + 0.95}]
 }
 
 proc pa_cgbias {} {
     foreach v {cgb_dev cgb_res cgb_nets cgb_ports cgb_cap trk span} { upvar #0 $v $v }
     newcell pa_cgbias
     array unset span
-    lassign $cgb_cap cw cl crows ccols
-    # DECAP: cap_cmim array, bottom plates one metal5 sheet (VSS), top plates by TopVia2 to TopMetal2 rows (VCG)
+    lassign $cgb_cap cw cl crows ccols ncg
+    # DECAP: cap_cmim array, bottom plates one metal5 sheet (VSS), top plates by TopVia2 to TopMetal2 rows;
+    # slots counted from the top left, the first ncg on VCG; a row shared by both nets has 2 um more at its split
+    set split [expr {$ncg % $ccols}]
     set cp [expr {$cw + 3.0}]
-    set xc2 [expr {2.0 + ($ccols - 1) * $cp + $cw}]; set yc2 [expr {2.0 + ($crows - 1) * ($cl + 3.0) + $cl}]
+    for {set j 0} {$j <= $ccols} {incr j} { set cx($j) [expr {2.0 + $j * $cp + ($split && $j >= $split ? 2.0 : 0.0)}] }
+    set xc2 [expr {$cx([expr {$ccols - 1}]) + $cw}]; set yc2 [expr {2.0 + ($crows - 1) * ($cl + 3.0) + $cl}]
     r m5 1.4 1.4 [expr {$xc2 + 0.6}] [expr {$yc2 + 0.6}]
+    set nvbb 0; set vbbrows {}
     for {set i 0} {$i < $crows} {incr i} {
         set y [expr {2.0 + $i * ($cl + 3.0)}]
         for {set j 0} {$j < $ccols} {incr j} {
-            set x [expr {2.0 + $j * $cp}]
+            set x $cx($j)
+            if {($crows - 1 - $i) * $ccols + $j >= $ncg} { incr nvbb }
             r mimcap $x $y [expr {$x + $cw}] [expr {$y + $cl}]
             # top plate contact in TopMetal1 strips under 30 um (slot rule), each with TopVia2 to the row's TopMetal2
             set ns [expr {int(ceil(($cw - 0.4) / 28.0))}]
@@ -452,9 +490,14 @@ proc pa_cgbias {} {
                 r via6 [expr {$sx + 1.0}] [expr {$y + $cl / 2.0 - 9.5}] [expr {$sx + $sw - 1.0}] [expr {$y + $cl / 2.0 + 9.5}]
             }
         }
-        r m7 -22.0 [expr {$y + $cl / 2.0 - 10.0}] [expr {$xc2 - 1.5}] [expr {$y + $cl / 2.0 + 10.0}]
+        # this row's VCG slots 0..nv-1
+        set nv [expr {max(0, min($ccols, $ncg - ($crows - 1 - $i) * $ccols))}]
+        set yr1 [expr {$y + $cl / 2.0 - 10.0}]; set yr2 [expr {$y + $cl / 2.0 + 10.0}]
+        if {$nv > 0} { r m7 -22.0 $yr1 [expr {$cx([expr {$nv - 1}]) + $cw - 0.6}] $yr2 }
+        if {$nv < $ccols} { lappend vbbrows [expr {$cx($nv) + 0.6}] $yr1 $yr2 }
+        if {$nv > 0 && ![info exists ycg0]} { set ycg0 $yr1 }
     }
-    # DEVICES: one row above the decap
+    # ROW 1: devices above the decap, tracks above them
     set y [expr {$yc2 + 12.0}]
     set ytr [expr {$y + 19.0}]
     set k 0
@@ -469,43 +512,47 @@ proc pa_cgbias {} {
                 set e [expr {$k eq "hvp" ? 0.8 : 0.4}]
                 set hmax 0; foreach g $group { set hmax [expr {max($hmax, [lindex $g 2])}] }
                 r nwell [expr {$x1 - $e}] [expr {$y - 2.0 - $e}] [expr {$x2 + $e}] [expr {$y + $hmax + 0.65 + $e}]
-                tapstrip $k $x1 [expr {$x2 - 0.0}] [expr {$y - 2.0}] [expr {$x1 - 0.0}] $x2
-                r m1 [expr {$x1 + 0.1}] [expr {$y - 2.05}] [expr {$x1 + 1.1}] [expr {$y - 1.55}]
-                stub VDD [expr {$x1 + 0.1}] [expr {$x1 + 1.1}] [expr {$y - 2.05}] [expr {$y - 1.55}] m1
+                tapstrip $k $x1 $x2 [expr {$y - 2.0}] $x1 $x2
+                set tn VDD
             } else {
                 tapstrip lv $x1 $x2 [expr {$y - 2.0}] $x1 $x2
-                r m1 [expr {$x1 + 0.1}] [expr {$y - 2.05}] [expr {$x1 + 1.1}] [expr {$y - 1.55}]
-                stub VSS [expr {$x1 + 0.1}] [expr {$x1 + 1.1}] [expr {$y - 2.05}] [expr {$y - 1.55}] m1
+                set tn VSS
             }
-            set x [expr {$x + ($k eq "hvp" || [lindex $group 0 1] eq "lvp" ? 6.0 : 4.0)}]
+            r m1 [expr {$x1 + 0.1}] [expr {$y - 2.05}] [expr {$x1 + 1.1}] [expr {$y - 1.55}]
+            stub $tn [expr {$x1 + 0.1}] [expr {$x1 + 1.1}] [expr {$y - 2.05}] [expr {$y - 1.55}] m1
+            set x [expr {$x + ($k eq "lv" ? 4.0 : 6.0)}]
             set group {}; set gx $x
             continue
         }
         if {![llength $group]} { set x [expr {$x + 1.6}]; set gx $x }
         lappend group $d
-        set x [expr {[cgb_device $d [expr {$x + ([lindex $d 2] < 2.0 ? 1.2 : 0.0)}] $y] + 2.0}]
+        set x [expr {[cgb_device $d $x $y] + 2.0}]
     }
-    # resistors, over the substrate (their body terminal is VSS)
-    set x [expr {$x + 4.0}]
-    foreach rr $cgb_res { set x [expr {[cgb_res $rr [expr {$x + 4.5}] $y] + 2.0}] }
     set xend $x
+    # ROW 2: resistors above the tracks, over the substrate (their body terminal is VSS)
+    set y2 [expr {$trk([lindex $cgb_nets end]) + 5.0}]
+    set x 6.0
+    set ytop $y2
+    foreach rr $cgb_res {
+        set x [expr {[cgb_res $rr [expr {$x + 4.5}] $y2] + 2.0}]
+        set ytop [expr {max($ytop, $y2 + [lindex $rr 5] * ([lindex $rr 1] + 1.2))}]
+    }
+    set xend [expr {max($xend, $x)}]
     # TRACKS: metal4, each over the extent of its stubs
     foreach n $cgb_nets {
         set xs [lsort -real $span($n)]
         r m4 [expr {[lindex $xs 0] - 0.5}] $trk($n) [expr {[lindex $xs end] + 0.5}] [expr {$trk($n) + 1.0}]
     }
-    # decap to VSS: metal5 strip up to the VSS track; to VCG: TopMetal2 spine, TopVia2, TopVia1, metal5, via4
+    # decap to VSS: metal5 strip up to the VSS track; to VCG and VBB: spines on the left and on the right
     r m5 1.4 $yc2 4.4 [expr {$trk(VSS) + 1.0}]
     r via4 1.45 [expr {$trk(VSS) + 0.05}] 4.35 [expr {$trk(VSS) + 0.95}]
     r m4 1.4 $trk(VSS) 4.4 [expr {$trk(VSS) + 1.0}]
-    set yv $trk(VCG)
-    r m7 -22.0 [expr {2.0 + $cl / 2.0 - 10.0}] -2.0 [expr {$yv + 4.0}]
-    r via6 -21.5 [expr {$yv - 16.0}] -2.5 [expr {$yv + 3.5}]
-    r m6 -22.0 [expr {$yv - 16.5}] -2.0 [expr {$yv + 4.0}]
-    r via5 -21.4 [expr {$yv - 0.4}] -2.6 [expr {$yv + 1.4}]
-    r m5 -21.5 [expr {$yv - 0.5}] -2.5 [expr {$yv + 1.5}]
-    r via4 -21.45 [expr {$yv + 0.05}] -2.55 [expr {$yv + 0.95}]
-    r m4 -21.5 $yv [expr {[lindex [lsort -real $span(VCG)] 0]}] [expr {$yv + 1.0}]
+    spine -22.0 -2.0 $ycg0 $trk(VCG)
+    r m4 -21.5 $trk(VCG) [lindex [lsort -real $span(VCG)] 0] [expr {$trk(VCG) + 1.0}]
+    set xr [expr {max($xend, $xc2 + 4.0) + 4.0}]
+    foreach {a yr1 yr2} $vbbrows { r m7 $a $yr1 [expr {$xr + 20.0}] $yr2 }
+    spine $xr [expr {$xr + 20.0}] [lindex $vbbrows 1] $trk(VBB)
+    r m4 [lindex [lsort -real $span(VBB)] end] $trk(VBB) [expr {$xr + 19.5}] [expr {$trk(VBB) + 1.0}]
     # ports, in the schematic's order
     set i 1
     foreach n $cgb_ports {
@@ -513,7 +560,8 @@ proc pa_cgbias {} {
         pin $n m4 $x0 $trk($n) [expr {$x0 + 1.0}] [expr {$trk($n) + 1.0}] $i
         incr i
     }
-    puts [format "SIZE pa_cgbias: %.1f x %.1f um" [expr {max($xend, $xc2) + 22.0}] [expr {$trk(VCG) + 4.0}]]
+    puts [format "SIZE pa_cgbias: %.1f x %.1f um, decap %d + %d units of %.0f x %.0f um on VCG and VBB" \
+        [expr {$xr + 42.0}] [expr {$ytop + 2.0}] $ncg $nvbb $cw $cl]
 }
 
 proc finish {name} {
