@@ -18,8 +18,6 @@ set cgb_dev {
     {MNI2 lv   4.0   1 VSS  FCE   FCN}
     {MNF  lv   2.0   1 VSS  nf2   FCE}
     {MNC  lv   4.0   8 VSS  nc1   BONB}
-    {MNBF lv   5.0  16 VSS  nbf2  FCE}
-    {MNBC lv   4.0   8 VSS  nbc1  BONB}
     -
     {MPI1 lvp  4.0   4 VDD  BONB  BIAS_ON}
     {MPN1 lvp  4.0   6 VDD  FCN   FC}
@@ -31,22 +29,31 @@ set cgb_dev {
     {MPB  hvp 10.0  20 VDD  nb1   BONB}
     {MPBF hvp 10.0 160 VDD  nbf1  FCN}
     -
+    {MNBF lv   5.0  16 VSS  nbf2  FCE}
+    {MNBC lv   4.0   8 VSS  nbc1  BONB}
+    -
 }
-# resistor: name w l A B bars (a long one folded into bars in series, l each)
+# resistor: name w l A B bars (a long one folded into bars in series, l each); "-" a gap for the VCG drop to the decap.
+# The row ends above the last devices, so the VBB fast divider (1.3 mA) sits over MPBF and MNBF.
 set cgb_res {
-    {RS1  4.0   8.5  ns1  VCG  1}
     {RS2  1.0  58.0  VCG  VSS  8}
-    {RF1 16.0   7.6  nf1  VCG  1}
     {RF2  1.0  55.8  VCG  nf2  2}
     {RC1 16.0  13.4  VCG  nc1  1}
-    {RB1  1.0  25.5  nb1  VBB  1}
+    -
+    {RF1 16.0   7.6  nf1  VCG  1}
+    {RS1  4.0   8.5  ns1  VCG  1}
     {RB2  1.0  21.2  VBB  VSS  1}
+    {RB1  1.0  25.5  nb1  VBB  1}
     {RBF1 4.0  6.42  nbf1 VBB  1}
     {RBF2 4.0  5.28  VBB  nbf2 1}
     {RBC  4.0  3.9   VBB  nbc1 1}
 }
-set cgb_nets {VSS VDD BIAS_ON FC BONB FCN FCE nn1 ns1 nf1 nf2 nc1 nb1 nbf1 nbf2 nbc1 VBB VCG}  ;# metal4 tracks, bottom up
-set cgb_ports {VDD VSS VCG VBB BIAS_ON FC}                                                     ;# the schematic's order
+# metal4 tracks, bottom up, with their widths (um): wide where the dividers' and clamps' currents run
+set cgb_nets {
+    VSS 4  VDD 4  BIAS_ON 1  FC 1  BONB 1  FCN 1  FCE 1  nn1 1  ns1 1  nf1 3  nf2 1  nc1 3
+    nb1 1  nbf1 3  nbf2 3  nbc1 3  VBB 3  VCG 3
+}
+set cgb_ports {VDD VSS VCG VBB BIAS_ON FC}  ;# the schematic's order
 set cgb_cap {75.0 75.0 5 5 13}  ;# cap_cmim w, l, rows, columns; the first 13 from the top left on VCG (CD), the rest on VBB (CDB)
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -366,28 +373,28 @@ proc pa_core {} {
 # ---- pa_cgbias ----
 # Row 1, over the decap: the devices, in groups of one well. Each terminal rises on a metal3 stub to its net's metal4
 # track above the row. Row 2, above the tracks: the rppd bars; each head falls on a metal5 stub to its track.
-# Decap: VCG units' top plates join a TopMetal2 spine on the left, VBB units' one on the right.
+# Decap: VCG units' top plates join a TopMetal2 spine on the left and a drop beside RF1, VBB units' a spine on the right.
 
 # metal3 stub from a terminal (metal1 or metal2 at ylo..yhi) up to its net's track
 proc stub {net x1 x2 ylo yhi from} {
-    upvar #0 trk trk span span
+    upvar #0 trk trk tw tw span span
     set yt $trk($net)
     if {$from eq "m1"} {
         r via1 [expr {$x1 + 0.05}] [expr {$ylo + 0.08}] [expr {$x2 - 0.05}] [expr {$yhi - 0.08}]
         r m2 $x1 $ylo $x2 $yhi
     }
     r via2 [expr {$x1 + 0.05}] [expr {$ylo + 0.05}] [expr {$x2 - 0.05}] [expr {$yhi - 0.05}]
-    r m3 $x1 $ylo $x2 [expr {$yt + 1.0}]
-    r via3 [expr {$x1 + 0.05}] [expr {$yt + 0.05}] [expr {$x2 - 0.05}] [expr {$yt + 0.95}]
+    r m3 $x1 $ylo $x2 [expr {$yt + $tw($net)}]
+    r via3 [expr {$x1 + 0.05}] [expr {$yt + 0.05}] [expr {$x2 - 0.05}] [expr {$yt + $tw($net) - 0.05}]
     lappend span($net) $x1 $x2
 }
 # metal5 stub from a metal1 terminal above the tracks down to its net's track
 proc stubdown {net x1 x2 ylo yhi} {
-    upvar #0 trk trk span span
+    upvar #0 trk trk tw tw span span
     set yt $trk($net)
     stack 1 5 $x1 $ylo $x2 $yhi
     r m5 $x1 $yt $x2 $yhi
-    r via4 [expr {$x1 + 0.05}] [expr {$yt + 0.05}] [expr {$x2 - 0.05}] [expr {$yt + 0.95}]
+    r via4 [expr {$x1 + 0.05}] [expr {$yt + 0.05}] [expr {$x2 - 0.05}] [expr {$yt + $tw($net) - 0.05}]
     lappend span($net) $x1 $x2
 }
 # a device of row 1 at x, diffusion from y; returns its right end. A long one gets a source and drain stub every 40 um.
@@ -395,7 +402,7 @@ proc cgb_device {d x y} {
     lassign $d name k w nf S D G
     upvar #0 kind kind
     set len [unit_len $k $nf]
-    set ws [expr {$len > 20 ? 3.0 : 0.4}]
+    set ws [expr {$len > 20 ? 3.0 : max(0.4, min(3.0, ($len - 0.6) / 2.0))}]
     unit $k $x $y $w $nf t 0
     set h [expr {($w - 0.60) / 2.0}]
     set n [expr {int(ceil($len / 40.0))}]
@@ -420,7 +427,7 @@ proc cgb_device {d x y} {
 # contacted poly heads, metal1 tabs out to the stubs (the far terminal of an even count one stub further out)
 proc cgb_res {rr x y} {
     lassign $rr name w l A B nb
-    set ws [expr {$w > 4 ? 3.0 : 0.4}]
+    set ws [expr {$w >= 4 ? 3.0 : 0.4}]
     set hy [expr {min($w, 4.0)}]
     set pitch [expr {$w + 1.2}]
     for {set i 0} {$i < $nb} {incr i} {
@@ -452,18 +459,18 @@ proc cgb_res {rr x y} {
     }
     return [expr {$x + $l + 0.91 + $ws}]
 }
-# TopMetal2 spine from the decap up to a net's track: TopVia2, TopMetal1, TopVia1, metal5, via4 onto the track
-proc spine {x1 x2 ybot yt} {
+# TopMetal2 spine from the decap up to a net's track (at yt, w wide): TopVia2, TopMetal1, TopVia1, metal5, via4
+proc spine {x1 x2 ybot yt w} {
     r m7 $x1 $ybot $x2 [expr {$yt + 4.0}]
     r via6 [expr {$x1 + 0.5}] [expr {$yt - 16.0}] [expr {$x2 - 0.5}] [expr {$yt + 3.5}]
     r m6 $x1 [expr {$yt - 16.5}] $x2 [expr {$yt + 4.0}]
-    r via5 [expr {$x1 + 0.6}] [expr {$yt - 0.4}] [expr {$x2 - 0.6}] [expr {$yt + 1.4}]
-    r m5 [expr {$x1 + 0.5}] [expr {$yt - 0.5}] [expr {$x2 - 0.5}] [expr {$yt + 1.5}]
-    r via4 [expr {$x1 + 0.55}] [expr {$yt + 0.05}] [expr {$x2 - 0.55}] [expr {$yt + 0.95}]
+    r via5 [expr {$x1 + 0.6}] [expr {$yt - 0.4}] [expr {$x2 - 0.6}] [expr {$yt + $w + 0.4}]
+    r m5 [expr {$x1 + 0.5}] [expr {$yt - 0.5}] [expr {$x2 - 0.5}] [expr {$yt + $w + 0.5}]
+    r via4 [expr {$x1 + 0.55}] [expr {$yt + 0.05}] [expr {$x2 - 0.55}] [expr {$yt + $w - 0.05}]
 }
 
 proc pa_cgbias {} {
-    foreach v {cgb_dev cgb_res cgb_nets cgb_ports cgb_cap trk span} { upvar #0 $v $v }
+    foreach v {cgb_dev cgb_res cgb_nets cgb_ports cgb_cap trk tw span} { upvar #0 $v $v }
     newcell pa_cgbias
     array unset span
     lassign $cgb_cap cw cl crows ccols ncg
@@ -496,12 +503,13 @@ proc pa_cgbias {} {
         if {$nv > 0} { r m7 -22.0 $yr1 [expr {$cx([expr {$nv - 1}]) + $cw - 0.6}] $yr2 }
         if {$nv < $ccols} { lappend vbbrows [expr {$cx($nv) + 0.6}] $yr1 $yr2 }
         if {$nv > 0 && ![info exists ycg0]} { set ycg0 $yr1 }
+        if {$nv > 0} { set ycgtop $yr1 }
     }
     # ROW 1: devices above the decap, tracks above them
     set y [expr {$yc2 + 12.0}]
     set ytr [expr {$y + 19.0}]
-    set k 0
-    foreach n $cgb_nets { set trk($n) [expr {$ytr + $k * 2.0}]; incr k }
+    set yt $ytr
+    foreach {n w} $cgb_nets { set trk($n) $yt; set tw($n) $w; set yt [expr {$yt + $w + 1.0}] }
     set x 4.0; set group {}; set gx $x
     foreach d $cgb_dev {
         if {$d eq "-"} {
@@ -529,34 +537,49 @@ proc pa_cgbias {} {
         set x [expr {[cgb_device $d $x $y] + 2.0}]
     }
     set xend $x
-    # ROW 2: resistors above the tracks, over the substrate (their body terminal is VSS)
-    set y2 [expr {$trk([lindex $cgb_nets end]) + 5.0}]
-    set x 6.0
+    # ROW 2: resistors above the tracks, over the substrate (their body terminal is VSS), ending with row 1
+    set y2 [expr {$trk([lindex $cgb_nets end-1]) + $tw([lindex $cgb_nets end-1]) + 5.0}]
+    set dw 14.0
+    set len 0.0
+    foreach rr $cgb_res {
+        if {$rr eq "-"} { set len [expr {$len + $dw}]; continue }
+        lassign $rr name w l
+        set len [expr {$len + 4.5 + $l + 0.91 + ($w >= 4 ? 3.0 : 0.4) + 2.0}]
+    }
+    set x [expr {max(6.0, $xend - $len)}]
     set ytop $y2
     foreach rr $cgb_res {
+        if {$rr eq "-"} { set xd $x; set x [expr {$x + $dw}]; continue }
         set x [expr {[cgb_res $rr [expr {$x + 4.5}] $y2] + 2.0}]
         set ytop [expr {max($ytop, $y2 + [lindex $rr 5] * ([lindex $rr 1] + 1.2))}]
     }
     set xend [expr {max($xend, $x)}]
-    # TRACKS: metal4, each over the extent of its stubs
-    foreach n $cgb_nets {
-        set xs [lsort -real $span($n)]
-        r m4 [expr {[lindex $xs 0] - 0.5}] $trk($n) [expr {[lindex $xs end] + 0.5}] [expr {$trk($n) + 1.0}]
+    # decap to VSS: metal5 straps every 40 um from the bottom plates' sheet up to the VSS track
+    for {set xs 1.4} {$xs + 3.0 <= $xc2 + 0.6} {set xs [expr {$xs + 40.0}]} {
+        r m5 $xs $yc2 [expr {$xs + 3.0}] [expr {$trk(VSS) + $tw(VSS)}]
+        r via4 [expr {$xs + 0.05}] [expr {$trk(VSS) + 0.05}] [expr {$xs + 2.95}] [expr {$trk(VSS) + $tw(VSS) - 0.05}]
+        lappend span(VSS) $xs [expr {$xs + 3.0}]
     }
-    # decap to VSS: metal5 strip up to the VSS track; to VCG and VBB: spines on the left and on the right
-    r m5 1.4 $yc2 4.4 [expr {$trk(VSS) + 1.0}]
-    r via4 1.45 [expr {$trk(VSS) + 0.05}] 4.35 [expr {$trk(VSS) + 0.95}]
-    r m4 1.4 $trk(VSS) 4.4 [expr {$trk(VSS) + 1.0}]
-    spine -22.0 -2.0 $ycg0 $trk(VCG)
-    r m4 -21.5 $trk(VCG) [lindex [lsort -real $span(VCG)] 0] [expr {$trk(VCG) + 1.0}]
+    # TRACKS: metal4, each over the extent of its stubs
+    foreach {n w} $cgb_nets {
+        set xs [lsort -real $span($n)]
+        r m4 [expr {[lindex $xs 0] - 0.5}] $trk($n) [expr {[lindex $xs end] + 0.5}] [expr {$trk($n) + $w}]
+    }
+    # decap to VCG: a spine on the left and a drop beside RF1 to the top row; to VBB: a spine on the right
+    spine -22.0 -2.0 $ycg0 $trk(VCG) $tw(VCG)
+    r m4 -21.5 $trk(VCG) [lindex [lsort -real $span(VCG)] 0] [expr {$trk(VCG) + $tw(VCG)}]
+    spine [expr {$xd + 1.0}] [expr {$xd + $dw - 1.0}] $ycgtop $trk(VCG) $tw(VCG)
     set xr [expr {max($xend, $xc2 + 4.0) + 4.0}]
     foreach {a yr1 yr2} $vbbrows { r m7 $a $yr1 [expr {$xr + 20.0}] $yr2 }
-    spine $xr [expr {$xr + 20.0}] [lindex $vbbrows 1] $trk(VBB)
-    r m4 [lindex [lsort -real $span(VBB)] end] $trk(VBB) [expr {$xr + 19.5}] [expr {$trk(VBB) + 1.0}]
-    # ports, in the schematic's order
+    spine $xr [expr {$xr + 20.0}] [lindex $vbbrows 1] $trk(VBB) $tw(VBB)
+    r m4 [lindex [lsort -real $span(VBB)] end] $trk(VBB) [expr {$xr + 19.5}] [expr {$trk(VBB) + $tw(VBB)}]
+    # ports, in the schematic's order; VDD at the middle of its track, where the level above feeds it
     set i 1
     foreach n $cgb_ports {
-        set x0 [expr {$n eq "VCG" ? -21.5 : [lindex [lsort -real $span($n)] 0] - 0.5}]
+        set xs [lsort -real $span($n)]
+        set x0 [expr {[lindex $xs 0] - 0.5}]
+        if {$n eq "VCG"} { set x0 -21.5 }
+        if {$n eq "VDD"} { set x0 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] }
         pin $n m4 $x0 $trk($n) [expr {$x0 + 1.0}] [expr {$trk($n) + 1.0}] $i
         incr i
     }
