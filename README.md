@@ -14,9 +14,9 @@ Status: the whole chain works on transistors at every corner as schematics, sequ
 common-gate pair sits in an isolated p-well with about 0.45 V of forward body bias; PAE and output power meet the
 specification's rows at every corner on the schematic (the figures below). Not met yet: the switch-gate duty (56
 to 57 %, open loop; the duty loop is not in), zero-voltage turn-on (the drain is at 1.5 to 2.5 V when the switch
-turns on), and the 30 % PAE design target at ss_hot and ff_hot. pa_core is drawn and passes DRC and LVS; the
-drawn pa_cgbias is the first cut's cell, without the well-bias divider, and nothing is yet judged on an extracted
-core. The model, the sequencer's self-checking bench and flow, the crossings and two planted faults are not built.
+turns on), and the 30 % PAE design target at ss_hot and ff_hot. pa_core is drawn and passes DRC and LVS; pa_cgbias is
+drawn whole and signed off alone (`signoff run signoff/pa_cgbias.toml`: SIGNOFF PASS), and nothing is yet judged on
+an extracted core in the whole chain. The model, the sequencer's self-checking bench and flow, the crossings and two planted faults are not built.
 Every open item stands in `signoff/pending` with its reason; `signoff run` ends SIGNOFF OPEN, which is not a
 sign-off.
 
@@ -167,7 +167,7 @@ it was not run on this design (the last record, 327 ns at N_SLOW = 8, belongs to
 | Cell | Drawn by | Checks (configuration) | State |
 |---|---|---|---|
 | pa_core | `layout/draw.tcl` (Magic, `make layout`): CS and CG pairs in ABBA common-centroid columns with end dummies, the CG pair in one isolated p-well inside a deep n-well ring, drains on TopMetal | `signoff/pa_core.toml`: DRC (the kit's KLayout deck and Magic), LVS, extraction with resistance, the stack's on-resistance row, the planted layout fault | DRC and LVS pass (`make signoff-pa-core`, run outside CI; the rest of that run was stopped unfinished on this design) |
-| pa_cgbias | the same script | `signoff/pa_cgbias.toml`: DRC, LVS, the VCG ratio row | draws the first cut's cell: LVS fails against the schematic with the VBB dividers (pending) |
+| pa_cgbias | the same script: VCG and VBB dividers, switches and clamps in one row over a 5 x 5 MIM decap array (13 units on VCG, 12 on VBB), 475 x 500 um | `signoff/pa_cgbias.toml`: DRC, LVS, extraction with resistance, the VCG and VBB ratio rows (bench/cgbias_vcg.sp) | SIGNOFF PASS (`signoff run signoff/pa_cgbias.toml`, 28 s): vcg_ratio 0.9948 to 0.9949, vbb_ratio 0.4488 to 0.4514 extracted at the five corners |
 
 ![pa_core](doc/pa_core_layout.png)
 
