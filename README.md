@@ -170,6 +170,7 @@ it was not run on this design (the last record, 327 ns at N_SLOW = 8, belongs to
 | pa_cgbias | the same script: VCG and VBB dividers, switches and clamps in one row over a 5 x 5 MIM decap array (13 units on VCG, 12 on VBB), 475 x 500 um | `signoff/pa_cgbias.toml`: DRC, LVS, extraction with resistance, the VCG and VBB ratio rows (bench/cgbias_vcg.sp) | SIGNOFF PASS (`signoff run signoff/pa_cgbias.toml`, 28 s): vcg_ratio 0.9948 to 0.9949, vbb_ratio 0.4488 to 0.4514 extracted at the five corners |
 
 ![pa_core](doc/pa_core_layout.png)
+![pa_cgbias](doc/pa_cgbias_layout.png)
 
 ## Building and testing
 
