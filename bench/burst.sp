@@ -10,10 +10,10 @@ burst: the whole macro from power-down, sequencer co-simulated; wake-up, settled
 * during full output, a 15 ns glitch 20 ns later while the drains ring, the re-enable at t_re. The final power is the
 * last 100 ns before t_off. EN rises 0.5 ns after a REFCLK fall, the sequencer's worst phase (its flops count falls).
 * counts under 4 wait 1.5 us for the slow dividers (rtl/pa_seq.sv, N_SLOW): the enable is then held longer;
-* READY comes two cycles after drv_en, about 280 ns after the re-enable at WCNT 4
+* READY comes two cycles after drv_en, about 280 ns after the re-enable at WCNT 4 and 1.66 us at WCNT 0 to 3
 .param slow={wcnt >= 4 ? 0 : 1}
 * REFCLK falls through vdd/2 at 21.125 ns (+ k x 31.25 ns); EN crosses vdd/2 at t_en + 0.5 ns
-.param t_en=21.125n t_off={t_en+600n+slow*1200n} t_re={t_off+60n} tstop={t_re+320n+slow*1300n}
+.param t_en=21.125n t_off={t_en+600n+slow*1200n} t_re={t_off+60n} tstop={t_re+320n+slow*1450n}
 
 * SUPPLY, CARRIER, CONTROLS
 vsup vsup 0 {vdd}
