@@ -4,6 +4,7 @@
 #   make build    xschem netlists of the leaf cells, the sequencer for d_cosim and as sg13g2 cells
 #   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
 #   make layout   pa_core and pa_cgbias drawn by Magic (layout/draw.tcl) into build/layout/; layout-png: doc/ PNGs
+#   make pex      pa_core's netlist for simulation (build/layout/pa_core_pex.spice), which classe_pa simulates
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -16,10 +17,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 # pa_core's configuration runs apart (make signoff-pa-core): its resistance extraction alone takes about 30 minutes
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/pa_core.toml,$(CONFIGS))
 
-.PHONY: all build test pytest signoff signoff-pa-core wcnt0 layout layout-png clean
+.PHONY: all build test pytest signoff signoff-pa-core wcnt0 layout layout-png pex clean
 .DELETE_ON_ERROR:
 
-all: build
+all: build pex
 	signoff sim signoff/classe_pa.toml burst --corner tt
 
 build: $(NETLISTS) build/seq/pa_seq.vvp build/seq/pa_seq_gates.spice build/burst_save.spice
@@ -50,7 +51,7 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build layout pex
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -65,6 +66,18 @@ $(LAYOUTS) &: layout/draw.tcl layout/extblock.py
 	@grep -E '^(CENTROID|SIZE|MAGIC DRC [a-z_]+: [0-9]+$$)' build/layout.log
 	$${PYTHON_EXE:-python3} layout/extblock.py $(LAYOUTS)
 
+# pa_core for simulation: Magic's devices and capacitance (about 20 s), wire and p-well resistance computed from
+# the drawn geometry by layout/pa_core_pex.py (Magic's own resistance extraction takes about 14 minutes)
+pex: build/layout/pa_core_pex.spice
+
+build/layout/pex/pa_core_c.spice: build/layout/pa_core.gds layout/extract_c.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract_c.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@test -s $@
+
+build/layout/pa_core_pex.spice: build/layout/pex/pa_core_c.spice layout/draw.tcl layout/pa_core_pex.py
+	$(PYTHON) layout/pa_core_pex.py layout/draw.tcl $< $@
+
 layout-png: $(LAYOUTS) layout/png.py
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/pa_core.gds doc/pa_core_layout.png
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/pa_cgbias.gds doc/pa_cgbias_layout.png
@@ -72,7 +85,7 @@ layout-png: $(LAYOUTS) layout/png.py
 signoff-pa-core: build layout
 	signoff run signoff/pa_core.toml
 
-wcnt0: build
+wcnt0: build pex
 	signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0
 
 clean:

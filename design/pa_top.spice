@@ -15,9 +15,9 @@
 * sets .param coil_kdc (1 for power, 0.4 for stress).
 *
 * Estimated wire loads of the top-level nets are the kit's cparasitic (it follows the corner like wiring):
-*   control nets from the logic edge to the blocks, about 150 um of Metal2 each: 20 fF;
-*   drain buses DP/DN from the core to the outnet, about 300 um of wide top metal: 50 fF each;
-*   gate buses GP/GN from the last driver stage to the core, about 200 um: 30 fF each.
+*   control nets from the logic edge to the blocks, about 150 um of Metal2 each: 20 fF.
+* The drain and gate buses (DP/DN on TopMetal2, GP/GN on TopMetal1, each across the core's 297 um) are drawn in
+* pa_core and come with its extraction: no estimate here.
 
 * pa_ana: VDD feeds the core's network, the bias and the control buffers; VDDD feeds the input buffers and
 * the driver chains. pa_top joins them; the pa bench puts an ammeter between them to print pdrv_mw.
@@ -32,10 +32,6 @@ Xcw1 bias_on_a VSS cparasitic c=20f
 Xcw2 buf_en_a VSS cparasitic c=20f
 Xcw3 fc_a VSS cparasitic c=20f
 Xcw4 drv_en_a VSS cparasitic c=20f
-Xcwdp dp VSS cparasitic c=50f
-Xcwdn dn VSS cparasitic c=50f
-Xcwgp gp VSS cparasitic c=30f
-Xcwgn gn VSS cparasitic c=30f
 * positive side: RFIP -> buffer -> driver -> gate of the switch under drain DP
 Xbufp VDDD VSS RFIP bp buf_en_a pa_buf
 Xdrvp VDDD VSS bp gp drv_en_a buf_en_a pa_drv
