@@ -1,7 +1,8 @@
 # eurburst-classe-pa: one Makefile builds everything.
 #   make          build, then the typical whole-circuit burst (signoff sim ... burst --corner tt), printing its figures
 #   make test     what CI runs: the measurement scripts' tests, then `signoff run` on each configuration, whole
-#   make build    xschem netlists of the leaf cells, the sequencer for d_cosim and as sg13g2 cells
+#   make build    xschem netlists of the leaf cells, pa_core extracted (make pex), the sequencer for d_cosim and as
+#                 sg13g2 cells
 #   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
 #   make layout   pa_core and pa_cgbias drawn by Magic (layout/draw.tcl) into build/layout/; layout-png: doc/ PNGs
 #   make pex      pa_core's netlist for simulation (build/layout/pa_core_pex.spice), which classe_pa simulates
@@ -41,9 +42,11 @@ build/seq/pa_seq_syn.v: $(RTL) flow/synth_seq.tcl
 build/seq/pa_seq_gates.spice: build/seq/pa_seq_syn.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< $(STDLIB)/spice/sg13g2_stdcell.spice $@
 
-# the burst's .save cards: every MOS terminal node (the stress figures) and the vectors its post script reads
-build/burst_save.spice: bench/burst.sp design/pa_top.spice design/coil.spice $(NETLISTS) build/seq/pa_seq_gates.spice tools/savelist.py tools/stress.py
-	$(PYTHON) tools/savelist.py bench/burst.sp $@ $(NETLISTS) design/coil.spice $(STDLIB)/spice/sg13g2_stdcell.spice \
+# the burst's .save cards: every MOS terminal node (the stress figures) and the vectors its post script reads;
+# pa_core as simulated, extracted
+SIMULATED := $(filter-out build/xschem/pa_core.spice,$(NETLISTS)) build/layout/pa_core_pex.spice
+build/burst_save.spice: bench/burst.sp design/pa_top.spice design/coil.spice $(SIMULATED) build/seq/pa_seq_gates.spice tools/savelist.py tools/stress.py
+	$(PYTHON) tools/savelist.py bench/burst.sp $@ $(SIMULATED) design/coil.spice $(STDLIB)/spice/sg13g2_stdcell.spice \
 	  -- rfo en ready vdd_int vsup xdut.gp xdut.gn
 
 test: build pytest signoff

@@ -325,7 +325,7 @@ def classify(devices, p):
     want = {"M1": p["cs_ng"] * p["cs_w"], "M2": p["cs_ng"] * p["cs_w"],
             "M3": p["cg_n"] * p["cg_ng"] * p["cg_w"], "M4": p["cg_n"] * p["cg_ng"] * p["cg_w"]}
     for key, width in want.items():
-        if abs(groups[key]["w"] * 1e6 - width) > 1e-3 * width:
+        if abs(groups[key]["w"] * 1e6 - width) > 1e-6 * width:
             raise ValueError(f"{key}: Magic finds {groups[key]['w'] * 1e6:.6g} um, the drawing's sizes {width:.6g} um")
     nets = {"sp": internal["M1"][0], "sn": internal["M2"][0]}
     if internal["M3"][1] != nets["sp"] or internal["M4"][1] != nets["sn"]:

@@ -1,0 +1,11 @@
+# layout pa_core: stack on-resistance over its row at ss_hot once extracted
+
+- Failed: `make signoff-pa-core` (17.8 minutes: DRC, LVS, rc extraction 846 s, ron at five corners 985 s,
+  fault_layout caught): ron 2.215 ohm at ss_hot against at most 2.0; tt 1.597, ss_cold 1.689, ff_hot 1.583,
+  ff_cold 1.207 ohm (the N side, the worse by 0.03 ohm).
+- Cause: the wiring of the 78-instance core. At tt, P side, 20 mA: schematic and Magic's capacitance-only netlist
+  1.268 ohm, Magic's rc netlist 1.568. From its node voltages: 1.0 mV between DP and the CG drains, 2.6 mV in
+  the cascode columns between the CS drains and the CG sources, 2.2 mV from the CS sources to VSS; the two
+  devices' own drops are as in the schematic (12.7 and 12.9 mV).
+- Fix: not made (layout/draw.tcl belongs to the layout's owner). The cascode columns are the largest share:
+  metal4 and metal3 12.4 um wide, 116 um from the CS rows to the top CG row, at 5 mA a column.
