@@ -245,8 +245,10 @@ def network(p):
 
     # CG gates and wells, per column
     rs_well = well_ohm_um(p)
-    notes.append(f"p-well spreading: a CG unit's well under it, to the two tap strips, {rs_well:.4g} ohm um "
-                 f"/ {lcg:.4g} um = {rs_well / lcg:.4g} ohm")
+    notes.append(f"p-well spreading, by hand: tap strips every {p['cgpair']:.4g} um (one a CG row pair), each row "
+                 f"{0.95 - 0.40:.4g} um from its strip and {cg_w:.4g} um tall; {PWELL_SHEET:.0f} ohm/sq x "
+                 f"({0.95 - 0.40:.4g} + {cg_w:.4g} / 3) um = {rs_well:.4g} ohm um, over a unit's {lcg:.4g} um: "
+                 f"{rs_well / lcg:.4g} ohm a unit, a column's units in parallel")
     for c in active:
         k = p["ncg"][c]
         r(f"VCG__l{c}", f"VCG__c{c}", cg_gate / k, "CG gate straps")
@@ -258,8 +260,9 @@ def network(p):
 
 
 def well_ohm_um(p):
-    """Mean potential of a CG row over its current, times the row's length: one row pair between tap strips,
-    both rows drawing alike, so each row's current goes to its nearer strip (1-D across the strips)."""
+    """Mean potential of a CG row over its current, times the row's length: one row pair between two tap strips,
+    both rows drawing alike, so each row's current goes to its nearer strip (1-D across the strips): the gap at
+    full current, then the row drawing evenly (a third of its height)."""
     gap = 0.95 - 0.40                  # tap strip's top to the diffusion of the row above it
     return PWELL_SHEET * (gap + p["cg_w"] / 3.0)
 
