@@ -2,8 +2,9 @@
 
 - Failed: classe_pa's pa bench at tt on Magic's capacitance-only extraction of the drawn core (`parasitics =
   "c"`, 23 s to extract): stopped unfinished after 27.6 minutes of one ngspice thread. Magic's extraction with
-  resistance (`parasitics = "rc"`, the `make signoff-pa-core` run) took 14.1 minutes (846 s) before any
-  simulation, with 30,261 resistors after signoff's reduction.
+  resistance (`parasitics = "rc"`) took 14.1 minutes (846 s) in the `make signoff-pa-core` run and 16.0 minutes
+  (960 s) as `signoff extract signoff/pa_core.toml pa_core`, before any simulation, with 30,261 resistors after
+  signoff's reduction.
 - Cause: Magic writes every finger as its own device: 7,000 PSP instances (2 x 2,496 CG and 2 x 240 CS fingers,
   the rest shorted dummies) against four in the schematic. Split so, each CG finger also carries the hv card's
   per-instance rgo (35 ohm) alone, 1/32 of what one 32-finger unit carries.
