@@ -3,6 +3,7 @@
 #   make test     what CI runs: the measurement scripts' tests, then `signoff run` on each configuration, whole
 #   make build    xschem netlists of the leaf cells, pa_core extracted (make pex), the sequencer for d_cosim and as
 #                 sg13g2 cells
+#   make crossings  each block's shortest bench at the crossings of signoff/records/ (a record, outside CI)
 #   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
 #   make layout   pa_core and pa_cgbias drawn by Magic (layout/draw.tcl) into build/layout/; layout-png: doc/ PNGs
 #   make pex      pa_core's netlist for simulation (build/layout/pa_core_pex.spice), which classe_pa simulates
@@ -14,11 +15,14 @@ CELLS := pa_buf pa_drv pa_core pa_cgbias pa_outnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/pa_clkgate.sv rtl/pa_seq.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-CONFIGS := $(wildcard signoff/*.toml)
-# pa_core's configuration runs apart (make signoff-pa-core): its resistance extraction alone takes about 30 minutes
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/pa_core.toml,$(CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# cores for each configuration's `signoff run`; the configurations run side by side (pa_core's Magic extraction with
+# resistance takes about 14 minutes of one core, classe_pa's benches the rest of the machine)
+CORES_classe_pa := 6
+CORES_pa_core := 2
+CORES_pa_cgbias := 1
 
-.PHONY: all build test pytest signoff signoff-pa-core wcnt0 layout layout-png pex clean
+.PHONY: all build test pytest signoff signoff-pa-core crossings wcnt0 layout layout-png pex clean
 .DELETE_ON_ERROR:
 
 all: build pex
@@ -55,7 +59,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build layout pex
-	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/signoff-logs; pids=""; \
+	for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); j=$$(case $$n in classe_pa) echo $(CORES_classe_pa);; \
+	  pa_core) echo $(CORES_pa_core);; *) echo $(CORES_pa_cgbias);; esac); \
+	  echo "== signoff run -j $$j $$c (log build/signoff-logs/$$n.log)"; \
+	  signoff run -j $$j $$c > build/signoff-logs/$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; cat build/signoff-logs/$$(basename $$c .toml).log; done; \
+	exit $$rc
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/pa_core.gds build/layout/pa_cgbias.gds
@@ -87,6 +98,13 @@ layout-png: $(LAYOUTS) layout/png.py
 
 signoff-pa-core: build layout
 	signoff run signoff/pa_core.toml
+
+# crossings that the five corners do not hold: each block's shortest bench once (a record, outside CI; doc/crossings.md)
+CROSSINGS := x_ss_cold_1v1,x_ss_hot_1v1,x_ff_hot_1v0,x_ss_bcs,x_ff_wcs
+crossings: build layout pex
+	signoff sim signoff/records/crossings.toml bufloop bufstart dutyloop pa --corner $(CROSSINGS) --samples 0 --out build/crossings/classe_pa
+	signoff sim signoff/records/crossings_cgbias.toml vcg --corner $(CROSSINGS) --out build/crossings/pa_cgbias
+	signoff sim signoff/records/crossings_core.toml ron --schematic --corner $(CROSSINGS) --out build/crossings/pa_core
 
 wcnt0: build pex
 	signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0
