@@ -107,7 +107,7 @@ crossings: build layout pex
 	signoff sim signoff/records/crossings_core.toml ron --schematic --corner $(CROSSINGS) --out build/crossings/pa_core
 
 wcnt0: build pex
-	signoff sim signoff/classe_pa.toml burst --corner tt --at wcnt=0
+	signoff sim signoff/records/wcnt.toml burst --corner tt --samples 0 --at wcnt=0 --out build/records/wcnt0
 
 clean:
 	rm -rf build
