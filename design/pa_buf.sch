@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pa_buf: AC-coupled self-biased lv inverter with header/footer power-down (R9).} -400 -400 0 0 0.3 0.3 {}
+T {pa_buf: AC-coupled self-biased lv inverter with header power-down (R9); no footer (R14).} -400 -400 0 0 0.3 0.3 {}
 T {IN->OUT inverting. EN high = on. Self-bias holds mean(OUT) at the trip (duty ~50 %). EN falling: ~40 ns RC delay (RD, CD), so pa_drv ramps down first (R5);} -400 -370 0 0 0.3 0.3 {}
-T {then the header opens, OUT is clamped to VSS, the footer opens. G has no clamp: MP1 bulk is on VP.} -400 -340 0 0 0.3 0.3 {}
+T {then the header opens and OUT is clamped to VSS. G has no clamp: MP1 bulk is on VP.} -400 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -270 0 0 {name=p900 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p901 lab=VSS}
 C {ipin.sym} -400 -230 0 0 {name=p902 lab=IN}
@@ -62,7 +62,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 120 210 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 80 240 0 0 {name=l12 lab=G}
-C {lab_pin.sym} 120 270 0 0 {name=l13 lab=VN}
+C {lab_pin.sym} 120 270 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 120 240 0 0 {name=l14 lab=VSS}
 T {inverter NMOS: drives the NAND input (~30 fF) with ~100 ps edges at ss_cold;} 160 200 0 0 0.2 0.2 {}
 T {larger buys little, its own drain cap then dominates} 160 218 0 0 0.2 0.2 {}
@@ -80,20 +80,6 @@ C {lab_pin.sym} 820 270 0 0 {name=l17 lab=VP}
 C {lab_pin.sym} 820 240 0 0 {name=l18 lab=VDD}
 T {hv header (R9): an lv header leaked 0.45 uA at ff 85 C, hv leaks ~16 pA/um (1800 um: ~30 nA);} 860 200 0 0 0.2 0.2 {}
 T {1800 um: 600 um let VP ripple 60 mV per carrier cycle at ss_cold, moving the trip point} 860 218 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=MNF
-l=0.13u
-w=60u
-ng=12
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 430 0 0 {name=l19 lab=VN}
-C {lab_pin.sym} 80 460 0 0 {name=l20 lab=ENF}
-C {lab_pin.sym} 120 490 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 120 460 0 0 {name=l22 lab=VSS}
-T {footer (R9): 2.5x MN1 so it adds little resistance; gate ENF follows ENB, so at power-down} 160 420 0 0 0.2 0.2 {}
-T {the header opens and OUT is clamped before the footer opens (footer first lifted OUT over VDD)} 160 438 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 460 0 0 {name=MNPD
 l=0.13u
 w=0.5u
@@ -208,32 +194,6 @@ C {lab_pin.sym} 780 1340 0 0 {name=l52 lab=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 820 1340 0 0 {name=l54 lab=VSS}
 T {ENB inverter NMOS: turns the header on; 8 um for the 1800 um header gate (~2 pF) in ~1 ns} 860 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1560 0 0 {name=MPF
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 1530 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 80 1560 0 0 {name=l56 lab=ENB}
-C {lab_pin.sym} 120 1590 0 0 {name=l57 lab=ENF}
-C {lab_pin.sym} 120 1560 0 0 {name=l58 lab=VDD}
-T {ENF inverter PMOS (footer gate): footer on after the header} 160 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1560 0 0 {name=MNFI
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1530 0 0 {name=l59 lab=ENF}
-C {lab_pin.sym} 780 1560 0 0 {name=l60 lab=ENB}
-C {lab_pin.sym} 820 1590 0 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 820 1560 0 0 {name=l62 lab=VSS}
-T {ENF inverter NMOS: footer off after ENB has risen} 860 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1780 0 0 {name=CWO
 model=cparasitic
 C=5f
