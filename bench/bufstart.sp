@@ -1,8 +1,10 @@
 pa_buf + pa_drv start-up from enable with the carrier running, into one Class-E CS switch
 * The sign-off tool prepends the corner's models, .temp, .param vdd and the cell subcircuits.
 * One side of the PA: RFIP -> pa_buf -> pa_drv -> gate of one lv CS switch (1.2 mm, L 0.13 um, as pa_core).
-* Figures: settle_ns (EN rising at the pin to driver-output duty within 2 points of final),
-* duty_pct (final duty of the switch gate at VDD/2), trise_ps / tfall_ps (10-90 % at the switch gate),
+* Figures: settle_ns (EN rising at the pin to driver-output duty within 2 points of final, for good),
+* duty_pct (final duty of the switch gate at VDD/2: the mean of the last 8 cycles, which must be the duty loop's
+* settled value: the run fails if the last 24 cycles and the 24 before them differ by more than 0.3 point),
+* trise_ps / tfall_ps (10-90 % at the switch gate),
 * pbuf_mw / pdrv_mw (per-cell supply power, whole carrier cycles), ioff_buf_ua / ioff_drv_ua
 * (per-cell supply current with EN low and the carrier on, whole carrier cycles).
 
@@ -39,9 +41,9 @@ XRDS vds dsw 0 rppd w=20e-6 l=1e-6 m=1 b=0
 set num_threads=1
 let tp = 416.6667e-12
 let ten = 6e-9
-let tstop = 100e-9
+let tstop = 150e-9
 save v(gp) v(bo) v(en) i(vib) i(vid)
-tran 0.5p 100n 0 2p
+tran 0.5p 150n 0 2p
 let vh = vdd/2
 * EN at the cells crosses VDD/2
 let ten_x = -1
@@ -87,7 +89,7 @@ while n < nmax
   let n = n + 1
   let tcur = c - 1e-13
 end
-if n < 20
+if n < 60
   echo "bufstart: the driver output toggled $&n times only"
   quit 1
 end
@@ -97,6 +99,19 @@ let dfin = 0
 while k < n
   let dfin = dfin + du[k]/8
   let k = k + 1
+end
+* the loop's settled value: the last 24 cycles against the 24 before them
+let m1 = 0
+let m2 = 0
+let k = n - 48
+while k < n - 24
+  let m1 = m1 + du[k]/24
+  let m2 = m2 + du[k + 24]/24
+  let k = k + 1
+end
+if abs(m2 - m1) > 0.003
+  echo "bufstart: the duty still drifts at the end of the run"
+  quit 1
 end
 * the last cycle more than 2 points from final: settled from the next one
 let klast = -1
