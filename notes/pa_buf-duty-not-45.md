@@ -13,3 +13,6 @@
 - Update: ROFF removed (pa_drv-ss-cold-duty-balance.md): aiming the chain off its self-biased 50 % point lost pulses
   at ss_cold. bufstart duty_pct now 56.7 tt, 57.0 ss_hot, 56.9 ss_cold, 55.8 ff_hot, 56.2 ff_cold: flat over corners,
   still not 45 %; the duty loop proposed above remains the way to move it.
+- Update: the duty is now regulated in pa_drv (the switch gate averaged against a 0.214 VDDO tap, stage 2
+  current-starved): bufstart duty_pct 44.2 to 46.0 % over the five corners. The buffer's trip is not the
+  actuator (R22).

@@ -10,3 +10,5 @@
 - Update (1.2 mm switch, last stage MN6/MP6 100/300 um, bufstart load now 1.2 mm): trise_ps/tfall_ps 84.6/82.5 tt,
   67.4/69.1 ff_hot; pdrv_mw 9.49 tt, 11.16 ff_hot per side. Wider last stages were faster but lost pout and PAE in
   the pa bench (pa_drv-last-stage-scaling.md); still open, for the integrator.
+- Update (duty loop, no header, 1.2 mm): bufstart trise_ps/tfall_ps 87.3/70.1 tt, 110.6/92.6 ss_cold,
+  70.4/61.3 ff_hot; pdrv_mw 9.55 tt, 11.2 ff_hot per cell. Still open.

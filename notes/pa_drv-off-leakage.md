@@ -11,3 +11,6 @@
   ioff_drv_ua 0.154 at ff_hot (limit 0.5).
 - Update: MPH 2000 -> 6000 um (its drop at ss_cold lost pulses, pa_drv-ss-cold-duty-balance.md): hv width 11000 um;
   bufstart ioff_drv_ua 0.23 at ff_hot.
+- Update (R14): MPH removed, stages 1 to 5 run from VDD itself and are parked by the NAND; only MPO (5000 um)
+  remains. The front's leakage is now budgeted by width (pa_drv-front-leakage-without-header.md): bufstart
+  ioff_drv_ua 0.48 at ff_hot.

@@ -28,3 +28,7 @@ VDDV is held at VDD through FAST, and the NAND's enable PMOS MP1E (now 2 um, was
 1.2841 V at ff_hot, so the 1.3 V row is met with 7 mV of margin, short of the 1.22 V target. Other rows run on
 the change, one corner each: pa at tt 14.95 dBm and 26.37 %, bufstart at ss_cold 59.2 ns, the same as before
 the change. The worst pair after the fix was not read from the waveforms.
+
+Update (R14): MPH and its NOR are gone; stage 1 runs from VDD itself, so there is no rail to float, and MP1E still
+holds S1 at VDD while ENC is low (FAST included). PON now feeds the duty loop's preset divider (VC held at VDD/3
+through FAST). The burst has not been rerun on this at ff_hot; one burst at ff_cold is recorded in the commit.

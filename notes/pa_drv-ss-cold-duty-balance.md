@@ -18,3 +18,5 @@
 - Still open: the balance is sharp (NAND PMOS 10 or 14 um instead of 12 um fails at 0.93 V), so margin is
   ~60 mV below the ss_cold supply. A duty loop inside pa_drv (average of S4 against VDDV/2 setting stage 2's
   trip) would make it robust; not done.
+- Update: the duty loop is in (stage 2 current-starved, pa_drv-duty-*.md), MPH removed, pa_buf's footer removed.
+  At ss_cold 1.0 V bufstart settles at 46.0 %; at 0.90 V the chain still fails (pa_drv-ss-cold-0v9.md).
