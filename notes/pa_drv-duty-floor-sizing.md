@@ -11,5 +11,5 @@
   0 / 79.3, ss_cold 0 / 100, ff_hot 39.4 / 57.5, ff_cold 39.8 / 58.5.
 - Left open: at ff the range is 39 to 58 %, not +/- 15 %; at the ss corners the chain stops at the ends of VC (0 %
   or 100 %). A stopped chain with the gate low drives VC down, one with the gate high drives it up, so the loop
-  leaves either state by its sign (read off the circuit, not simulated from a stopped state). bufstart settled
-  at every corner, including the soft start, and 10 tt mismatch samples.
+  leaves either state by its sign (read off the circuit, not simulated from a stopped state). bufstart settles
+  at every corner, soft start included.

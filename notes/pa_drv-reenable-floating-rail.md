@@ -31,4 +31,5 @@ the change. The worst pair after the fix was not read from the waveforms.
 
 Update (R14): MPH and its NOR are gone; stage 1 runs from VDD itself, so there is no rail to float, and MP1E still
 holds S1 at VDD while ENC is low (FAST included). PON now feeds the duty loop's preset divider (VC held at VDD/3
-through FAST). The burst has not been rerun on this at ff_hot; one burst at ff_cold is recorded in the commit.
+through FAST). Not shown in a burst: the one burst run at ff_cold on this design did not finish inside the bench's
+30 minutes, so lv_vmax_v was not measured; ff_hot was not run.
