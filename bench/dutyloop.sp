@@ -45,6 +45,8 @@ VI5 pr4 pr5 DC 0 SIN(0 4m 60meg)
 VI6 pr5 pr6 DC 0 SIN(0 4m 80meg)
 VI7 pr6 prb DC 0 SIN(0 4m 120meg)
 XRF1C prb xdrv.vf 0 rppd w=0.5e-6 l=10e-6 m=1 b=0
+* start from the loop's released state (R21): VF at its tap (0.2156 VDD), VC at its preset (VDD/3)
+.ic v(xdrv.vf)={0.2156*vdd} v(xdrv.vc)={vdd/3}
 * ideal measuring filters, outside the circuit
 EY ey 0 gp 0 1
 RY ey yf 1k

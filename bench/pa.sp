@@ -27,6 +27,8 @@ rinn srcn rfin 50
 vctl ctl 0 {vdd}
 rload rfo 0 50
 xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
+* start from the duty loop's released state (R21): the filter at its tap (0.2156 VDD), the control at its preset (VDD/3)
+.ic v(xdut.xdrvp.vf)={0.2156*vdd} v(xdut.xdrvn.vf)={0.2156*vdd} v(xdut.xdrvp.vc)={vdd/3} v(xdut.xdrvn.vc)={vdd/3}
 
 .options method=gear reltol=1e-4 klu
 .tran 5p {tstop} 0 5p

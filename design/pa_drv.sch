@@ -199,8 +199,8 @@ T {NAND PMOS on ENC: parks S1 at VDD while disabled (R15: rail and node held thr
 T {2 um so the toggling IN can't pump S1 in FAST} 860 1098 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1340 0 0 {name=MP2
 l=0.13u
-w=18u
-ng=4
+w=27u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -209,12 +209,12 @@ C {lab_pin.sym} 120 1310 0 0 {name=l51 lab=PS}
 C {lab_pin.sym} 80 1340 0 0 {name=l52 lab=S1}
 C {lab_pin.sym} 120 1370 0 0 {name=l53 lab=S2}
 C {lab_pin.sym} 120 1340 0 0 {name=l54 lab=VDD}
-T {stage 2 PMOS (input device): 18 um, fanout ~2 into stage 3 with the starve devices on;} 160 1300 0 0 0.2 0.2 {}
-T {its source PS is starved by MPS} 160 1318 0 0 0.2 0.2 {}
+T {stage 2 PMOS (input device): 27 um, 1.5x the first cut: with 18 um the pa bench at ss_cold lost a pulse every 5 cycles} 160 1300 0 0 0.2 0.2 {}
+T {(notes/pa_drv-ss-cold-pulse-loss-with-loop.md); its source PS is starved by MPS} 160 1318 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1340 0 0 {name=MN2
 l=0.13u
-w=7u
-ng=2
+w=10.5u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -223,12 +223,12 @@ C {lab_pin.sym} 820 1310 0 0 {name=l55 lab=S2}
 C {lab_pin.sym} 780 1340 0 0 {name=l56 lab=S1}
 C {lab_pin.sym} 820 1370 0 0 {name=l57 lab=NS}
 C {lab_pin.sym} 820 1340 0 0 {name=l58 lab=VSS}
-T {stage 2 NMOS (input device), source NS starved by MNS; 7 um (P/N 2.6) moves the loop's equilibrium} 860 1300 0 0 0.2 0.2 {}
-T {to the middle of VC's range at tt, so the range reaches 45 +/- 15 % both ways there (8 um, with MPS 24 um: 26 to 58 %)} 860 1318 0 0 0.2 0.2 {}
+T {stage 2 NMOS (input device), source NS starved by MNS; 10.5 um (P/N 2.6, 1.5x with MP2) keeps the loop's equilibrium} 860 1300 0 0 0.2 0.2 {}
+T {mid-range of VC at tt, so the range reaches 45 +/- 15 % both ways there (8 um with MP2 18, MPS 24 um: 26 to 58 %)} 860 1318 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1560 0 0 {name=MPS
 l=0.13u
-w=32u
-ng=6
+w=48u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -237,8 +237,8 @@ C {lab_pin.sym} 120 1530 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 80 1560 0 0 {name=l60 lab=VC}
 C {lab_pin.sym} 120 1590 0 0 {name=l61 lab=PS}
 C {lab_pin.sym} 120 1560 0 0 {name=l62 lab=VDD}
-T {pull-up starve device, gate VC: VC up slows S2 (and OUT) rising, duty down; 32 um, 1.8x MP2:} 160 1520 0 0 0.2 0.2 {}
-T {24 um: 29 to 59 % at tt; 40 um put the equilibrium in its flat region (loop 3x slower)} 160 1538 0 0 0.2 0.2 {}
+T {pull-up starve device, gate VC: VC up slows S2 (and OUT) rising, duty down; 48 um, 1.8x MP2 (with MP2 18:} 160 1520 0 0 0.2 0.2 {}
+T {24 um gave 29 to 59 % at tt; 40 um put the equilibrium in its flat region, loop 3x slower)} 160 1538 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=MPF
 l=0.13u
 w=9u
@@ -251,12 +251,12 @@ C {lab_pin.sym} 820 1530 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 780 1560 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 820 1590 0 0 {name=l65 lab=PS}
 C {lab_pin.sym} 820 1560 0 0 {name=l66 lab=VDD}
-T {pull-up floor, always on, so the duty range is bounded; 9 um: with 8/4 um floors the gate pulses were} 860 1520 0 0 0.2 0.2 {}
-T {irregular at ss_cold mid-range, with 10/5 um the range at tt was only 30 to 58 %} 860 1538 0 0 0.2 0.2 {}
+T {pull-up floor, always on, so the duty range is bounded; 9 um kept when stage 2 grew (13.5 um: range 37 to 58 % at tt;} 860 1520 0 0 0.2 0.2 {}
+T {6/3.5 and 7/4 um floors: pa at ss_cold lost pulses again; 6/3.5 um gave ff_hot 27 to 62 %)} 860 1538 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1780 0 0 {name=MNS
 l=0.13u
-w=16u
-ng=3
+w=24u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -265,7 +265,7 @@ C {lab_pin.sym} 120 1750 0 0 {name=l67 lab=NS}
 C {lab_pin.sym} 80 1780 0 0 {name=l68 lab=VCN}
 C {lab_pin.sym} 120 1810 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 120 1780 0 0 {name=l70 lab=VSS}
-T {pull-down starve device, gate VCN = VC + |Vgs(MPL)|: VC up speeds S2 falling, duty down} 160 1740 0 0 0.2 0.2 {}
+T {pull-down starve device, gate VCN = VC + |Vgs(MPL)|: VC up speeds S2 falling, duty down; 24 um, 1.5x with stage 2} 160 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1780 0 0 {name=MNF
 l=0.13u
 w=5u
@@ -278,7 +278,7 @@ C {lab_pin.sym} 820 1750 0 0 {name=l71 lab=NS}
 C {lab_pin.sym} 780 1780 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 820 1810 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 820 1780 0 0 {name=l74 lab=VSS}
-T {pull-down floor, always on, as MPF; 5 um} 860 1740 0 0 0.2 0.2 {}
+T {pull-down floor, always on, as MPF; 5 um kept (7.5 um with 13.5 um MPF)} 860 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=MPL
 l=0.5u
 w=4u
@@ -487,11 +487,11 @@ m=1
 }
 C {lab_pin.sym} 800 3510 0 0 {name=l129 lab=VDDO}
 C {lab_pin.sym} 800 3570 0 0 {name=l130 lab=VT}
-T {duty tap from the last-stage rail VDDO (so it tracks the soft start and the MPO drop): VT = 0.214 VDDO} 860 3500 0 0 0.2 0.2 {}
-T {against VF = mean(OUT)/2; mean(OUT) = 0.43 VDDO is 45 % at VDD/2 (edges and the MPO drop: ~2 % apart)} 860 3518 0 0 0.2 0.2 {}
+T {duty tap from the last-stage rail VDDO (so it tracks the soft start and the MPO drop): VT = 0.2156 VDDO} 860 3500 0 0 0.2 0.2 {}
+T {against VF = mean(OUT)/2; RT2 41.5 um (41: pa duty 43.2 % n side at ff_cold, 45.7 % p at ss_hot; centred)} 860 3518 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 3760 0 0 {name=RT2
 w=0.5e-6
-l=41e-6
+l=41.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -654,18 +654,18 @@ m=1
 }
 C {lab_pin.sym} 100 5050 0 0 {name=l173 lab=VC}
 C {lab_pin.sym} 100 5110 0 0 {name=l174 lab=VZ}
-T {PI zero ~28 kohm with CC (~7 ns, ~25 MHz): holds the phase near -90 deg up to the ss crossover,} 160 5040 0 0 0.2 0.2 {}
+T {PI zero ~28 kohm with CC (~6 ns, ~26 MHz): holds the phase near -90 deg up to the ss crossover,} 160 5040 0 0 0.2 0.2 {}
 T {where the chain's gain from VC to duty is highest (13 kohm: ringing at ss_hot)} 160 5058 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 5080 0 0 {name=CC
 model=cap_cmim
-w=14e-6
-l=14e-6
+w=12e-6
+l=12e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 5050 0 0 {name=l175 lab=VZ}
 C {lab_pin.sym} 800 5110 0 0 {name=l176 lab=X}
-T {Miller integrating cap 14x14 um (~0.29 pF), VC to X: crossover ~11 MHz at tt, ~35 MHz at ss_cold} 860 5040 0 0 0.2 0.2 {}
-T {where the chain's gain from VC to duty is ~2.5x (12x12 um: 48 MHz and 60 deg there; 10x10: 40 deg)} 860 5058 0 0 0.2 0.2 {}
+T {Miller integrating cap 12x12 um (~0.22 pF), VC to X: crossover 16 MHz at tt, 12.5 to 20 MHz at ff, 18 at ss_hot;} 860 5040 0 0 0.2 0.2 {}
+T {14x14 um left a ~9 ns tail after the pa bench's start at ss_cold (not settled in 160 cycles); 10x10 um: 40 deg} 860 5058 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 5300 0 0 {name=C2
 model=cap_cmim
 w=3e-6

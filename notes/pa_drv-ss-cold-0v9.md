@@ -18,3 +18,9 @@
   a stage 2 about twice as strong, about 3 mW more per cell at tt and about 0.4 uA more leakage per cell at
   ff_hot (parked front width), against the 14 mW and 1 uA budgets that the chain already misses or just meets.
   A trade for the integrator, with the review (R14's 50 to 75 mV margin is at 1.0 V; the corners are met).
+- Attempt 2 (same bench, `--at vdd=0.9`): a stronger stage 2. Stage 2 x1.5 (MP2/MN2 27/10.5 um, MPS/MNS
+  48/24 um, floors 13.5/7.5 um), the change that mended the pa bench at ss_cold at 1.0 V
+  (pa_drv-ss-cold-pulse-loss-with-loop.md): "toggled 3 times only". Stage 2 x2 (36/14, 64/32 um, floors 18/10 um)
+  with stage 3 at 50/21 um (fanout 1.5 into stage 4): "toggled 3 times only"; its power was not measured. The
+  fanout from stage 4 on (2.0 into stage 5, 1.9 into the last stage, by gate width) was not changed; the
+  8-inversion chain of fanout 1.7, estimated above at about 3 mW a cell, was not built. Still open.
