@@ -664,7 +664,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 5050 0 0 {name=l175 lab=VZ}
 C {lab_pin.sym} 800 5110 0 0 {name=l176 lab=X}
-T {Miller integrating cap 12x12 um (~0.22 pF), VC to X: crossover 16 MHz at tt, 12.5 to 20 MHz at ff, 18 at ss_hot;} 860 5040 0 0 0.2 0.2 {}
+T {Miller integrating cap 12x12 um (~0.22 pF), VC to X: crossover 16 MHz at tt, 12.5 to 20 at ff, 38 at ss_cold (68 deg);} 860 5040 0 0 0.2 0.2 {}
 T {14x14 um left a ~9 ns tail after the pa bench's start at ss_cold (not settled in 160 cycles); 10x10 um: 40 deg} 860 5058 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 5300 0 0 {name=C2
 model=cap_cmim
