@@ -13,3 +13,5 @@
   or 100 %). A stopped chain with the gate low drives VC down, one with the gate high drives it up, so the loop
   leaves either state by its sign (read off the circuit, not simulated from a stopped state). bufstart settles
   at every corner, soft start included.
+- Update (stage 2 x1.5, floors back at 9/5 um, CC 12x12 um, tap 0.2156): dutyloop duty_min / duty_max tt 23.2 /
+  62.2 %, ss_hot 0 / 85.2, ss_cold 0 / 100, ff_hot 36.9 / 58.3, ff_cold 37.4 / 59.6 (pa_drv-duty-range-fast-corners.md).
