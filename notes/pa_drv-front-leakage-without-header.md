@@ -8,3 +8,5 @@
 - Fix: MP4 at L 0.15 um, MN5 56 um (P/N 2.9, the loop takes up the skew), MNE 8 -> 4 um: ioff_drv_ua 0.48 at
   ff_hot; tt trise_ps 85.5 -> 87.8. Margin to the target is small; the front's width is what the 0.9 V case
   (pa_drv-ss-cold-0v9.md) would need more of.
+- Update (stage 2 x1.5): bufstart ioff_drv_ua 0.507 at ff_hot, 7 nA over the 0.5 a cell; MP2 27 um is off in
+  the parked front (S1 high). Not mended.
