@@ -12,3 +12,5 @@
   the pa bench (pa_drv-last-stage-scaling.md); still open, for the integrator.
 - Update (duty loop, no header, 1.2 mm): bufstart trise_ps/tfall_ps 87.3/70.1 tt, 110.6/92.6 ss_cold,
   70.4/61.3 ff_hot; pdrv_mw 9.55 tt, 11.2 ff_hot per cell. Still open.
+- Update (stage 2 x1.5): bufstart trise_ps/tfall_ps 87.4/70.0 tt, 110.5/92.7 ss_cold, 70.4/61.3 ff_hot; pdrv_mw
+  9.65 tt, 11.31 ff_hot per cell. Still open.

@@ -24,3 +24,6 @@
   with stage 3 at 50/21 um (fanout 1.5 into stage 4): "toggled 3 times only"; its power was not measured. The
   fanout from stage 4 on (2.0 into stage 5, 1.9 into the last stage, by gate width) was not changed; the
   8-inversion chain of fanout 1.7, estimated above at about 3 mW a cell, was not built. Still open.
+- The final cell (stage 2 x1.5, floors 9/5 um): the row chain_ss_cold_0v9 gives no value, "toggled 4 times only".
+  The same deck at 0.90 V at the other corners (run once): ss_hot stops too ("toggled 30 times only"); tt, ff_hot
+  and ff_cold settle at 46.0, 44.9 and 45.7 %.
