@@ -8,6 +8,6 @@
   over VT and the two-stage OTA still put VC at 0.986 V: no better.
 - Cause: the bench starts from a state the product never has. In the product VC is held at VPRE (VDD/3) through
   FAST and released once VDDO is up (R21), with VF near its tap.
-- Fix: the bench starts from that released state, an `.ic` on VF (at the tap, 0.2156 VDD since the tap moved) and on VC
-  (VDD/3) of each driver,
-  and nothing else. tt then settled (duty 45.4 / 44.5 %, pout 15.19 dBm, PAE 32.9 %).
+- Fix: the bench starts from that released state, an `.ic` on VF at the tap (0.2135 VDD then, 0.2156 VDD since
+  the tap moved) and on VC (VDD/3) of each driver, and nothing else. tt then settled (first-cut stage 2: duty
+  45.4 / 44.5 %, pout 15.19 dBm, PAE 32.9 %).
