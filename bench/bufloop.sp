@@ -1,15 +1,8 @@
 pa_buf self-bias loop: phase margin at the operating point (EN high, carrier off)
-* The sign-off tool prepends the corner's models, .temp, .param vdd and the cell subcircuits.
-* The loop is inside pa_buf: OUT -> RFB -> G -> inverter -> OUT. To open it, the deck takes the cell's
-* own RFB out of circuit (its r3_cmc element's m set to 1e-9, i.e. about 1e13 ohm) and puts in an
-* identical copy, XRREP, whose element parameters (w, l, m, areas, perimeters) are read off the cell's
-* instance, between node FB and the cell's internal node G (reached by its flattened name xbuf.g).
-* FB meets the cell's OUT through a Middlebrook probe: VINJ (series voltage) and IINJ (shunt current).
-*   Tv = -v(OUT)/v(FB) with VINJ on;  Ti = i(VINJ)/(1 - i(VINJ)) with IINJ on (i(VINJ) flows FB -> OUT)
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2),   pm_deg = 180 + phase(T) where |T| falls through 1.
-* The operating point is checked unchanged by the swap (G within 1 mV). If |T| never reaches 1 the deck
-* says so, prints t0_db only and fails: no margin is printed.
-* Load: one pa_drv (enabled) driving one lv CS switch (1.2 mm, as pa_core), as in the macro.
+* The loop OUT -> RFB -> G -> inverter -> OUT is opened by taking the cell's RFB out (m = 1e-9) and putting a copy,
+* XRREP (its parameters read off the instance), between FB and xbuf.g; a Middlebrook probe (VINJ, IINJ) sits at FB:
+*   T = (Tv Ti - 1)/(Tv + Ti + 2), pm_deg = 180 + phase(T) where |T| falls through 1; no crossing fails the run.
+* load: one enabled pa_drv and one 1.2 mm lv switch
 
 VSUP vbat 0 {vdd}
 LBW vbat vpad 0.5n

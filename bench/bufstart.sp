@@ -1,12 +1,6 @@
 pa_buf + pa_drv start-up from enable with the carrier running, into one Class-E CS switch
-* The sign-off tool prepends the corner's models, .temp, .param vdd and the cell subcircuits.
-* One side of the PA: RFIP -> pa_buf -> pa_drv -> gate of one lv CS switch (1.2 mm, L 0.13 um, as pa_core).
-* Figures: settle_ns (EN rising at the pin to driver-output duty within 2 points of final, for good),
-* duty_pct (final duty of the switch gate at VDD/2: the mean of the last 8 cycles, which must be the duty loop's
-* settled value: the run fails if the last 24 cycles and the 24 before them differ by more than 0.3 point),
-* trise_ps / tfall_ps (10-90 % at the switch gate),
-* pbuf_mw / pdrv_mw (per-cell supply power, whole carrier cycles), ioff_buf_ua / ioff_drv_ua
-* (per-cell supply current with EN low and the carrier on, whole carrier cycles).
+* one side: RFIP -> pa_buf -> pa_drv -> one lv CS switch (1.2 mm, L 0.13 um, as pa_core)
+* the run fails unless the duty of the last 24 cycles is within 0.3 point of the 24 before (the loop settled)
 
 .param tper=416.6667p ten=6n tedge=1n
 * supply: one bond wire (0.5 nH, 0.1 ohm) into the macro's on-chip VDD decap (a share of it: 200 pF

@@ -1,23 +1,11 @@
 pa_drv duty loop: phase margin with the carrier running, and the duty at the two ends of the control
-* The sign-off tool prepends the corner's models, .temp, .param vdd and the cell subcircuits.
-* One side of the PA, as bufstart: RFIP -> pa_buf -> pa_drv -> gate of one lv CS switch (1.2 mm, L 0.13 um), supply
-* through one bond wire, carrier on, EN and PON high from the start.
-* The loop is inside pa_drv: OUT -> RF1 -> VF -> OTA -> VC -> stage 2 -> OUT. It only exists with the chain
-* switching, so it is opened in a transient. The deck takes the cell's own RF1 out of circuit (its r3_cmc element's
-* m set to 1e-9, about 1e13 ohm) and puts in an identical copy, XRF1C, whose element parameters are read off the
-* cell's instance, between the probe node PRB and the cell's node VF (xdrv.vf). PRB meets the switch gate GP
-* through a series voltage probe: eight sine sources in series, 4 mV each at 5, 10, 20, 30, 40, 60, 80, 120 MHz.
-* The gate's impedance (a few ohm) is far below RF1's (~20 kohm), so the voltage probe alone suffices:
-*   T(f) = -V(GP)(f) / V(PRB)(f), pm_deg = 180 + phase(T) where |T| falls through 1.
-* Both nodes pass through one identical ideal RC (1 ns, outside the circuit) that takes most of the carrier off,
-* and are Fourier-analysed over 100 to 300 ns, after the loop has settled from its operating point: one period of
-* 5 MHz, 480 of the carrier, so the carrier and every tone fall in bins of their own. |T| and the phase are
-* interpolated in log f between the two tones around 1.
-* If |T| does not cross 1 between 5 and 120 MHz the deck says so and fails: no margin is printed.
-* Range: VC forced through 1 ohm to VSS, then to VDD (the two ends of the control), 30 ns each from the operating
-* point; duty_max_pct / duty_min_pct are the fraction of the last 8 carrier periods that the switch gate spends
-* above VDD/2 (the duty at VDD/2; 0 or 100 if the chain stops at that end).
-* Figures: pm_deg, fc_mhz, duty_min_pct, duty_max_pct.
+* one side as bufstart, EN and PON high from the start
+* The loop OUT -> RF1 -> VF -> OTA -> VC -> stage 2 -> OUT exists only with the chain switching, so it is opened in a
+* transient: the cell's RF1 out (m = 1e-9), a copy XRF1C between PRB and xdrv.vf, and eight 4 mV tones (5 to 120 MHz)
+* in series between PRB and the gate GP (a few ohm against RF1's 20 kohm: a voltage probe suffices).
+*   T(f) = -V(GP)(f) / V(PRB)(f), read over 100 to 300 ns (one 5 MHz period, 480 carrier periods: every tone in its
+*   own bin) through one ideal 1 ns RC outside the circuit; no crossing of |T| = 1 fails the run.
+* range: VC forced through 1 ohm to VSS, then VDD, 30 ns each; duty over the last 8 periods (0 or 100: the chain stops)
 
 .param tper=416.6667p
 VSUP vbat 0 {vdd}
