@@ -118,19 +118,25 @@ but costs more PAE than it saves. Open.
 
 R13: the switch-gate duty is set open loop
 ------------------------------------------
-Answer: a duty loop in ``pa_drv`` (stage 2 current-starved, filter held in OFF and FAST).
+Answer: a duty loop in ``pa_drv``: the switch gate averaged by rppd and cap_cmim against a 0.2156 VDDO tap, an OTA
+skewing stage 2, current-starved (48/24 um starve devices, 9/5 um floors); notes ``notes/pa_drv-duty-*.md``.
 
-Shown by: rows duty_p, duty_n and their mismatch rows (pa).
+Shown by: rows duty_p, duty_n and their mismatch rows (pa), bufstart_duty, dutyloop_pm (dutyloop), and the
+crossings (``doc/crossings.md``).
 
-State: open: the loop is not in this design; the duty is 56 to 57 % at every corner (pending rows).
+State: CI_R13
 
 R14: no series header in the fast path; the chain at ss -40 C and 0.90 V
 -------------------------------------------------------------------------
-Answer: to come with the duty loop's driver.
+Answer: the header MPH is gone from stages 1 to 5 (they sit on VDD, parked by the NAND on ENC); pa_buf's footer
+is gone (``notes/pa_buf-footer-before-header.md``); stage 2 made 1.5 times stronger for ss_cold
+(``notes/pa_drv-ss-cold-pulse-loss-with-loop.md``).
 
-Shown by: bufstart at ss_cold and 0.90 V (not a row yet).
+Shown by: the row chain_ss_cold_0v9 (bufstart at ss_cold, 0.90 V).
 
-State: open; the drivers' stages 1 to 5 still sit under the header MPH.
+State: open: at 0.90 V and ss -40 C the chain toggles 3 to 4 times and stops; two attempts in
+``notes/pa_drv-ss-cold-0v9.md`` (a fanout-1.7 chain, about 3 mW more a cell, not built). At 1.0 V it passes at
+every corner and crossing.
 
 R15: lv stress at ff_cold from the drivers' floating first-stage rail
 ---------------------------------------------------------------------
@@ -164,9 +170,15 @@ State: ready_margin_ns 33.3 at tt, 21.7 at ss_hot, 5.01 at ss_cold, 44.5 at ff_h
 
 R18: capacitance-only extraction would hide wiring loss
 -------------------------------------------------------
-Answer: ``signoff/pa_core.toml`` extracts the drawn core with resistance (``parasitics = "rc"``).
+Answer: ``signoff/pa_core.toml`` extracts the drawn core with resistance (``parasitics = "rc"``) for its own ron
+row; ``signoff/classe_pa.toml`` simulates the drawn core through ``layout/pa_core_pex.py`` (``make pex``): Magic's
+devices and capacitance with the wiring's resistance computed from the drawing and the p-well's spreading resistance
+added by hand (3 kohm/sq; the arithmetic is in the written netlist), one device a column, because Magic's own
+netlist (7,000 fingers as devices) keeps one pa run past 27 minutes
+(``notes/layout-pa_core-extracted-run-time.md``). Its wiring resistance is about 69 % of Magic's
+(``notes/layout-pa_core-pex-resistance-short.md``). pa_cgbias is simulated from Magic's rc extraction.
 
-Shown by: pa_core's configuration (DRC, LVS, the stack's on-resistance row on the extraction).
+Shown by: pa and burst on the extracted core in CI; pa_core's configuration (DRC, LVS, ron, fault_layout).
 
 State: open: pout and pae in ``signoff/classe_pa.toml`` are still judged on the schematic; the p-well's spreading
 resistance is not added.
@@ -198,11 +210,22 @@ State: open against the 30 % target at ss_hot and ff_hot; the driver's last stag
 
 R21: the duty loop's filter starts railed
 -----------------------------------------
-State: open with R13 (no loop yet).
+Answer: the filter node held at the tap and the control at its preset (VDD/3) in OFF and FAST, released by drv_en;
+the pa and dutyloop benches start from that released state (``notes/bench-pa-duty-loop-start.md``).
+
+Shown by: burst duty_ready_pct_p/n (the duty over 10 cycles from READY) at every corner.
+
+State: CI_R21
 
 R22: the buffer's trip cannot be the actuator
 ---------------------------------------------
-State: open with R13 (no loop yet).
+Answer: the actuator is stage 2 of pa_drv; the buffer keeps its self-bias.
+
+Shown by: dutyloop duty_min_pct and duty_max_pct (rows dutyloop_min, dutyloop_max) at every corner and crossing.
+
+State: open at the fast corners: the range is 36.9 to 58.3 % (ff_hot) and 37.4 to 59.6 % (ff_cold) against 30 to 60
+(pending); at tt 23.2 to 62.2 %; the floors that would widen it lose pulses at ss_cold
+(``notes/pa_drv-duty-floor-sizing.md``).
 
 R23: VBB ripple through the drain-well capacitance
 --------------------------------------------------
