@@ -180,11 +180,14 @@ with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` insta
 
 - `make`: netlists the leaf schematics, compiles and synthesises the sequencer, then runs the typical
   whole-circuit burst (`signoff sim signoff/classe_pa.toml burst --corner tt`) and prints its figures.
-- `make test`: the test command, what CI runs: the measurement scripts' tests (pytest), the layouts, then
-  `signoff run` on `classe_pa` and `pa_cgbias`, whole.
-- `make signoff-pa-core`: `signoff run signoff/pa_core.toml` (40 to 60 minutes, about 30 of them the extraction
-  with resistance), kept out of CI for its time; the gap stands in `signoff/pending`.
-- `make layout`: pa_core and pa_cgbias drawn by Magic into build/layout/ (GDS is never committed).
+- `make test`: the test command, what CI runs: the measurement scripts' tests (pytest), the layouts and pa_core's
+  netlist for simulation, then `signoff run` on each configuration in `signoff/` (`classe_pa`, `pa_core`,
+  `pa_cgbias`), whole, side by side (logs in build/signoff-logs/).
+- `make layout`: pa_core and pa_cgbias drawn by Magic into build/layout/ (GDS is never committed); `make pex`:
+  pa_core's netlist for simulation (`layout/pa_core_pex.py`).
+- `make signoff-pa-core`: `signoff run signoff/pa_core.toml` alone (about 18 minutes, 14 of them Magic's
+  extraction with resistance).
+- `make crossings`: each block's shortest bench at five crossings of the corners (a record, `doc/crossings.md`).
 - `make wcnt0`: the burst at tt with WCNT = 0 (a record, not a gate).
 
 `signoff run` ends with its verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
@@ -196,13 +199,13 @@ item stands on a row of `signoff/pending`, with its reason.
 |---|---|
 | `design/` | xschem leaf cells (`pa_buf`, `pa_drv`, `pa_core`, `pa_cgbias`, `pa_outnet`), `coil.spice` and its symbol, `pa_top.spice` (hand-written levels above) |
 | `rtl/` | `pa_seq.sv`, the wake-up sequencer; `pa_clkgate.sv`, its REFCLK block (the kit's NAND2 and clock-gating cell) |
-| `layout/` | `draw.tcl`, the Magic script that draws pa_core and pa_cgbias; `extblock.py`, `png.py` (the layout plots in doc/) |
+| `layout/` | `draw.tcl`, the Magic script that draws pa_core and pa_cgbias; `extract_c.tcl` and `pa_core_pex.py`, pa_core's netlist for simulation (Magic's capacitance, the wiring's and p-well's resistance from the drawing); `extblock.py`, `png.py` (the layout plots in doc/) |
 | `flow/` | `synth_seq.tcl`: Yosys synthesis of the sequencer to sg13g2 cells (for the pdn bench) |
-| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnburst`, `bufloop`, `bufstart`; `core_ron`, `cgbias_vcg` for the drawn cells |
+| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnburst`, `bufloop`, `bufstart`, `dutyloop`; `core_ron`, `cgbias_vcg` for the drawn cells |
 | `tools/` | measurement scripts (raw files, harmonics, duty, envelope and wake time, device stress), the burst's save list, the gate-netlist to SPICE generator, the xschem netlister, this table's generator |
 | `tests/` | pytest tests of the scripts; `cases/` inputs the project writes; `faults/` planted faults (deliberate test bugs applied by signoff to a copy) |
-| `signoff/` | configuration, copy of the locked limits, `pending` |
-| `doc/` | `design_review.rst`: the design review's findings R1 to R24 and the second review's cases, with the runs that close them; the layout plots |
+| `signoff/` | configurations (`classe_pa`, `pa_core`, `pa_cgbias`), copy of the locked limits, `pending`; `records/`: configurations of the records run outside CI (crossings, WCNT 0) |
+| `doc/` | `design_review.rst`: the design review's findings R1 to R24 and the second review's cases, with the runs that close them; `crossings.md`; the layout plots |
 | `notes/` | one short note per design failure met, with cause and fix |
 
 ## Benches and what they measure
@@ -214,7 +217,10 @@ item stands on a row of `signoff/pending`, with its reason.
 | pdn | pa_top with the sequencer as sg13g2 cells on transistors, EN low; windows of two REFCLK cycles, 300 ns after the carrier moved: carrier off with REFCLK running, held high, held low; carrier on with REFCLK running, held high | idd_ua (worst window), idd_wN_ua |
 | pdnburst | as pdn, carrier on: a burst through READY, then EN low; one window 300 ns later, REFCLK running | idd_ua |
 | bufloop | one pa_buf at its operating point, self-bias loop broken by a Middlebrook probe (.ac) | pm_deg |
-| bufstart | pa_buf, pa_drv and a switch from EN rising with the carrier on | settle_ns |
+| bufstart | pa_buf, pa_drv and a switch from EN rising with the carrier on; fails unless the duty loop has settled | settle_ns, duty_pct, pdrv_mw, trise_ps, tfall_ps, ioff_drv_ua |
+| dutyloop | as bufstart, the duty loop opened in a transient by eight 4 mV tones (5 to 120 MHz) in series at the switch gate; then the control forced to each end | pm_deg, fc_mhz, duty_min_pct, duty_max_pct |
+| core_ron (pa_core) | the drawn core alone (Magic rc), one side on, 20 mA into its drain | ron_ohm |
+| cgbias_vcg (pa_cgbias) | the drawn bias cell alone (Magic rc), BIAS_ON high, FC low | vcg_ratio, vbb_ratio |
 
 The coil model's DC resistance (`kdc`) is 1 (its RF resistance) in pa and pdn, conservative for power, and 0.4 in
 burst, conservative for drain stress (`design/coil.spice`).
