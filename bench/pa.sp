@@ -9,7 +9,9 @@ pa: whole chain enabled and settled; output power, efficiency and supply power o
 * through the ammeter vidrv), pin_mw (carrier power into the pins), pae_pct = (pout - pin) / pdc; over the same
 * last 30 cycles, from nodes inside the macro: duty_pct_p, duty_pct_n (switch gates xdut.gp, xdut.gn above VDD/2),
 * vd_on_v (a drain's voltage when its own gate crosses VDD/2 rising, the worse side and cycle), vbb_ripple_mv
-* (peak-to-peak of the CG well bias xdut.vbb).
+* (peak-to-peak of the CG p-well inside the extracted core, vbb_well) and vbb_port_ripple_mv (of the port xdut.vbb).
+* vbb_well is the p-well under column 4's CG units (xdut.xcore.vbb__w4, layout/pa_core_pex.py): a middle column,
+* the farthest by metal from the VBB straps at both edges, behind its units' spreading resistance.
 .include design/pa_top.spice
 .param coil_kdc=1
 .param f0=2.4e9 tc={1/f0} tedge=30p
@@ -33,9 +35,10 @@ xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
 .control
 set num_threads=1
 save v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn)
-save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb)
+save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb) v(xdut.xcore.vbb__w4)
 run
-write pa.raw v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb)
+let vbb_well = v(xdut.xcore.vbb__w4)
+write pa.raw v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb) vbb_well
 echo "f0 2.4e9" > pa.par
 echo "rload 50" >> pa.par
 echo "ncycles 30" >> pa.par

@@ -254,11 +254,14 @@ proc pa_core {} {
                 r via2 [expr {$ux + 0.05}] [expr {$a + 0.05}] [expr {$ux + $lcs - 0.05}] [expr {$b - 0.05}]
                 r via3 [expr {$xs + $x1 + 0.05}] [expr {$a + 0.05}] [expr {$xs + $x2 - 0.05}] [expr {$b - 0.05}]
             }
-            # gate straps up to the metal5 gate line
-            foreach gy [list [expr {$y - 0.63}] [expr {$y + $cs_w + 0.27}]] {
-                r via1 [expr {$xs + $xg1 + 0.05}] [expr {$gy + 0.08}] [expr {$xs + $xg2 - 0.05}] [expr {$gy + 0.28}]
-                stack 2 4 [expr {$xs + $xg1}] [expr {$gy - 0.02}] [expr {$xs + $xg2}] [expr {$gy + 0.38}]
-                r via4 [expr {$xs + $xg1 + 0.05}] [expr {$gy + 0.03}] [expr {$xs + $xg2 - 0.05}] [expr {$gy + 0.33}]
+            # gate straps up to the metal5 gate line: metal2 over each strap's metal1 with via1 along it, a 1 um
+            # square pad (2 x 2 cuts of via2 to via4) at the middle; the pads of facing straps merge
+            foreach gy [list [expr {$y - 0.63}] [expr {$y + $cs_w + 0.27}]] pb [list -0.62 0.0] pt [list 0.0 0.62] {
+                r m2 [expr {$ux + 0.06}] $gy [expr {$ux + $lcs - 0.06}] [expr {$gy + 0.36}]
+                r via1 [expr {$ux + 0.20}] [expr {$gy + 0.08}] [expr {$ux + $lcs - 0.20}] [expr {$gy + 0.28}]
+                set p1 [expr {$gy + $pb}]; set p2 [expr {$gy + 0.36 + $pt}]
+                stack 2 4 [expr {$xs + $xg1 - 0.20}] $p1 [expr {$xs + $xg2 + 0.20}] $p2
+                r via4 [expr {$xs + $xg1 - 0.15}] [expr {$p1 + 0.05}] [expr {$xs + $xg2 + 0.15}] [expr {min($p2, $ycs_top - 0.1) - 0.05}]
             }
         }
         if {$side ne "D"} {
@@ -269,6 +272,14 @@ proc pa_core {} {
             r m4 [expr {$xs + $xr1}] [expr {$ycs + 1.0}] [expr {$xs + $xr2}] $ytop_sp
             set ybus [expr {$side eq "A" ? $ygp : $ygn}]
             r m5 [expr {$xs + $mid - 1.5}] $ybus [expr {$xs + $mid + 1.5}] [expr {$ycs_top - 0.1}]
+            # metal5 beside the gate column over the VSS and cascode metal4 columns, and over the cascode
+            # column through the CG rows (above the SN line): via4 along each
+            foreach {a1 b1 a2 b2} [list $xl1 [expr {$yvss + 1.0}] [expr {$mid - 2.1}] [expr {$ycs_top - 1.0}] \
+                                       [expr {$mid + 2.1}] [expr {$ycs + 1.0}] $xr2 [expr {$ycs_top - 0.1}] \
+                                       $xr1 [expr {$ysn + 3.15}] $xr2 $ytop_sp] {
+                r m5 [expr {$xs + $a1}] $b1 [expr {$xs + $a2}] $b2
+                r via4 [expr {$xs + $a1 + 0.05}] [expr {$b1 + 0.05}] [expr {$xs + $a2 - 0.05}] [expr {$b2 - 0.05}]
+            }
             # this column's SP/SN to the side's metal5 line
             set yl [expr {$side eq "A" ? $ysp : $ysn}]
             r via4 [expr {$xs + $xr1 + 0.05}] [expr {$yl + 0.05}] [expr {$xs + $xr2 - 0.05}] [expr {$yl + 2.45}]
@@ -312,23 +323,51 @@ proc pa_core {} {
     centroid CS $slots_cs
     centroid CG $slots_cg
 
-    # CG taps (VBB), VCG metal2 lines over each pair's gate straps, edge lines
+    # CG taps (VBB) with metal2 over their metal1 (via1 along), VCG metal2 lines over each pair's gate straps,
+    # edge lines; VCG and VBB are fed from both edges: in each dummy column a VCG strap (metal3 and metal4 over the
+    # edge line and the ends of the gate lines) and a VBB strap (metal5, a stack down to every tap strip), joined
+    # above the ring by a VCG line (metal3 and metal4) and a VBB line (metal5) to the ports at the left
+    set yexit [expr {$yring2 + 2.2 + 2.0}]
+    set yt1 [expr {$yexit - 1.0}]; set yt2 [expr {$ydp + 2.0}]
+    set sg {}; set sb {}
+    foreach {e sgn} [list $xL 1 $xR -1] {
+        lappend sg [expr {min($e - $sgn * 1.2, $e + $sgn * 13.0)}] [expr {max($e - $sgn * 1.2, $e + $sgn * 13.0)}]
+        lappend sb [expr {min($e + $sgn * 13.5, $e + $sgn * 27.5)}] [expr {max($e + $sgn * 13.5, $e + $sgn * 27.5)}]
+    }
     for {set p 0} {$p <= $rcg / 2} {incr p} {
-        tapstrip hv [expr {$xL + 0.3}] [expr {$xR - 0.3}] [expr {$ycg + $p * $cgpair}] [expr {$xL - 3.2}] [expr {$xR + 3.2}]
+        set yt [expr {$ycg + $p * $cgpair}]
+        tapstrip hv [expr {$xL + 0.3}] [expr {$xR - 0.3}] $yt [expr {$xL - 3.2}] [expr {$xR + 3.2}]
+        r m1 [expr {$xL + 0.55}] [expr {$yt + 0.02}] [expr {$xR - 0.55}] [expr {$yt + 0.38}]
+        r m2 [expr {$xL + 0.55}] [expr {$yt + 0.02}] [expr {$xR - 0.55}] [expr {$yt + 0.38}]
+        r via1 [expr {$xL + 0.65}] [expr {$yt + 0.10}] [expr {$xR - 0.65}] [expr {$yt + 0.30}]
+        foreach {b1 b2} $sb {
+            stack 2 5 $b1 [expr {$yt + 0.02}] $b2 [expr {$yt + 0.38}]
+        }
         if {$p < $rcg / 2} {
             set gz [expr {$ycg + $p * $cgpair + 0.95 + $cg_w}]
             r m2 [expr {$xL - 1.2}] [expr {$gz + 0.27}] [expr {$xR + 1.2}] [expr {$gz + 1.28}]
+            foreach {g1 g2} $sg { r via2 [expr {$g1 + 0.05}] [expr {$gz + 0.32}] [expr {$g2 - 0.05}] [expr {$gz + 1.23}] }
         }
     }
     set ye1 [expr {$ycg}]; set ye2 [expr {$ycg_top + 0.40}]
-    set yexit [expr {$yring2 + 2.2 + 2.0}]
     foreach {vb1 vb2 vg1 vg2} [list [expr {$xL - 3.2}] [expr {$xL - 1.7}] [expr {$xL - 1.2}] [expr {$xL + 0.3}] \
                                   [expr {$xR + 1.7}] [expr {$xR + 3.2}] [expr {$xR - 0.3}] [expr {$xR + 1.2}]] {
         r m1 $vb1 $ye1 $vb2 $ye2
-        r m2 $vb1 $ye1 $vb2 $yexit
+        r m2 $vb1 $ye1 $vb2 $yt2
         r via1 [expr {$vb1 + 0.05}] [expr {$ye1 + 0.10}] [expr {$vb2 - 0.05}] [expr {$ye2 - 0.10}]
         r m2 $vg1 [expr {$ycg + 0.95 + $cg_w}] $vg2 $yexit
+        r via2 [expr {$vg1 + 0.05}] [expr {$ycg + 1.0 + $cg_w}] [expr {$vg2 - 0.05}] [expr {$yexit - 0.05}]
+        # the edge line up to the VBB line above the ring
+        stack 2 5 $vb1 $yt1 $vb2 $yt2
     }
+    foreach {g1 g2} $sg {
+        r m3 $g1 [expr {$ycg + 0.95 + $cg_w}] $g2 $yt2
+        r m4 $g1 [expr {$ycg + 0.95 + $cg_w}] $g2 $yt2
+        r via3 [expr {$g1 + 0.05}] [expr {$ycg + 1.0 + $cg_w}] [expr {$g2 - 0.05}] [expr {$yt2 - 0.05}]
+    }
+    foreach {b1 b2} $sb { r m5 $b1 $ycg $b2 $yt2 }
+    stack 3 4 [expr {$xL - 1.2}] $yt1 [expr {$xR + 1.2}] $yt2
+    r m5 [expr {$xL - 3.2}] $yt1 [expr {$xR + 3.2}] $yt2
 
     # isolated p-well: deep n-well, n-well ring with its tap to VDD
     set rx1 [expr {$xL - 6.2}]; set rx2 [expr {$xR + 6.2}]

@@ -22,6 +22,11 @@ def parallel(*sheets):
     return 1.0 / sum(1.0 / s for s in sheets)
 
 
+def per_um(*strips):
+    """Ohm per um along strips in parallel, each (sheet, width)."""
+    return 1.0 / sum(w / s for s, w in strips)
+
+
 def cuts(w, h, via):
     _, border, size, space = CONTACT if via == "cont" else VIA[via]
     n = lambda d: max(1, math.floor((d - 2 * border + space) / (size + space)))
@@ -122,6 +127,7 @@ def plan(s):
     p["ydp"] = p["yring2"] + 6.2
     p["ydn"] = p["ydp"] + 26.0
     p["yexit"] = p["yring2"] + 4.2
+    p["yt1"], p["yt2"] = p["yexit"] - 1.0, p["ydp"] + 2.0
     return p
 
 
@@ -167,8 +173,10 @@ def network(p):
     cg_source = spread(src, src / lcg, SHEET["m2"], hcg)
     cs_drain = spread(max(0.0, p["xr1"] - ux_cs), max(0.0, p["xr1"] - ux_cs) / lcs, m23, hcs - 0.10)
     cs_source = spread(max(0.0, ux_cs + lcs - p["xl2"]), max(0.0, ux_cs + lcs - p["xl2"]) / lcs, m23, hcs - 0.10)
-    # CS gate strap: metal1 over the poly strap, fed at its middle, then one cut each of via1 to via4
-    cs_strap = spread(lcs / 2.0, 0.5, SHEET["m1"], 0.36) * 2 + sum(via(0.5, 0.3, v) for v in ("via1", "via2", "via3", "via4"))
+    # CS gate strap: metal1 and metal2 over the poly strap, via1 along it, fed at its middle by a 1 um pad of
+    # via2 to via4
+    cs_strap = (spread(lcs / 2.0, 0.5, parallel(SHEET["m1"], SHEET["m2"]), 0.36) * 2 + via(lcs - 0.5, 0.2, "via1")
+                + sum(via(0.9, 0.9, v) for v in ("via2", "via3", "via4")))
     cg_drain += stripes(cg_w, p["cg_ng"])
     cg_source += stripes(cg_w, p["cg_ng"])
     cs_drain += stripes(cs_w, p["cs_unit"])
@@ -176,7 +184,7 @@ def network(p):
     cg_gate = via(lcg - 1.0, 0.2, "via1")
     notes.append(f"a CG unit: stripes, drain strap and TopVia1 {cg_drain:.4g}, stripes and source strap {cg_source:.4g}, gate via1 {cg_gate:.4g} ohm")
     notes.append(f"a CS unit: stripes and drain pad {cs_drain:.4g}, stripes and source pad {cs_source:.4g} ohm; each gate strap {cs_strap:.4g} ohm "
-                 "(metal1 from its middle, one cut of via1 to via4)")
+                 "(metal1 and metal2 from its middle, via1 along it, 2 x 2 cuts of via2 to via4)")
 
     # DRAIN: TopMetal1 column from the CG rows up to the side's TopMetal2 bus, via6 over 18 um
     w6 = mid - 1.3
@@ -190,8 +198,8 @@ def network(p):
             r(f"{port}__b{c}", f"{port}__c{c}", ohms, "TopMetal1 drain column")
             pieces[port].append((f"{port}__c{c}", c * pitch + mid))
 
-    # CASCODE NODE: metal4 (metal3 beside it above the CS rows) from the CS rows up through the CG rows; the
-    # side's metal5 line joins the columns at ysp / ysn
+    # CASCODE NODE: metal4 and metal5 (metal3 too above the CS rows, metal5 beside the gate column below) from
+    # the CS rows up through the CG rows; the side's metal5 line joins the columns at ysp / ysn
     for side, net, yl in (("A", "sp", p["ysp"]), ("B", "sn", p["ysn"])):
         cols = [c for c in active if side_of(c, p["ncol"]) == side]
         wc = p["xr2"] - p["xr1"]
@@ -199,8 +207,8 @@ def network(p):
         for c in cols:
             cs = [y + cs_w - 0.10 - hcs / 2.0 for y in cs_rows(p, c)]
             cg = [y + hcg / 2.0 + (cg_w - 0.10 - hcg if k % 2 else 0.10) for k, y in enumerate(cg_rows(p, c))]
-            low = ladder(cs, joint, SHEET["m4"], wc) + cs_drain / len(cs)
-            high = ladder(cg, joint, m34, wc) + cg_source / len(cg)
+            low = ladder(cs, joint, per_um((SHEET["m4"], wc), (SHEET["m5"], p["xr2"] - mid - 2.1)), 1.0) + cs_drain / len(cs)
+            high = ladder(cg, joint, per_um((m34, wc), (SHEET["m5"], wc)), 1.0) + cg_source / len(cg)
             r(f"{net}__j{c}", f"{net}__cs{c}", low, "cascode column, CS rows")
             r(f"{net}__j{c}", f"{net}__cg{c}", high, "cascode column, CG rows")
             pieces[net] += [(f"{net}__cs{c}", c * pitch + mid), (f"{net}__cg{c}", c * pitch + mid)]
@@ -209,11 +217,12 @@ def network(p):
             r(f"{net}__j{c1}", f"{net}__j{c2}", SHEET["m5"] * (x2 - x1) / 2.5, "metal5 cascode line")
         r(f"{net}__j{cols[0]}", net, 1e-3, "the net's named piece")
 
-    # VSS: metal4 column down from the CS rows to the band (metal1 to metal4, 12 um tall), fed at its middle
+    # VSS: metal4 and metal5 column down from the CS rows to the band (metal1 to metal4, 12 um tall), fed at its middle
     bus("VSS", active, [c * pitch + mid for c in active], band, 12.0, "VSS band")
     for c in active:
         taps = [y + 0.10 + hcs / 2.0 for y in cs_rows(p, c)]
-        ohms = ladder(taps, p["yvss"] + 6.0, SHEET["m4"], p["xl2"] - p["xl1"]) + cs_source / len(taps)
+        col = per_um((SHEET["m4"], p["xl2"] - p["xl1"]), (SHEET["m5"], mid - 2.1 - p["xl1"]))
+        ohms = ladder(taps, p["yvss"] + 6.0, col, 1.0) + cs_source / len(taps)
         r(f"VSS__b{c}", f"VSS__c{c}", ohms, "VSS column")
         pieces["VSS"].append((f"VSS__c{c}", c * pitch + mid))
 
@@ -227,21 +236,30 @@ def network(p):
             r(f"{port}__b{c}", f"{port}__c{c}", ohms, "metal5 gate column")
             pieces[port].append((f"{port}__c{c}", c * pitch + mid))
 
-    # VCG and VBB: metal2 gate lines (one a row pair) and metal1 tap strips across the array, fed at the left edge
-    # by 1.5 um lines from the ports above the array. The lines are alike, so they are taken as one of their
-    # combined width; the right edge's line joins points that stand at one potential in that picture and is left out.
+    # VCG and VBB: metal2 gate lines (one a row pair) and metal1 tap strips with metal2 over them across the array,
+    # fed from both edges: in each dummy column a VCG strap (metal3 and metal4, 14.2 um, with the 1.5 um metal2 edge
+    # line) and a VBB strap (metal5, 14 um, with the 1.5 um metal1 and metal2 edge line), joined above the ring by
+    # a VCG line (metal3 and metal4) and a VBB line (metal5) to the ports at the left. The lines across are alike,
+    # so they are taken as one of their combined width.
     npair = p["rcg"] // 2
     line_y = [p["ycg"] + k * p["cgpair"] + 0.95 + cg_w + 0.775 for k in range(npair)]
     tap_y = [p["ycg"] + k * p["cgpair"] + 0.20 for k in range(npair + 1)]
-    for port, ys, sheet, h, edge_sheet in (("VCG", line_y, SHEET["m2"], 1.01, SHEET["m2"]),
-                                           ("VBB", tap_y, SHEET["m1"], 0.26, parallel(SHEET["m1"], SHEET["m2"]))):
-        x_edge = -0.45 if port == "VCG" else -2.45
-        r(port, f"{port}__e", ladder(ys, p["yexit"] - 0.5, edge_sheet, 1.5), f"{port} left edge line")
-        at, prev = x_edge, f"{port}__e"
+    top = p["yt2"] - p["yt1"]
+    for port, ys, across, strap, topline, xe in (
+            ("VCG", line_y, per_um((SHEET["m2"], 1.01)), per_um((m34, 14.2), (SHEET["m2"], 1.5)), per_um((m34, top)), 6.0),
+            ("VBB", tap_y, per_um((SHEET["m1"], 0.36), (SHEET["m2"], 0.36)),
+             per_um((SHEET["m5"], 14.0), (parallel(SHEET["m1"], SHEET["m2"]), 1.5)), per_um((SHEET["m5"], top)), 20.5)):
+        feed = p["yt1"] + top / 2.0
+        xl, xr = xe, p["xR"] - xe
+        r(port, f"{port}__e", ladder(ys, feed, strap, 1.0), f"{port} left edge strap")
+        r(port, f"{port}__t", topline * (xr - xl), f"{port} line above the ring")
+        r(f"{port}__t", f"{port}__f", ladder(ys, feed, strap, 1.0), f"{port} right edge strap")
+        at, prev = xl, f"{port}__e"
         for c in active:
             x = c * pitch + mid
-            r(prev, f"{port}__l{c}", sheet * (x - at) / (h * len(ys)), f"{port} lines across the array")
+            r(prev, f"{port}__l{c}", across * (x - at) / len(ys), f"{port} lines across the array")
             at, prev = x, f"{port}__l{c}"
+        r(prev, f"{port}__f", across * (xr - at) / len(ys), f"{port} lines across the array")
 
     # CG gates and wells, per column
     rs_well = well_ohm_um(p)

@@ -40,7 +40,7 @@ def gate(t, t_rise, duty, vdd=1.05, edge=30e-12):
 def switch_vectors(t, dp, dn, vbb):
     """Gates: p rises at phase 0 with duty 45 %, n rises at phase 0.5 with duty 55 %."""
     return {"xdut.gp": gate(t, 0.0, 0.45), "xdut.gn": gate(t, 0.5 / F0, 0.55), "xdut.dp": dp, "xdut.dn": dn,
-            "xdut.vbb": vbb}
+            "xdut.vbb": vbb, "vbb_well": vbb}
 
 
 def pa_vectors(grow, t=None):
@@ -89,12 +89,14 @@ def test_pa_switch_figures_each_side(tmp_path):
     vecs = pa_vectors(0.0, t)
     vbb = 0.45 + 0.006 * np.sin(2 * math.pi * 2 * F0 * t)            # 12 mV peak-to-peak at 2 f0
     vbb[t < 40 / F0] += 0.05                                           # a step before the last 30 cycles
-    vecs["xdut.vbb"] = vbb
+    vecs["vbb_well"] = vbb
+    vecs["xdut.vbb"] = 0.45 + 0.001 * np.sin(2 * math.pi * 2 * F0 * t)   # the port: 2 mV peak-to-peak
     figs = post.pa_figures(read_back(tmp_path, vecs), PAR)
     assert figs["duty_pct_p"] == pytest.approx(45.0, abs=0.05)
     assert figs["duty_pct_n"] == pytest.approx(55.0, abs=0.05)
     assert figs["vd_on_v"] == pytest.approx(0.7, abs=0.005)
     assert figs["vbb_ripple_mv"] == pytest.approx(12.0, abs=0.05)
+    assert figs["vbb_port_ripple_mv"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_pa_turn_on_worse_side_p(tmp_path):

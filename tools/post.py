@@ -7,7 +7,8 @@ Each figure is printed as 'name = number'. A missing or garbled raw file, a miss
 run or an unsettled result prints an error, no figure, and exits 1.
 Bench conventions (the decks write these vectors):
   pa.raw     time rfo vsup i(vsup) vdd_int i(vidrv) rfip rfin i(vinp) i(vinn), and inside the macro the switch
-             gates xdut.gp xdut.gn, the drains xdut.dp xdut.dn and the well bias xdut.vbb; the parameter file pa.par
+             gates xdut.gp xdut.gn, the drains xdut.dp xdut.dn, the well bias port xdut.vbb and a node of the
+             p-well inside the core, vbb_well; the parameter file pa.par
   burst.raw  time rfo en ready vdd_int vsup + every MOS terminal node; burst.par
   pdn.raw    time vsup i(vsup); pdn.par      pdnburst.raw  time vsup i(vsup) ready; pdnburst.par
 A .par file holds 'name value' lines: the carrier frequency, the load, and the bench's time marks.
@@ -97,13 +98,14 @@ def pa_figures(plot, par):
 
 
 def switch_figures(plot, f0, t_stop, cycles):
-    """Switch-gate duty of each side, drain voltage at turn-on and well-bias ripple over the last `cycles` cycles.
+    """Switch-gate duty of each side, drain voltage at turn-on and well-bias ripple (inside the
+    p-well and at the port) over the last `cycles` cycles.
 
     The level is VDD/2 of the supply source. vd_on_v is the magnitude of a side's drain voltage at the instant its
     own gate crosses VDD/2 rising, the largest over the window and over the two sides.
     """
-    t, vsup, gate_p, gate_n, drain_p, drain_n, vbb = vectors(plot, "time", "vsup", "xdut.gp", "xdut.gn", "xdut.dp",
-                                                             "xdut.dn", "xdut.vbb")
+    t, vsup, gate_p, gate_n, drain_p, drain_n, vbb, well = vectors(plot, "time", "vsup", "xdut.gp", "xdut.gn",
+                                                                   "xdut.dp", "xdut.dn", "xdut.vbb", "vbb_well")
     half = float(np.median(vsup)) / 2
     figures = {"duty_pct_p": 100 * duty(t, gate_p, half, f0, t_stop, cycles),
                "duty_pct_n": 100 * duty(t, gate_n, half, f0, t_stop, cycles)}
@@ -114,7 +116,8 @@ def switch_figures(plot, f0, t_stop, cycles):
     side, vd_on = worst(sides, "max")
     print(f"# vd_on_v is side {side}")
     figures["vd_on_v"] = vd_on
-    figures["vbb_ripple_mv"] = 1e3 * peak_to_peak(t, vbb, f0, t_stop, cycles)
+    figures["vbb_ripple_mv"] = 1e3 * peak_to_peak(t, well, f0, t_stop, cycles)
+    figures["vbb_port_ripple_mv"] = 1e3 * peak_to_peak(t, vbb, f0, t_stop, cycles)
     return figures
 
 
