@@ -1,35 +1,32 @@
 pa: whole chain enabled and settled; output power, efficiency and supply power over whole carrier cycles
-* The analog macro (pa_ana, design/pa_top.spice) on transistors with BIAS_ON, BUF_EN and DRV_EN held high and FC
-* low through the kit's control buffers, from the operating point. The carrier comes from two 50 ohm sources,
-* each a 0.5 V peak-to-peak trapezoid with 30 ps edges, complementary; the supply {vdd} through one bond wire
-* (0.5 nH, 0.1 ohm); RFO drives 50 ohm. Coils at their RF resistance also at DC (coil_kdc = 1: conservative for
-* power). The run lasts ncyc_run = 160 carrier cycles; the post script (tools/post.py pa) takes the figures over the
-* last 30 cycles (ncycles in pa.par) and fails unless they agree with the 30 cycles before (settled).
-* Figures: pout_dbm (fundamental at RFO), h2_dbc, pdc_mw (supply, at the source), pdrv_mw (buffers and drivers,
-* through the ammeter vidrv), pin_mw (carrier power into the pins), pae_pct = (pout - pin) / pdc; over the same
-* last 30 cycles, from nodes inside the macro: duty_pct_p, duty_pct_n (switch gates xdut.gp, xdut.gn above VDD/2),
-* vd_on_v (a drain's voltage when its own gate crosses VDD/2 rising, the worse side and cycle), vbb_ripple_mv
-* (peak-to-peak of the CG p-well inside the extracted core, vbb_well) and vbb_port_ripple_mv (of the port xdut.vbb).
-* vbb_well is the p-well under column 4's CG units (xdut.xcore.vbb__w4, layout/pa_core_pex.py): a middle column,
-* the farthest by metal from the VBB straps at both edges, behind its units' spreading resistance.
+* the post script (tools/post.py pa) takes the last 30 of 160 cycles and fails unless the 30 before agree
 .include design/pa_top.spice
+* coils at their RF resistance also at DC: conservative for power
 .param coil_kdc=1
 .param f0=2.4e9 tc={1/f0} tedge=30p
 .param ncyc_run=160
 .param tstop={ncyc_run*tc}
 
+* SUPPLY, one bond wire
 vsup vsup 0 {vdd}
 lbw vsup vbw 0.5n
 rbw vbw vdd_int 0.1
+* ammeter of the buffers and drivers (pdrv_mw)
 vidrv vdd_int vddd 0
+* CARRIER, complementary 0.5 V trapezoids from 50 ohm
 vinp srcp 0 pulse(0 0.5 0 {tedge} {tedge} {tc/2-tedge} {tc})
 rinp srcp rfip 50
 vinn srcn 0 pulse(0.5 0 0 {tedge} {tedge} {tc/2-tedge} {tc})
 rinn srcn rfin 50
+* CONTROLS held on, FC low; LOAD
 vctl ctl 0 {vdd}
 rload rfo 0 50
 xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
+* start from the duty loop's released state (R21): the filter at its tap (0.2156 VDD), the control at its preset (VDD/3)
+.ic v(xdut.xdrvp.vf)={0.2156*vdd} v(xdut.xdrvn.vf)={0.2156*vdd} v(xdut.xdrvp.vc)={vdd/3} v(xdut.xdrvn.vc)={vdd/3}
 
+* vbb_well: the CG p-well under column 4 of the extracted core (layout/pa_core_pex.py's VBB__w4), the farthest by
+* metal from the VBB straps at both edges; vbb_ripple_mv is read there, vbb_port_ripple_mv at the port xdut.vbb
 .options method=gear reltol=1e-4 klu
 .tran 5p {tstop} 0 5p
 .control
