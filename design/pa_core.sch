@@ -71,6 +71,7 @@ T {6 to 7.5 mm best on the worst corner (ss_hot PAE 27.3 % at 7.5 mm, 26.6 % at 
 T {3.0 um fingers as before (most ss current). Copies of ~100 um, not one ng=2240 instance: the kit's PSP card adds rgo=35 ohm per} 60 -26 0 0 0.17 0.17 {}
 T {instance (pa_core-cg-gate-resistance.md); m=78 gives 0.45 ohm. Drain C with the gate on VCG about 0.5 pF/mm; Cgd 2.41 pF at ff (VBB 0.5 V).} 60 -10 0 0 0.17 0.17 {}
 T {DC bulk current in the pa bench: -3 to +3 uA (junction forward current against impact ionisation); AC up to +-6 mA peak (drain-well C).} 60 6 0 0 0.17 0.17 {}
+T {Kept at 7.49 mm on the extracted core (layout/pa_core_pex.py, 1.6 pF more a drain, mostly inside the units): 6.7 mm (m=70, L0 0.9 nH) gave 24.5 % against 24.9 % (L0 0.85 nH), ss_hot, R 24 ohm, 56 % duty.} 60 22 0 0 0.17 0.17 {}
 T {M1/M2 CS sg13_lv_nmos 1.2 mm each (ng=240, 5 um fingers), L 0.13 um: 0.63 ohm. Its drop degenerates the CG. Chosen with the real driver} 60 250 0 0 0.17 0.17 {}
 T {(R20). tt, 8.6 mm CG, first-cut network: PAE 29.6 / 30.2 / 29.9 % and gate 0.94 / 1.24 / 1.82 pC per rising edge at 0.6 / 0.8 / 1.2 mm.} 60 266 0 0 0.17 0.17 {}
 T {ss_hot (worst corner), 6.7 mm CG: 27.3 % at 1.2 mm, 25.9 % at 0.8 mm; 1.6 mm 25.8 % (26.2 % at 1.2 mm, same network). The last stage of the driver} 60 282 0 0 0.17 0.17 {}

@@ -20,20 +20,20 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=DP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=DN}
 T {C0 0.1 pF (8x8 um): trim only. The 7.5 mm hv drains give ~3.8 pF a side, more than the finite-feed Class-E allows at} -100 50 0 0 0.17 0.17 {}
 T {this R (B = wCR = 0.685: 1.9 pF at 24 ohm), so L0 absorbs the excess; no extra C0 helps (pa bench).} -100 66 0 0 0.17 0.17 {}
-C {coil.sym} 0 200 0 0 {name=L0P L=1.1n Q=16 spiceprefix=X}
+C {coil.sym} 0 200 0 0 {name=L0P L=0.85n Q=16 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=DP}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=CT}
-C {coil.sym} 200 200 0 0 {name=L0N L=1.1n Q=16 spiceprefix=X}
+C {coil.sym} 200 200 0 0 {name=L0N L=0.85n Q=16 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l5 lab=DN}
 C {lab_pin.sym} 200 230 0 0 {name=l6 lab=CT}
-T {L0 2.2 nH (2 x 1.1 nH, Q 16): per side 1.1 nH resonates 4.0 pF at 2.4 GHz, the drain's excess C over the load branch} -100 250 0 0 0.17 0.17 {}
-T {(sub-optimum Class-E). pa bench, 57 % duty: 1.0..1.2 nH best; 0.5..0.6 nH brings the drain to 0.5..0.7 V at turn-on but the} -100 266 0 0 0.17 0.17 {}
-T {current-limited stack then carries the L0 current in saturation: 17..22 % PAE at tt (notes/pa_outnet-zero-voltage-turn-on.md).} -100 282 0 0 0.17 0.17 {}
+T {L0 1.7 nH (2 x 0.85 nH, Q 16): per side 0.85 nH resonates 5.2 pF at 2.4 GHz, the extracted drain's excess C over the load branch} -100 250 0 0 0.17 0.17 {}
+T {(1.6 pF more a drain than the schematic, mostly inside the CG units). pa bench, extracted core, ss_hot, 45 % duty (duty loop), R 28..30:} -100 266 0 0 0.17 0.17 {}
+T {0.7 / 0.85 / 1.05 / 1.3 nH: 21.1 / 22.9 / 21.0 / 17.7 % PAE; at 56 % duty 0.85 nH was best too (24.9 % against 22.2 % at 1.1 nH).} -100 282 0 0 0.17 0.17 {}
 C {coil.sym} 400 200 0 0 {name=LCH L=0.2n Q=30 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 400 230 0 0 {name=l8 lab=CT}
 T {Lch 0.2 nH (Q 30): feeds VDD to CT. CT is a differential virtual ground; Lch shapes the even (common-mode) harmonics and,} -100 306 0 0 0.17 0.17 {}
-T {at 57 % duty, the current ramp while both switches are on. Searched 0.2..2 nH: 0.2..0.3 nH best (0.6 nH: 1 point less PAE at tt).} -100 322 0 0 0.17 0.17 {}
+T {at 57 % duty, the current ramp while both switches are on. Searched 0.2..2 nH: 0.2..0.3 nH best (0.6 nH: 1 point less PAE at tt); 0.4 nH the same at ss_hot, 45 %.} -100 322 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CSP
 model=cap_cmim
 w=66e-6
@@ -52,32 +52,33 @@ C {lab_pin.sym} 200 370 0 0 {name=l11 lab=DN}
 C {lab_pin.sym} 200 430 0 0 {name=l12 lab=BN}
 T {Cs 19.6 pF each (3 x 66 um square): DC block, -j3.4 ohm at f0 against the 24 ohm load. The finite-feed Class-E at q = 1.41} -100 450 0 0 0.17 0.17 {}
 T {wants a resistive load; pa bench: 15..30 pF best; 8 pF (-j8.3 ohm) 2 points of PAE lower at tt, the same at ss_hot.} -100 466 0 0 0.17 0.17 {}
-C {coil.sym} 0 600 0 0 {name=LA L=3.25n Q=16 spiceprefix=X}
+C {coil.sym} 0 600 0 0 {name=LA L=3.867n Q=16 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l13 lab=BP}
 C {lab_pin.sym} 0 630 0 0 {name=l14 lab=RFO}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CA
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=27.54e-6
+l=27.54e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l15 lab=BN}
 C {lab_pin.sym} 200 630 0 0 {name=l16 lab=RFO}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CB
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=27.54e-6
+l=27.54e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l17 lab=BP}
 C {lab_pin.sym} 400 630 0 0 {name=l18 lab=VSS}
-C {coil.sym} 600 600 0 0 {name=LB L=3.25n Q=16 spiceprefix=X}
+C {coil.sym} 600 600 0 0 {name=LB L=3.867n Q=16 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l19 lab=BN}
 C {lab_pin.sym} 600 630 0 0 {name=l20 lab=VSS}
-T {Lattice balun, R = 24 ohm per side (48 ohm differential into 50 ohm): L = sqrt(100R)/(2 pi f) = 49.0/15.08e9 = 3.25 nH,} -100 650 0 0 0.17 0.17 {}
-T {C = 1/(2 pi f sqrt(100R)) = 1.35 pF (30 um square cap_cmim). R from the power budget: the finite-feed formula R = 1.365 VDD^2/P} -100 666 0 0 0.17 0.17 {}
+T {Lattice balun, R = 34 ohm per side (68 ohm differential into 50 ohm): L = sqrt(100R)/(2 pi f) = 58.3/15.08e9 = 3.87 nH,} -100 650 0 0 0.17 0.17 {}
+T {C = 1/(2 pi f sqrt(100R)) = 1.14 pF (27.5 um square cap_cmim). R from the power budget: the finite-feed formula R = 1.365 VDD^2/P} -100 666 0 0 0.17 0.17 {}
 T {gives 97 ohm for 14 mW a side at 1.0 V, but it assumes a 3.5 VDD swing; the current-limited stack swings the drain to 1.7..2.5 V} -100 682 0 0 0.17 0.17 {}
-T {peak (fundamental ~0.7 V at ss_hot), so R = V1^2/(2P) ~ 18..25 ohm. pa bench search of R 14..45 ohm on ss_hot, ff_hot, tt: 22..25 best.} -100 698 0 0 0.17 0.17 {}
+T {peak (fundamental ~0.7 V at ss_hot), so R = V1^2/(2P) ~ 18..25 ohm at 56 % duty. At 45 % duty on the extracted core, ss_hot, L0 0.85 nH:} -100 698 0 0 0.17 0.17 {}
+T {R 28 / 30 / 34 ohm: 22.9 / 23.3 (Lch 0.4) / 24.0 % PAE at 11.5 / 11.6 / 11.6 dBm; at 56 % duty 20 / 24 / 28 ohm: 23.2 / 24.9 / 25.8 %.} -100 714 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CD1
 model=cap_cmim
 w=75e-6
