@@ -14,6 +14,8 @@
   - the rest by difference, about 0.4 dB and 1.3 points, in the drain, cascode and VSS wiring and the p-well.
   Magic's own resistance extraction puts about 1.5 times this netlist's wiring resistance in the stack
   (notes/layout-pa_core-pex-resistance-short.md), so these figures are if anything light.
-- Fix: not made. The output network tuned again with the extracted drain capacitance, wider cascode and VCG
-  wiring in layout/draw.tcl, then the pa bench at every corner. ff_hot (27.51 % on the schematic) was not run
-  on the extracted core.
+- Fix, in part: layout/draw.tcl draws the CS gate straps with metal2 and via arrays (36 -> 7.2 ohm a strap), feeds
+  VCG and VBB from both edges (straps in the dummy columns, lines above the ring), and puts metal5 over the VSS and
+  cascode columns; at 56 % duty with the old network, ss_hot went from 21.90 to 22.21 % (pa, extracted). The 0.56
+  pF to VCG is inside the CG units, not under the drain columns (pa_core-drain-vcg-capacitance-in-the-units.md),
+  so the columns were not moved. pa_outnet retuned (L0 0.85 nH, R 34 ohm): pa_outnet-extracted-core-45-duty.md.
