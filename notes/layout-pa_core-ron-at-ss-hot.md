@@ -10,8 +10,8 @@
 - Fix: not made (layout/draw.tcl belongs to the layout's owner). The cascode columns are the largest share:
   metal4 and metal3 12.4 um wide, 116 um from the CS rows to the top CG row, at 5 mA a column.
 - After the layout changes (metal5 over the VSS and cascode columns, CS gate via arrays, VCG and VBB from both
-  edges; layout/draw.tcl), `signoff run -j 1 signoff/pa_core.toml` (make signoff-pa-core with one job, 31 minutes on a
-  loaded machine: DRC, LVS, rc extraction 1106 s, ron, fault_layout caught): ron 2.198 ohm at ss_hot (still over
+  edges; layout/draw.tcl), `signoff run -j 1 signoff/pa_core.toml` (make signoff-pa-core with one job, 31
+  minutes on a loaded machine: DRC, LVS, rc extraction 1106 s, ron, fault_layout caught): ron 2.198 ohm at ss_hot (still over
   2.0), tt 1.581, ss_cold 1.673, ff_hot 1.568, ff_cold 1.191 ohm (N side). The metal5 took only 0.017 ohm off in
   Magic's extraction; on layout/pa_core_pex.py's netlist, ss_hot P side, the two devices drop 1.86 ohm of 2.06
   (the schematic's 1.873), so the row needs wider devices or less wiring than any drawing of these widths has.
