@@ -25,14 +25,17 @@ xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
 * start from the duty loop's released state (R21): the filter at its tap (0.2156 VDD), the control at its preset (VDD/3)
 .ic v(xdut.xdrvp.vf)={0.2156*vdd} v(xdut.xdrvn.vf)={0.2156*vdd} v(xdut.xdrvp.vc)={vdd/3} v(xdut.xdrvn.vc)={vdd/3}
 
+* vbb_well: the CG p-well under column 4 of the extracted core (layout/pa_core_pex.py's VBB__w4), the farthest by
+* metal from the VBB straps at both edges; vbb_ripple_mv is read there, vbb_port_ripple_mv at the port xdut.vbb
 .options method=gear reltol=1e-4 klu
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1
 save v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn)
-save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb)
+save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb) v(xdut.xcore.vbb__w4)
 run
-write pa.raw v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb)
+let vbb_well = v(xdut.xcore.vbb__w4)
+write pa.raw v(rfo) v(vsup) i(vsup) v(vdd_int) i(vidrv) v(rfip) v(rfin) i(vinp) i(vinn) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(xdut.vbb) vbb_well
 echo "f0 2.4e9" > pa.par
 echo "rload 50" >> pa.par
 echo "ncycles 30" >> pa.par
