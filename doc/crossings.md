@@ -60,6 +60,8 @@ extraction with resistance takes about 14 minutes; the five corners' extracted f
 
 ## Not run at the crossings
 
-- The pa bench (whole chain) on the final core: see below once run.
+- The pa bench (the whole chain; pa_outnet has no bench of its own): not run at the crossings; `make crossings`
+  includes it. At the five corners it misses pout and PAE at the slow corners and ff_hot on the extracted core
+  (README).
 - burst, pdn and pdnburst (15 to 30 minutes a run): their rows are judged at the corners only.
 - pa_seq: its logic is judged on the stock Liberty's slow and fast corners by the flow (not built yet).
