@@ -112,9 +112,11 @@ a side (was 12 mm); the network retuned (L0 1.1 nH, R 24 ohm, Cs 19.6 pF, Lch 0.
 
 Shown by: pa at every corner in the README's run: pae_pct and vd_on_v.
 
-State: the locked PAE row is met at every corner on the schematic; the 30 % design target is missed at ss_hot and
-ff_hot, and the drain is still at 1.5 to 2.5 V at turn-on (row vd_on pending): a smaller L0 reaches 0.3 to 0.7 V
-but costs more PAE than it saves. Open.
+State: open. On the extracted core with the duty loop at 45 % the network was retuned (L0 0.85 nH, R 34 ohm:
+``notes/pa_outnet-extracted-core-45-duty.md``); PAE is under the locked 25 % at ss_hot and ff_hot and pout under 12
+dBm at ss_hot and ss_cold (README's run; pending rows pout, pae, function). The extracted drain carries 1.6 pF more
+inside the CG units (``notes/pa_core-drain-vcg-capacitance-in-the-units.md``), and the drain is still at 1.3 to 2.1 V
+at turn-on (row vd_on pending).
 
 R13: the switch-gate duty is set open loop
 ------------------------------------------
@@ -180,8 +182,8 @@ netlist (7,000 fingers as devices) keeps one pa run past 27 minutes
 
 Shown by: pa and burst on the extracted core in CI; pa_core's configuration (DRC, LVS, ron, fault_layout).
 
-State: open: pout and pae in ``signoff/classe_pa.toml`` are still judged on the schematic; the p-well's spreading
-resistance is not added.
+State: answered: pout, pae and the burst are judged on the extracted core in CI; what they show is under R12.
+pa_core's ron row misses at ss_hot on Magic's rc extraction (2.198 ohm against 2.0, pending).
 
 R19: measurement tests that could not fail
 ------------------------------------------
@@ -205,8 +207,9 @@ Answer: CS and CG widths chosen in pa bench searches with the real driver (the c
 
 Shown by: pa pae_pct and pdrv_mw at every corner.
 
-State: open against the 30 % target at ss_hot and ff_hot; the driver's last stage is not yet scaled to the gate
-(1.5 to 2.1 pC an edge) and its 70 to 110 ps edges overlap the switch current (``notes/pa_core-duty-and-edges.md``).
+State: open: under the 25 % row itself at ss_hot and ff_hot on the extracted core (R12); the driver's last stage
+is not yet scaled to the gate (1.5 to 2.1 pC an edge) and its 70 to 110 ps edges overlap the switch current
+(``notes/pa_core-duty-and-edges.md``); at 45 % duty the ss_hot gate spends most of its pulse rising.
 
 R21: the duty loop's filter starts railed
 -----------------------------------------
@@ -234,8 +237,11 @@ Answer: VBB decoupled at the well (12 cap_cmim units in ``pa_cgbias``), printed 
 
 Shown by: pa vbb_ripple_mv at every corner (row vbb_ripple).
 
-State: closed on the schematic (at most about 12 mV, limit 20 mV); the well's spreading resistance is not yet added
-to an extraction.
+State: open. With the well's spreading resistance in the extracted core, pa reads the ripple inside the well
+(column 4): 120 to 215 mV peak-to-peak, and 80 to 139 mV at the port (README's run; row vbb_ripple pending). Each
+unit's own spreading resistance sets it, so the metal feeds from both edges did not help
+(``notes/pa_core-well-ripple-after-straps.md``); taps on both sides of each CG row, narrower fingers, decap inside
+the ring, or the fallback of each CG bulk on its source are left.
 
 R24: the clock-gating cell toggles with REFCLK running
 ------------------------------------------------------
