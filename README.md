@@ -10,15 +10,14 @@ Specification (customer's): at least 12 dBm into 50 ohm and 25 % PAE at every co
 within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at most 150 mW at typical. Supply
 1.0 to 1.1 V, -40 to 85 C. The limits are locked in `signoff/classe_pa.limits.toml`.
 
-Status: the whole chain works on transistors at every corner as schematics, sequencer co-simulated. The core's
-common-gate pair sits in an isolated p-well with about 0.45 V of forward body bias; PAE and output power meet the
-specification's rows at every corner on the schematic (the figures below). Not met yet: the switch-gate duty (56
-to 57 %, open loop; the duty loop is not in), zero-voltage turn-on (the drain is at 1.5 to 2.5 V when the switch
-turns on), and the 30 % PAE design target at ss_hot and ff_hot. pa_core is drawn and passes DRC and LVS; pa_cgbias is
-drawn whole and signed off alone (`signoff run signoff/pa_cgbias.toml`: SIGNOFF PASS), and nothing is yet judged on
-an extracted core in the whole chain. The model, the sequencer's self-checking bench and flow, the crossings and two planted faults are not built.
-Every open item stands in `signoff/pending` with its reason; `signoff run` ends SIGNOFF OPEN, which is not a
-sign-off.
+Status: the whole chain works on transistors at every corner, sequencer co-simulated, with pa_core and pa_cgbias as
+drawn and extracted and the rest as schematics. A duty loop in each driver holds the switch gates at 44.7 to 46.1 %
+at every corner and mismatch sample. On the extracted core the specification's main rows are not met: pout is under
+12 dBm at ss_hot and ss_cold and PAE under 25 % at ss_hot and ff_hot, the CG well's bias ripples by 120 to 215 mV
+inside the well, and the stack's on-resistance misses its row at ss_hot (figures below; causes in
+`doc/design_review.rst` R12, R20, R23). Both drawn cells pass DRC and LVS. The model, the sequencer's self-checking
+bench and flow, and two planted faults (the model's and the logic's) are not built. Every open item stands in
+`signoff/pending` with its reason; `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
 
 ## Block diagram
 
