@@ -126,7 +126,9 @@ skewing stage 2, current-starved (48/24 um starve devices, 9/5 um floors); notes
 Shown by: rows duty_p, duty_n and their mismatch rows (pa), bufstart_duty, dutyloop_pm (dutyloop), and the
 crossings (``doc/crossings.md``).
 
-State: CI_R13
+State: closed at the corners: duty 44.7 to 46.1 % on both sides at the five corners (pa on the extracted core, the
+README's run), the 10 tt mismatch samples in the README's table (rows duty_p_mismatch, duty_n_mismatch), and 44.6 to
+46.0 % (bufstart) at the five crossings. The loop's range at the fast corners is R22's.
 
 R14: no series header in the fast path; the chain at ss -40 C and 0.90 V
 -------------------------------------------------------------------------
@@ -218,7 +220,9 @@ the pa and dutyloop benches start from that released state (``notes/bench-pa-dut
 
 Shown by: burst duty_ready_pct_p/n (the duty over 10 cycles from READY) at every corner.
 
-State: CI_R21
+State: shown by the burst's duty over the 10 cycles from READY at every corner (the README's table,
+duty_ready_pct_p/n); the pa bench's start from the released state is a bench choice
+(``notes/bench-pa-duty-loop-start.md``).
 
 R22: the buffer's trip cannot be the actuator
 ---------------------------------------------
