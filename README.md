@@ -12,7 +12,8 @@ within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at
 
 Status: the whole chain works on transistors at every corner, sequencer co-simulated, with pa_core and pa_cgbias as
 drawn and extracted and the rest as schematics. A duty loop in each driver holds the switch gates at 44.7 to 46.1 %
-at every corner and mismatch sample. On the extracted core the specification's main rows are not met: pout is under
+at every corner (pa, extracted core, the run named below) and at 44.1 to 46.3 % over the 10 tt mismatch samples
+(pa with the schematic core, the duty loop's own `--samples 10` run). On the extracted core the specification's main rows are not met: pout is under
 12 dBm at ss_hot and ss_cold and PAE under 25 % at ss_hot and ff_hot, the CG well's bias ripples by 120 to 215 mV
 inside the well, and the stack's on-resistance misses its row at ss_hot (figures below; causes in
 `doc/design_review.rst` R12, R20, R23). Both drawn cells pass DRC and LVS. The model, the sequencer's self-checking
