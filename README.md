@@ -18,7 +18,9 @@ at every corner (pa, extracted core, the run named below) and at 44.1 to 46.3 % 
 inside the well, and the stack's on-resistance misses its row at ss_hot (figures below; causes in
 `doc/design_review.rst` R12, R20, R23). Both drawn cells pass DRC and LVS. The model, the sequencer's self-checking
 bench and flow, and two planted faults (the model's and the logic's) are not built. Every open item stands in
-`signoff/pending` with its reason; `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
+`signoff/pending` with its reason. The last CI run (56e89e1) stopped the burst at tt at its 50-minute allowance, a
+FAIL; the allowances are now longer (`notes/bench-burst-drawn-bias-time-out.md`) and that has not yet been through
+CI. Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
