@@ -6,7 +6,8 @@
 #   make crossings  each block's shortest bench at the crossings of signoff/records/ (a record, outside CI)
 #   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
 #   make layout   pa_core and pa_cgbias drawn by Magic (layout/draw.tcl) into build/layout/; layout-png: doc/ PNGs
-#   make pex      pa_core's netlist for simulation (build/layout/pa_core_pex.spice), which classe_pa simulates
+#   make pex      pa_core's and pa_cgbias's netlists for simulation (build/layout/*_pex.spice), which classe_pa
+#                 simulates
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -48,7 +49,8 @@ build/seq/pa_seq_gates.spice: build/seq/pa_seq_syn.v tools/v2spice.py
 
 # the burst's .save cards: every MOS terminal node (the stress figures) and the vectors its post script reads;
 # pa_core as simulated, extracted
-SIMULATED := $(filter-out build/xschem/pa_core.spice,$(NETLISTS)) build/layout/pa_core_pex.spice
+SIMULATED := $(filter-out build/xschem/pa_core.spice build/xschem/pa_cgbias.spice,$(NETLISTS)) \
+  build/layout/pa_core_pex.spice build/layout/pa_cgbias_pex.spice
 build/burst_save.spice: bench/burst.sp design/pa_top.spice design/coil.spice $(SIMULATED) build/seq/pa_seq_gates.spice tools/savelist.py tools/stress.py
 	$(PYTHON) tools/savelist.py bench/burst.sp $@ $(SIMULATED) design/coil.spice $(STDLIB)/spice/sg13g2_stdcell.spice \
 	  -- rfo en ready vdd_int vsup xdut.gp xdut.gn
@@ -80,17 +82,22 @@ $(LAYOUTS) &: layout/draw.tcl layout/extblock.py
 	@grep -E '^(CENTROID|SIZE|MAGIC DRC [a-z_]+: [0-9]+$$)' build/layout.log
 	$${PYTHON_EXE:-python3} layout/extblock.py $(LAYOUTS)
 
-# pa_core for simulation: Magic's devices and capacitance (about 20 s), wire and p-well resistance computed from
-# the drawn geometry by layout/pa_core_pex.py (Magic's own resistance extraction takes about 14 minutes)
-pex: build/layout/pa_core_pex.spice
+# the drawn cells for simulation: Magic's devices and capacitance (seconds); pa_core with wire and p-well resistance
+# computed from the drawn geometry by layout/pa_core_pex.py (Magic's own resistance extraction takes about 14
+# minutes), pa_cgbias with its fingers merged by layout/merge_fingers.py (Magic finds 437 fingers, each a PSP
+# instance: the pa bench took three times as long)
+pex: build/layout/pa_core_pex.spice build/layout/pa_cgbias_pex.spice
 
-build/layout/pex/pa_core_c.spice: build/layout/pa_core.gds layout/extract_c.tcl
+build/layout/pex/%_c.spice: build/layout/%.gds layout/extract_c.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract_c.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	cd $(@D) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract_c.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@
 
 build/layout/pa_core_pex.spice: build/layout/pex/pa_core_c.spice layout/draw.tcl layout/pa_core_pex.py
 	$(PYTHON) layout/pa_core_pex.py layout/draw.tcl $< $@
+
+build/layout/pa_cgbias_pex.spice: build/layout/pex/pa_cgbias_c.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-png: $(LAYOUTS) layout/png.py
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/pa_core.gds doc/pa_core_layout.png

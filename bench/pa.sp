@@ -27,7 +27,8 @@ xdut vdd_int vddd 0 rfip rfin rfo ctl ctl 0 ctl pa_ana
 
 * vbb_well: the CG p-well under column 4 of the extracted core (layout/pa_core_pex.py's VBB__w4), the farthest by
 * metal from the VBB straps at both edges; vbb_ripple_mv is read there, vbb_port_ripple_mv at the port xdut.vbb
-.options method=gear reltol=1e-4 klu
+* reltol 1e-3: a third less time than 1e-4, with 14.209 against 14.213 dBm and 29.47 against 29.54 % at tt
+.options method=gear reltol=1e-3 klu
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1

@@ -1,9 +1,10 @@
-# Magic's extraction of pa_core without wire resistance (devices and every net's capacitance), for
-# layout/pa_core_pex.py; run by `make pex` in build/layout/pex/.
+# Magic's extraction of one drawn cell ($CELL) without wire resistance (devices and every net's capacitance), for
+# layout/pa_core_pex.py and layout/merge_fingers.py; run by `make pex` in build/layout/pex/.
 crashbackups stop
 drc off
-gds read ../pa_core.gds
-load pa_core
+set cell $env(CELL)
+gds read ../$cell.gds
+load $cell
 select top cell
 expand
 extract do local
@@ -13,5 +14,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o pa_core_c.spice
+ext2spice -o ${cell}_c.spice
 quit -noprompt
