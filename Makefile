@@ -19,8 +19,8 @@ STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # cores for each configuration's `signoff run`; the configurations run side by side (pa_core's Magic extraction with
 # resistance takes about 14 minutes of one core, classe_pa's benches the rest of the machine)
-CORES_classe_pa := 6
-CORES_pa_core := 2
+CORES_classe_pa := 7
+CORES_pa_core := 1
 CORES_pa_cgbias := 1
 
 .PHONY: all build test pytest signoff signoff-pa-core crossings wcnt0 layout layout-png pex clean
