@@ -17,9 +17,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/pa_clkgate.sv rtl/pa_seq.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# cores for each configuration's `signoff run`; the configurations run side by side (pa_core's Magic extraction with
-# resistance takes about 14 minutes of one core, classe_pa's benches the rest of the machine)
-CORES_classe_pa := 7
+# cores for each configuration's `signoff run`; the configurations run side by side. classe_pa takes all eight: its
+# long runs (five bursts, pdn, pdnburst) start in the order of its rows, and pdnburst's row is not among the first;
+# pa_core's DRC and Magic extraction with resistance (about 20 minutes) and pa_cgbias's checks share the machine
+CORES_classe_pa := 8
 CORES_pa_core := 1
 CORES_pa_cgbias := 1
 

@@ -205,11 +205,11 @@ with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` insta
 
 - `make`: netlists the leaf schematics, compiles and synthesises the sequencer, then runs the typical
   whole-circuit burst (`signoff sim signoff/classe_pa.toml burst --corner tt`) and prints its figures.
-- `make test`: the test command, what CI runs: the measurement scripts' tests (pytest), the layouts and pa_core's
-  netlist for simulation, then `signoff run` on each configuration in `signoff/` (`classe_pa`, `pa_core`,
+- `make test`: the test command, what CI runs: the measurement scripts' tests (pytest), the layouts and their
+  netlists for simulation, then `signoff run` on each configuration in `signoff/` (`classe_pa`, `pa_core`,
   `pa_cgbias`), whole, side by side (logs in build/signoff-logs/).
 - `make layout`: pa_core and pa_cgbias drawn by Magic into build/layout/ (GDS is never committed); `make pex`:
-  pa_core's netlist for simulation (`layout/pa_core_pex.py`).
+  their netlists for simulation (`layout/pa_core_pex.py`; `layout/merge_fingers.py` for pa_cgbias).
 - `make signoff-pa-core`: `signoff run signoff/pa_core.toml` alone (about 18 minutes, 14 of them Magic's
   extraction with resistance).
 - `make crossings`: each block's shortest bench at five crossings of the corners (a record, `doc/crossings.md`).
@@ -224,7 +224,7 @@ item stands on a row of `signoff/pending`, with its reason.
 |---|---|
 | `design/` | xschem leaf cells (`pa_buf`, `pa_drv`, `pa_core`, `pa_cgbias`, `pa_outnet`), `coil.spice` and its symbol, `pa_top.spice` (hand-written levels above) |
 | `rtl/` | `pa_seq.sv`, the wake-up sequencer; `pa_clkgate.sv`, its REFCLK block (the kit's NAND2 and clock-gating cell) |
-| `layout/` | `draw.tcl`, the Magic script that draws pa_core and pa_cgbias; `extract_c.tcl` and `pa_core_pex.py`, pa_core's netlist for simulation (Magic's capacitance, the wiring's and p-well's resistance from the drawing); `extblock.py`, `png.py` (the layout plots in doc/) |
+| `layout/` | `draw.tcl`, the Magic script that draws pa_core and pa_cgbias; `extract_c.tcl` (Magic's devices and capacitance), `pa_core_pex.py` (pa_core's netlist for simulation: the wiring's and p-well's resistance from the drawing) and `merge_fingers.py` (pa_cgbias's: each device's fingers as one instance); `extblock.py`, `png.py` (the layout plots in doc/) |
 | `flow/` | `synth_seq.tcl`: Yosys synthesis of the sequencer to sg13g2 cells (for the pdn bench) |
 | `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnburst`, `bufloop`, `bufstart`, `dutyloop`; `core_ron`, `cgbias_vcg` for the drawn cells |
 | `tools/` | measurement scripts (raw files, harmonics, duty, envelope and wake time, device stress), the burst's save list, the gate-netlist to SPICE generator, the xschem netlister, this table's generator |

@@ -58,10 +58,26 @@ extraction with resistance takes about 14 minutes; the five corners' extracted f
 |---|---|---|---|---|---|
 | ron_ohm (ron, at most 2.0) | 1.073 | 1.536 | 1.450 | 1.877 | 0.886 |
 
+## The whole chain, pa (extracted pa_core and pa_cgbias, the rest schematics)
+
+Run: `signoff sim signoff/records/crossings.toml pa --corner ... --samples 0` on a clean clone of 60a78ff (pa_cgbias
+with its fingers merged, pa at reltol 1e-3).
+
+| Figure (row) | x_ss_cold_1v1 | x_ss_hot_1v1 | x_ff_hot_1v0 | x_ss_bcs | x_ff_wcs |
+|---|---|---|---|---|---|
+| pout_dbm (pout, at least 12) | 14.75 | 14.21 | 13.50 | 11.68 | 15.85 |
+| pae_pct (pae, at least 25) | 32.73 | 28.50 | 25.19 | 24.54 | 31.08 |
+| pdc_mw | 90.94 | 92.28 | 88.64 | 59.69 | 123.4 |
+| pdrv_mw | 22.55 | 22.28 | 20.53 | 17.24 | 25.56 |
+| duty_pct_p / duty_pct_n (duty_p, duty_n: 43 to 47) | 45.76 / 45.59 | 45.83 / 45.25 | 45.03 / 44.65 | 45.60 / 45.58 | 45.20 / 44.57 |
+| vd_on_v (vd_on, at most 0.3) | 1.640 | 1.700 | 1.769 | 1.433 | 1.976 |
+| vbb_ripple_mv (vbb_ripple, at most 20) | 101.8 | 99.3 | 97.9 | 77.4 | 126.3 |
+
+Missed: pout and PAE at x_ss_bcs (ss, 1.0 V, 85 C with best-case passives), 11.68 dBm and 24.54 %, a little under
+ss_hot itself (11.85 dBm, 24.80 %), as the rows pout and pae are at ss_hot (pending); vd_on and vbb_ripple at every
+crossing, as at every corner (pending). The duty holds at every crossing.
+
 ## Not run at the crossings
 
-- The pa bench (the whole chain; pa_outnet has no bench of its own): not run at the crossings; `make crossings`
-  includes it. At the five corners it misses pout and PAE at the slow corners and ff_hot on the extracted core
-  (README).
-- burst, pdn and pdnburst (15 to 30 minutes a run): their rows are judged at the corners only.
+- burst, pdn and pdnburst (20 to 40 minutes a run): their rows are judged at the corners only.
 - pa_seq: its logic is judged on the stock Liberty's slow and fast corners by the flow (not built yet).
