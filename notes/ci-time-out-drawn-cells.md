@@ -8,6 +8,6 @@
   judged (five corners, ten mismatch samples), the bursts over 50, pdn over 40. Nine jobs ran on eight cores
   (classe_pa -j 6, pa_core -j 2, pa_cgbias -j 1).
 - Fix: pa_cgbias's fingers merged (196 s a pa run instead of 609 s at tt, one of eight jobs), pa at reltol 1e-3 (a
-  third less again), and classe_pa on all eight cores beside pa_core's one Magic process. `signoff run` starts the
-  runs in the order of the rows that use them (the locked rows first), not of the benches, so pdnburst, whose row
-  is the project's first, starts once the bursts have ended. The minutes each bench took in CI are in the README.
+  third less again), and classe_pa on all eight cores beside pa_core's one Magic process. In CI on 60a78ff the runs
+  started in the order of the rows that use them (the locked rows first), not of the benches: pdnburst, whose row
+  is the project's first, started once the bursts had ended, 31 minutes in. The minutes each bench took in CI are in the README.
