@@ -97,7 +97,7 @@ build/layout/pex/%_c.spice: build/layout/%.gds layout/extract_c.tcl
 build/layout/pa_core_pex.spice: build/layout/pex/pa_core_c.spice layout/draw.tcl layout/pa_core_pex.py
 	$(PYTHON) layout/pa_core_pex.py layout/draw.tcl $< $@
 
-build/layout/pa_cgbias_pex.spice: build/layout/pex/pa_cgbias_c.spice layout/merge_fingers.py
+build/layout/pa_cgbias_pex.spice: build/layout/pex/pa_cgbias_c.spice layout/merge_fingers.py layout/pa_core_pex.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-png: $(LAYOUTS) layout/png.py

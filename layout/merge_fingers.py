@@ -1,18 +1,11 @@
 """A drawn cell's netlist for simulation: Magic's extraction with each device's parallel fingers as one instance."""
-import re
 import sys
 from collections import defaultdict
 
+from pa_core_pex import num
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
-
-
-def num(v):
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
-    if not m:
-        raise ValueError(f"not a number: {v}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[m[2][:1].lower()]
-    return float(m[1]) * scale
 
 
 def params(words, line):
