@@ -113,10 +113,10 @@ a side (was 12 mm); the network retuned (L0 1.1 nH, R 24 ohm, Cs 19.6 pF, Lch 0.
 Shown by: pa at every corner in the README's run: pae_pct and vd_on_v.
 
 State: open. On the extracted core with the duty loop at 45 % the network was retuned (L0 0.85 nH, R 34 ohm:
-``notes/pa_outnet-extracted-core-45-duty.md``); PAE is under the locked 25 % at ss_hot and ff_hot and pout under 12
-dBm at ss_hot and ss_cold (README's run; pending rows pout, pae, function). The extracted drain carries 1.6 pF more
-inside the CG units (``notes/pa_core-drain-vcg-capacitance-in-the-units.md``), and the drain is still at 1.3 to 2.1 V
-at turn-on (row vd_on pending).
+``notes/pa_outnet-extracted-core-45-duty.md``); PAE is under the locked 25 % at ss_hot (24.80 %) and ff_hot (24.64
+%) and pout under 12 dBm at ss_hot (11.85) in the README's run (pending rows pout, pae, function). The extracted
+drain carries 1.6 pF more inside the CG units (``notes/pa_core-drain-vcg-capacitance-in-the-units.md``), and the
+drain is still at 1.3 to 2.1 V at turn-on (row vd_on pending).
 
 R13: the switch-gate duty is set open loop
 ------------------------------------------
@@ -126,9 +126,9 @@ skewing stage 2, current-starved (48/24 um starve devices, 9/5 um floors); notes
 Shown by: rows duty_p, duty_n and their mismatch rows (pa), bufstart_duty, dutyloop_pm (dutyloop), and the
 crossings (``doc/crossings.md``).
 
-State: closed at the corners: duty 44.7 to 46.1 % on both sides at the five corners (pa on the extracted core, the
-README's run), the 10 tt mismatch samples in the README's table (rows duty_p_mismatch, duty_n_mismatch), and 44.6 to
-46.0 % (bufstart) at the five crossings. The loop's range at the fast corners is R22's.
+State: closed at the corners: duty 44.6 to 45.7 % on both sides at the five corners and 44.0 to 46.2 % over the 10
+tt mismatch samples (pa on the extracted core, the README's run; rows duty_p, duty_n, duty_p_mismatch,
+duty_n_mismatch), 44.6 to 46.0 % (bufstart) and 44.6 to 45.8 % (pa) at the five crossings. The loop's range at the fast corners is R22's.
 
 R14: no series header in the fast path; the chain at ss -40 C and 0.90 V
 -------------------------------------------------------------------------
@@ -149,7 +149,8 @@ Answer: the header held on through FAST by PON (buf_en) and a 2 um NAND enable P
 
 Shown by: burst lv_vmax_v at ff_hot and ff_cold (README's run).
 
-State: lv_vmax_v 1.29 V at ff_hot, 1.29 V at ff_cold in the README's run (limit 1.3 V, target 1.22 V).
+State: lv_vmax_v 1.252 V at ff_hot, 1.257 V at ff_cold in the README's run (limit 1.3 V; the 1.22 V target is not
+met).
 
 R16: the slow VCG divider was as strong as the fast path
 --------------------------------------------------------
@@ -170,7 +171,8 @@ enough at ss_cold: ``notes/pa_seq-ready-before-output.md``). The burst's EN rise
 
 Shown by: burst ready_margin_ns (row ready_after_wake) at every corner; the seq bench's phase sweep is not built.
 
-State: ready_margin_ns 33.3 at tt, 21.7 at ss_hot, 5.01 at ss_cold, 44.5 at ff_hot, 40.7 at ff_cold in the README's run (row ready_after_wake); the sequencer bench's phase sweep is not built.
+State: ready_margin_ns 32.4 at tt, 19.6 at ss_hot, 2.09 at ss_cold, 44.5 at ff_hot, 38.6 at ff_cold in the
+README's run (row ready_after_wake; thin at ss_cold); the sequencer bench's phase sweep is not built.
 
 R18: capacitance-only extraction would hide wiring loss
 -------------------------------------------------------
@@ -180,7 +182,10 @@ devices and capacitance with the wiring's resistance computed from the drawing a
 added by hand (3 kohm/sq; the arithmetic is in the written netlist), one device a column, because Magic's own
 netlist (7,000 fingers as devices) keeps one pa run past 27 minutes
 (``notes/layout-pa_core-extracted-run-time.md``). Its wiring resistance is about 69 % of Magic's
-(``notes/layout-pa_core-pex-resistance-short.md``). pa_cgbias is simulated from Magic's rc extraction.
+(``notes/layout-pa_core-pex-resistance-short.md``). pa_cgbias is simulated from Magic's capacitance with each
+device's fingers merged (``layout/merge_fingers.py``): its rc extraction, 437 fingers as devices, kept CI past its
+7,200 s (``notes/layout-pa_cgbias-extraction-in-classe_pa.md``); its wiring resistance is left out of classe_pa and
+kept in its own configuration.
 
 Shown by: pa and burst on the extracted core in CI; pa_core's configuration (DRC, LVS, ron, fault_layout).
 
@@ -242,7 +247,8 @@ Answer: VBB decoupled at the well (12 cap_cmim units in ``pa_cgbias``), printed 
 Shown by: pa vbb_ripple_mv at every corner (row vbb_ripple).
 
 State: open. With the well's spreading resistance in the extracted core, pa reads the ripple inside the well
-(column 4): 120 to 215 mV peak-to-peak, and 80 to 139 mV at the port (README's run; row vbb_ripple pending). Each
+(column 4): 74 to 131 mV peak-to-peak in the README's run (row vbb_ripple pending); at the port 3 to 7 mV there,
+80 to 139 mV with the bias cell's rc extraction. Each
 unit's own spreading resistance sets it, so the metal feeds from both edges did not help
 (``notes/pa_core-well-ripple-after-straps.md``); taps on both sides of each CG row, narrower fingers, decap inside
 the ring, or the fallback of each CG bulk on its source are left.
@@ -253,7 +259,9 @@ Answer: the NAND2 on EN holds the gating cell's clock still while EN is low.
 
 Shown by: pdn at ff_hot, REFCLK running and held high and low (README's run).
 
-State: pdn idd_ua 1.25 uA (worst of five windows) and pdnburst 1.34 uA at ff_hot in the README's run (limit 5 uA, target 3 uA); the first cut read 1.86 uA with REFCLK ANDed into the flops.
+State: pdn idd_ua 1.85 uA (worst of five windows) and pdnburst 1.90 uA at ff_hot in the README's run, with the
+drawn bias cell (limit 5 uA, target 3 uA); the schematic bias cell read 1.25 and 1.34 uA; the first cut read 1.86 uA
+with REFCLK ANDed into the flops.
 
 Second review: cases that held
 ==============================

@@ -11,16 +11,15 @@ within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at
 1.0 to 1.1 V, -40 to 85 C. The limits are locked in `signoff/classe_pa.limits.toml`.
 
 Status: the whole chain works on transistors at every corner, sequencer co-simulated, with pa_core and pa_cgbias as
-drawn and extracted and the rest as schematics. A duty loop in each driver holds the switch gates at 44.7 to 46.1 %
-at every corner (pa, extracted core, the run named below) and at 44.1 to 46.3 % over the 10 tt mismatch samples
-(pa with the schematic core, the duty loop's own `--samples 10` run). On the extracted core the specification's main rows are not met: pout is under
-12 dBm at ss_hot and ss_cold and PAE under 25 % at ss_hot and ff_hot, the CG well's bias ripples by 120 to 215 mV
-inside the well, and the stack's on-resistance misses its row at ss_hot (figures below; causes in
-`doc/design_review.rst` R12, R20, R23). Both drawn cells pass DRC and LVS. The model, the sequencer's self-checking
-bench and flow, and two planted faults (the model's and the logic's) are not built. Every open item stands in
-`signoff/pending` with its reason. The last CI run (56e89e1) stopped the burst at tt at its 50-minute allowance, a
-FAIL; the allowances are now longer (`notes/bench-burst-drawn-bias-time-out.md`) and that has not yet been through
-CI. Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
+drawn and extracted and the rest as schematics. A duty loop in each driver holds the switch gates at 44.6 to 45.7 %
+at every corner and 44.0 to 46.2 % over the 10 tt mismatch samples (pa, the run named below). On the extracted core
+the specification's main rows are not all met: pout is 11.85 dBm at ss_hot (at least 12) and PAE 24.80 % at ss_hot
+and 24.64 % at ff_hot (at least 25); the CG well's bias ripples by 74 to 131 mV inside the well, and the stack's
+on-resistance misses its row at ss_hot (figures below; causes in `doc/design_review.rst` R12, R20, R23). Wake-up,
+power-down current and device stress are met at every corner. Both drawn cells pass DRC and LVS. The model, the
+sequencer's self-checking bench and flow, and two planted faults (the model's and the logic's) are not built. Every
+open item stands in `signoff/pending` with its reason. CI (`.ci/run`) took 68 minutes on 8 cores, over its 30-minute
+aim. Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
@@ -52,134 +51,139 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 
 ## Key results
 
-**The present design, pa bench (extracted pa_core and pa_cgbias, the rest schematics).** Typed from the post
-logs of the run `signoff run signoff/classe_pa.toml` inside `.ci/run` on a clean clone of 56e89e1 (folder
-/tmp/ci_clone/build/signoff/classe_pa); its burst, pdn and sample runs had not finished when this was written, so
-the generated table below is still the one of the run of 58dbd8c (schematic core, open-loop 56 % duty, the earlier
-network), kept for the schematic figures beside these. In that run pa_core's configuration ended SIGNOFF OPEN (its
-ron row, pending) and pa_cgbias's SIGNOFF PASS.
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| pout_dbm | 14.12 | 11.61 | 11.75 | 14.79 | 15.22 |
-| pae_pct | 29.31 | 23.95 | 26.82 | 24.85 | 28.15 |
-| pdc_mw | 87.82 | 60.05 | 55.46 | 120.8 | 117.8 |
-| pdrv_mw | 21.39 | 17.22 | 17.16 | 25.82 | 25.66 |
-| h2_dbc | -27.41 | -30.61 | -24.42 | -19.15 | -19.05 |
-| duty_pct_p | 45.75 | 45.93 | 46.05 | 45.09 | 45.22 |
-| duty_pct_n | 45.49 | 45.83 | 46.07 | 44.74 | 45.11 |
-| vd_on_v | 1.743 | 1.412 | 1.324 | 2.113 | 2.112 |
-| vbb_ripple_mv | 152.7 | 120.9 | 135.6 | 186.2 | 214.7 |
-| vbb_port_ripple_mv | 86.05 | 80.15 | 90.34 | 125.4 | 139.1 |
-
-Schematic (run of 58dbd8c): pout_dbm 16.1 / 13.61 / 14.2 / 16.57 / 17.18, pae_pct 32.58 / 26.83 / 32.07 / 27.51 /
-31.42 at the same corners.
+The run: `.ci/run` on a clean clone of 60a78ff (HOME empty; 04:14 to 05:23 UTC, 68 minutes in all, on 8 cores with
+up to four other ngspice jobs beside it), whose `signoff run signoff/classe_pa.toml` ended SIGNOFF OPEN (every
+failing row pending), pa_core's SIGNOFF OPEN (its ron row, pending) and pa_cgbias's SIGNOFF PASS. The commits after
+60a78ff change comments, docs, `signoff/pending` reasons, `.ci/run`'s tool checks, classe_pa's core count (7 to 8) and
+the form of `layout/merge_fingers.py` (the same netlist out), not the circuits or the benches.
+The tables below are generated from its folder. The figures are extracted for pa_core and pa_cgbias and schematic
+for the rest; the schematic core's figures, from the run of 58dbd8c (open-loop 56 % duty, the earlier network), were
+pout_dbm 16.1 / 13.61 / 14.2 / 16.57 / 17.18 and pae_pct 32.58 / 26.83 / 32.07 / 27.51 / 31.42 at tt / ss_hot /
+ss_cold / ff_hot / ff_cold. pa_cgbias is simulated with its fingers merged and without its wiring resistance; with
+Magic's rc extraction pa gave 11.61 dBm at ss_hot and 11.75 at ss_cold (`notes/layout-pa_cgbias-extraction-in-classe_pa.md`).
 
 <!-- results:start -->
-Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/ci_clone/build/signoff/classe_pa, a clean clone of 58dbd8c under `.ci/run`, 52.5 minutes in all). Every figure comes from transistor-level ngspice runs of the schematics (view: schematic); nothing is extracted yet.
+Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/ci_clone/build/signoff/classe_pa). Every figure comes from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run).
 
 **pa**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pout_dbm | 16.1 | 13.61 | 14.2 | 16.57 | 17.18 |
-| pae_pct | 32.58 | 26.83 | 32.07 | 27.51 | 31.42 |
-| pdc_mw | 124.9 | 85.15 | 81.72 | 164.8 | 165.8 |
-| pdrv_mw | 19.01 | 15.59 | 15.44 | 22.8 | 22.54 |
-| h2_dbc | -21.59 | -25.47 | -21.44 | -16.04 | -15.79 |
-| duty_pct_p | 57.04 | 56.87 | 56.53 | 56.35 | 56.5 |
-| duty_pct_n | 56.76 | 56.91 | 56.76 | 56.08 | 56.18 |
-| vd_on_v | 1.959 | 1.545 | 1.492 | 2.368 | 2.455 |
-| vbb_ripple_mv | 4.858 | 5 | 7.141 | 11.79 | 12.27 |
+| pout_dbm | 14.21 | 11.85 | 12.13 | 14.78 | 15.23 |
+| pae_pct | 29.47 | 24.8 | 28.3 | 24.64 | 27.94 |
+| pdc_mw | 89.15 | 61.41 | 57.39 | 121.7 | 118.9 |
+| pdrv_mw | 21.4 | 17.24 | 17.19 | 25.84 | 25.67 |
+| h2_dbc | -29.16 | -27.72 | -23.59 | -19.89 | -19.86 |
+| duty_pct_p | 45.55 | 45.6 | 45.72 | 44.94 | 45.05 |
+| duty_pct_n | 45.25 | 45.49 | 45.74 | 44.59 | 44.95 |
+| vd_on_v | 1.709 | 1.399 | 1.318 | 2.06 | 2.05 |
+| vbb_ripple_mv | 98.57 | 73.75 | 74.9 | 125.1 | 131.2 |
 
 **burst**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| wake_ns | 248.8 | 260.4 | 277.1 | 237.5 | 241.2 |
-| pout_dbm | 16.39 | 13.65 | 14.28 | 16.97 | 17.58 |
+| wake_ns | 249.6 | 262.5 | 280 | 237.5 | 243.3 |
+| pout_dbm | 14.35 | 11.83 | 12.12 | 15 | 15.44 |
 | ready_ns | 282 | 282.1 | 282.1 | 281.9 | 281.9 |
-| ready_margin_ns | 33.25 | 21.67 | 5.007 | 44.45 | 40.7 |
-| duty_ready_pct_p | 56.93 | 56.43 | 55 | 56.33 | 56.47 |
-| duty_ready_pct_n | 56.65 | 56.47 | 55.2 | 56.08 | 56.19 |
-| vdd_max_v | 1.066 | 1.005 | 1.009 | 1.115 | 1.117 |
-| hv_vgd_max_v | 1.199 | 1.038 | 1.028 | 1.534 | 1.661 |
-| hv_vds_max_v | 1.764 | 1.377 | 1.496 | 2.013 | 2.184 |
-| lv_vmax_v | 1.242 | 1.176 | 1.195 | 1.286 | 1.293 |
+| ready_margin_ns | 32.42 | 19.58 | 2.09 | 44.45 | 38.62 |
+| duty_ready_pct_p | 45.72 | 45.81 | 45.07 | 45.18 | 45.05 |
+| duty_ready_pct_n | 45.7 | 45.82 | 45.06 | 45.15 | 45.02 |
+| vdd_max_v | 1.055 | 1.043 | 1.078 | 1.106 | 1.106 |
+| hv_vgd_max_v | 1.207 | 1.038 | 1.077 | 1.351 | 1.495 |
+| hv_vds_max_v | 1.651 | 1.304 | 1.672 | 1.704 | 1.846 |
+| lv_vmax_v | 1.208 | 1.157 | 1.184 | 1.252 | 1.257 |
 
 **pdn**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.246 |
-| idd_w1_ua | 1.244 |
-| idd_w2_ua | 1.244 |
-| idd_w3_ua | 1.243 |
-| idd_w4_ua | 1.246 |
-| idd_w5_ua | 1.246 |
+| idd_ua | 1.854 |
+| idd_w1_ua | 1.85 |
+| idd_w2_ua | 1.85 |
+| idd_w3_ua | 1.849 |
+| idd_w4_ua | 1.853 |
+| idd_w5_ua | 1.854 |
 
 **pdnburst**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.338 |
+| idd_ua | 1.901 |
 
 **bufloop**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pm_deg | 85.25 | 82.49 | 77.75 | 90.43 | 87.23 |
+| pm_deg | 83.84 | 80.65 | 76.07 | 89.47 | 86.12 |
 
 **bufstart**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| settle_ns | 31.53 | 44.15 | 59.2 | 19.36 | 23.53 |
-| duty_pct | 56.58 | 56.87 | 56.81 | 55.73 | 56.17 |
+| settle_ns | 36.97 | 42.51 | 59.64 | 41.89 | 32.74 |
+| duty_pct | 45.39 | 45.87 | 46.3 | 44.43 | 44.95 |
+| pdrv_mw | 9.648 | 7.917 | 7.939 | 11.31 | 11.4 |
+| trise_ps | 87.4 | 111.6 | 110.5 | 70.4 | 65.5 |
+| tfall_ps | 70 | 95.7 | 92.7 | 61.3 | 54.7 |
+
+**dutyloop**
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| pm_deg | 83.02 | 78.73 | 68.44 | 84.57 | 84.2 |
+| duty_min_pct | 23.16 | 0 | 0 | 36.92 | 37.36 |
+| duty_max_pct | 62.16 | 85.18 | 100 | 58.31 | 59.55 |
 
 Status of each row, as the run printed it (spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 13.605 | dBm | ss_hot | 13.605 | 17.177 | met on the schematic |
-| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 26.831 | % | ss_hot | 26.831 | 32.581 | met on the schematic |
-| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 277.08 | ns | ss_cold | 237.5 | 277.08 | met on the schematic |
-| Power-down supply current, transistors | at most 5 | 1.2459 | uA | ff_hot | 1.2459 | 1.2459 | met on the schematic |
-| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.6614 | V | ff_cold | 1.5338 | 1.6614 | met on the schematic |
-| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 2.1844 | V | ff_cold | 2.0126 | 2.1844 | met on the schematic |
-| Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2928 | V | ff_cold | 1.2856 | 1.2928 | met on the schematic |
-| Total supply power while transmitting, transistors | at most 150 | 124.89 | mW | tt | 124.89 | 124.89 | met on the schematic |
+| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 11.851 | dBm | ss_hot | 11.851 | 15.226 | missed on the schematic |
+| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 24.642 | % | ff_hot | 24.642 | 29.468 | missed on the schematic |
+| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 280 | ns | ss_cold | 237.5 | 280 | met on the schematic |
+| Power-down supply current, transistors | at most 5 | 1.8537 | uA | ff_hot | 1.8537 | 1.8537 | met on the schematic |
+| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.4954 | V | ff_cold | 1.3512 | 1.4954 | met on the schematic |
+| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.8461 | V | ff_cold | 1.7036 | 1.8461 | met on the schematic |
+| Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2571 | V | ff_cold | 1.2519 | 1.2571 | met on the schematic |
+| Total supply power while transmitting, transistors | at most 150 | 89.152 | mW | tt | 89.152 | 89.152 | met on the schematic |
 | Model output power against the extracted transistors at the same corner, absolute difference | at most 1 |  | dB |  |  |  | not measured |
-| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 16.39 | dBm | tt | 16.39 | 16.39 | met on the schematic |
-| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 13.654 | dBm | ss_hot | 13.654 | 17.576 | met on the schematic |
-| Phase margin of the input buffer's self-bias loop | at least 60 | 77.752 | deg | ss_cold | 77.752 | 90.434 | met on the schematic |
-| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 59.198 | ns | ss_cold | 19.364 | 59.198 | met on the schematic |
+| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.353 | dBm | tt | 14.353 | 14.353 | met on the schematic |
+| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 11.833 | dBm | ss_hot | 11.833 | 15.445 | missed on the schematic |
+| Phase margin of the input buffer's self-bias loop | at least 60 | 76.066 | deg | ss_cold | 76.066 | 89.472 | met on the schematic |
+| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 59.64 | ns | ss_cold | 32.742 | 59.64 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer routed with the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Output power at the worst corner, extracted | at least 14 | 13.605 | dBm | ss_hot | 13.605 | 17.177 | missed on the schematic (stretch) |
-| Second harmonic under the fixed-seed mismatch run | at most -30 | -20.267 | dBc | tt sample 8 | -23.334 | -20.267 | missed on the schematic (stretch) |
-| Power-down supply current 300 ns after a burst, REFCLK running and held high, carrier on | at most 5 | 1.3384 | uA | ff_hot | 1.3384 | 1.3384 | met on the schematic |
-| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 57.04 | % | tt | 56.353 | 57.04 | missed on the schematic |
-| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 56.914 | % | ss_hot | 56.08 | 56.914 | missed on the schematic |
-| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 58.147 | % | tt sample 6 | 56.738 | 58.147 | missed on the schematic |
-| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 58.204 | % | tt sample 8 | 55.525 | 58.204 | missed on the schematic |
-| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 2.4552 | V | ff_cold | 1.4922 | 2.4552 | missed on the schematic |
-| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 12.269 | mV | ff_cold | 4.8577 | 12.269 | met on the schematic |
-| READY no earlier than the output within 1 dB of final (R17) | at least 0 | 5.0072 | ns | ss_cold | 5.0072 | 44.45 | met on the schematic |
+| Output power at the worst corner, extracted | at least 14 | 11.851 | dBm | ss_hot | 11.851 | 15.226 | missed on the schematic (stretch) |
+| Second harmonic under the fixed-seed mismatch run | at most -30 | -27.028 | dBc | tt sample 10 | -33.83 | -27.028 | missed on the schematic (stretch) |
+| Power-down supply current 300 ns after a burst, REFCLK running and held high, carrier on | at most 5 | 1.9014 | uA | ff_hot | 1.9014 | 1.9014 | met on the schematic |
+| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 45.715 | % | ss_cold | 44.942 | 45.715 | met on the schematic |
+| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 45.736 | % | ss_cold | 44.587 | 45.736 | met on the schematic |
+| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.032 | % | tt sample 2 | 44.533 | 46.032 | met on the schematic |
+| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.171 | % | tt sample 10 | 44.007 | 46.171 | met on the schematic |
+| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 2.0601 | V | ff_hot | 1.3183 | 2.0601 | missed on the schematic |
+| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 131.19 | mV | ff_cold | 73.754 | 131.19 | missed on the schematic |
+| READY no earlier than the output within 1 dB of final (R17) | at least 0 | 2.0904 | ns | ss_cold | 2.0904 | 44.45 | met on the schematic |
+| Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.303 | % | ss_cold | 44.433 | 46.303 | met on the schematic |
+| The chain passes the carrier at ss, -40 C and 0.90 V, with the settled duty in range (R14) | at least 43, at most 47 |  | % |  |  |  | not measured |
+| Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 68.441 | deg | ss_cold | 68.441 | 84.567 | met on the schematic |
+| Switch-gate duty with the duty loop's control at its duty-down end: 45 - 15 % or less (R22) | at most 30 | 37.358 | % | ff_cold | 0 | 37.358 | missed on the schematic |
+| Switch-gate duty with the duty loop's control at its duty-up end: 45 + 15 % or more (R22) | at least 60 | 58.308 | % | ff_hot | 58.308 | 100 | missed on the schematic |
 
 Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by side):
 
 | Bench | Runs | Longest run | Sum |
 |---|---|---|---|
-| pa | 15 | 6.0 | 42.0 |
-| burst | 5 | 42.2 | 189.9 |
-| pdn | 1 | 30.7 | 30.7 |
-| pdnburst | 1 | 33.5 | 33.5 |
+| pa | 15 | 2.8 | 28.2 |
+| burst | 5 | 40.3 | 170.3 |
+| pdn | 1 | 36.9 | 36.9 |
+| pdnburst | 1 | 34.1 | 34.1 |
 | bufloop | 5 | 0.0 | 0.1 |
-| bufstart | 5 | 1.4 | 6.2 |
+| bufstart | 6 | 2.8 | 14.3 |
+| dutyloop | 5 | 5.1 | 22.9 |
 <!-- results:end -->
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns
@@ -191,8 +195,8 @@ it was not run on this design (the last record, 327 ns at N_SLOW = 8, belongs to
 
 | Cell | Drawn by | Checks (configuration) | State |
 |---|---|---|---|
-| pa_core | `layout/draw.tcl` (Magic, `make layout`): CS and CG pairs in ABBA common-centroid columns with end dummies, the CG pair in one isolated p-well inside a deep n-well ring, drains on TopMetal | `signoff/pa_core.toml`: DRC (the kit's KLayout deck and Magic), LVS, extraction with resistance, the stack's on-resistance row, the planted layout fault | DRC and LVS pass (`make signoff-pa-core`, run outside CI; the rest of that run was stopped unfinished on this design) |
-| pa_cgbias | the same script: VCG and VBB dividers, switches and clamps in one row over a 5 x 5 MIM decap array (13 units on VCG, 12 on VBB), 475 x 500 um | `signoff/pa_cgbias.toml`: DRC, LVS, extraction with resistance, the VCG and VBB ratio rows (bench/cgbias_vcg.sp) | SIGNOFF PASS (`signoff run signoff/pa_cgbias.toml`, 28 s): vcg_ratio 0.9948 to 0.9949, vbb_ratio 0.4488 to 0.4514 extracted at the five corners |
+| pa_core | `layout/draw.tcl` (Magic, `make layout`): CS and CG pairs in ABBA common-centroid columns with end dummies, the CG pair in one isolated p-well inside a deep n-well ring, drains on TopMetal | `signoff/pa_core.toml`: DRC (the kit's KLayout deck and Magic), LVS, extraction with resistance, the stack's on-resistance row, the planted layout fault | DRC, LVS, extraction and the planted layout fault pass; ron 2.198 ohm at ss_hot on Magic's rc extraction (at most 2.0, pending): SIGNOFF OPEN in the run named above |
+| pa_cgbias | the same script: VCG and VBB dividers, switches and clamps in one row over a 5 x 5 MIM decap array (13 units on VCG, 12 on VBB), 475 x 500 um | `signoff/pa_cgbias.toml`: DRC, LVS, extraction with resistance, the VCG and VBB ratio rows (bench/cgbias_vcg.sp) | SIGNOFF PASS in the run named above: vcg_ratio and vbb_ratio met at the five corners on its rc extraction (`signoff run signoff/pa_cgbias.toml`, under 2 minutes) |
 
 ![pa_core](doc/pa_core_layout.png)
 ![pa_cgbias](doc/pa_cgbias_layout.png)
