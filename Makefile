@@ -49,7 +49,7 @@ build/seq/pa_seq_gates.spice: build/seq/pa_seq_syn.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< $(STDLIB)/spice/sg13g2_stdcell.spice $@
 
 # the burst's .save cards: every MOS terminal node (the stress figures) and the vectors its post script reads;
-# pa_core as simulated, extracted
+# pa_core and pa_cgbias as simulated, extracted
 SIMULATED := $(filter-out build/xschem/pa_core.spice build/xschem/pa_cgbias.spice,$(NETLISTS)) \
   build/layout/pa_core_pex.spice build/layout/pa_cgbias_pex.spice
 build/burst_save.spice: bench/burst.sp design/pa_top.spice design/coil.spice $(SIMULATED) build/seq/pa_seq_gates.spice tools/savelist.py tools/stress.py
