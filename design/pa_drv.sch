@@ -402,8 +402,8 @@ C {lab_pin.sym} 120 2880 0 0 {name=l110 lab=VDD}
 T {last stage PMOS on the soft rail VDDO: ~3x MN6 for equal edges; swing follows VDDO} 160 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2880 0 0 {name=MN6
 l=0.13u
-w=100u
-ng=20
+w=220u
+ng=44
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -20,10 +20,10 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=DP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=DN}
 T {C0 0.1 pF (8x8 um): trim only. The 7.5 mm hv drains give ~3.8 pF a side, more than the finite-feed Class-E allows at} -100 50 0 0 0.17 0.17 {}
 T {this R (B = wCR = 0.685: 1.9 pF at 24 ohm), so L0 absorbs the excess; no extra C0 helps (pa bench).} -100 66 0 0 0.17 0.17 {}
-C {coil.sym} 0 200 0 0 {name=L0P L=0.85n Q=16 spiceprefix=X}
+C {coil.sym} 0 200 0 0 {name=L0P L=0.78n Q=16 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=DP}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=CT}
-C {coil.sym} 200 200 0 0 {name=L0N L=0.85n Q=16 spiceprefix=X}
+C {coil.sym} 200 200 0 0 {name=L0N L=0.78n Q=16 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l5 lab=DN}
 C {lab_pin.sym} 200 230 0 0 {name=l6 lab=CT}
 T {L0 1.7 nH (2 x 0.85 nH, Q 16): per side 0.85 nH resonates 5.2 pF at 2.4 GHz, the extracted drain's excess C over the load branch} -100 250 0 0 0.17 0.17 {}
@@ -52,26 +52,26 @@ C {lab_pin.sym} 200 370 0 0 {name=l11 lab=DN}
 C {lab_pin.sym} 200 430 0 0 {name=l12 lab=BN}
 T {Cs 19.6 pF each (3 x 66 um square): DC block, -j3.4 ohm at f0 against the 24 ohm load. The finite-feed Class-E at q = 1.41} -100 450 0 0 0.17 0.17 {}
 T {wants a resistive load; pa bench: 15..30 pF best; 8 pF (-j8.3 ohm) 2 points of PAE lower at tt, the same at ss_hot.} -100 466 0 0 0.17 0.17 {}
-C {coil.sym} 0 600 0 0 {name=LA L=3.867n Q=16 spiceprefix=X}
+C {coil.sym} 0 600 0 0 {name=LA L=3.810n Q=16 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l13 lab=BP}
 C {lab_pin.sym} 0 630 0 0 {name=l14 lab=RFO}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CA
 model=cap_cmim
-w=27.54e-6
-l=27.54e-6
+w=27.77e-6
+l=27.77e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l15 lab=BN}
 C {lab_pin.sym} 200 630 0 0 {name=l16 lab=RFO}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CB
 model=cap_cmim
-w=27.54e-6
-l=27.54e-6
+w=27.77e-6
+l=27.77e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l17 lab=BP}
 C {lab_pin.sym} 400 630 0 0 {name=l18 lab=VSS}
-C {coil.sym} 600 600 0 0 {name=LB L=3.867n Q=16 spiceprefix=X}
+C {coil.sym} 600 600 0 0 {name=LB L=3.810n Q=16 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l19 lab=BN}
 C {lab_pin.sym} 600 630 0 0 {name=l20 lab=VSS}
 T {Lattice balun, R = 34 ohm per side (68 ohm differential into 50 ohm): L = sqrt(100R)/(2 pi f) = 58.3/15.08e9 = 3.87 nH,} -100 650 0 0 0.17 0.17 {}
