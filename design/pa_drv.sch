@@ -399,7 +399,8 @@ C {lab_pin.sym} 120 2850 0 0 {name=l107 lab=VDDO}
 C {lab_pin.sym} 80 2880 0 0 {name=l108 lab=S5}
 C {lab_pin.sym} 120 2910 0 0 {name=l109 lab=OUT}
 C {lab_pin.sym} 120 2880 0 0 {name=l110 lab=VDD}
-T {last stage PMOS on the soft rail VDDO: ~3x MN6 for equal edges; swing follows VDDO} 160 2840 0 0 0.2 0.2 {}
+T {last stage PMOS on the soft rail VDDO: the switch's turn-on edge, at a drain of 1.4 to 2 V either way; swing follows VDDO} 160 2840 0 0 0.2 0.2 {}
+T {(240 um: ss_hot -0.15 dB, pa_drv-pa_outnet-hot-corner-retune.md)} 160 2858 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2880 0 0 {name=MN6
 l=0.13u
 w=220u
@@ -412,8 +413,8 @@ C {lab_pin.sym} 820 2850 0 0 {name=l111 lab=OUT}
 C {lab_pin.sym} 780 2880 0 0 {name=l112 lab=S5}
 C {lab_pin.sym} 820 2910 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 820 2880 0 0 {name=l114 lab=VSS}
-T {last stage NMOS: 100 um on the 1.2 mm switch (taper ~1/4 of its gate C); wider lost pout and PAE} 860 2840 0 0 0.2 0.2 {}
-T {(notes/pa_drv-last-stage-scaling.md)} 860 2858 0 0 0.2 0.2 {}
+T {last stage NMOS: 220 um, the switch's turn-off edge, where the stack carries its peak current; pa ss_hot, L0 0.85 nH, 100 / 160 / 220 um:} 860 2840 0 0 0.2 0.2 {}
+T {24.8 / 25.3 / 25.5 % for 0.9 / 1.5 mW more pdrv; MP6, MN5/MP5 up too lost PAE at ff_hot (notes/pa_drv-last-stage-scaling.md)} 860 2858 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3100 0 0 {name=MNDO
 l=0.13u
 w=8u

@@ -26,9 +26,9 @@ C {lab_pin.sym} 0 230 0 0 {name=l4 lab=CT}
 C {coil.sym} 200 200 0 0 {name=L0N L=0.78n Q=16 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l5 lab=DN}
 C {lab_pin.sym} 200 230 0 0 {name=l6 lab=CT}
-T {L0 1.7 nH (2 x 0.85 nH, Q 16): per side 0.85 nH resonates 5.2 pF at 2.4 GHz, the extracted drain's excess C over the load branch} -100 250 0 0 0.17 0.17 {}
-T {(1.6 pF more a drain than the schematic, mostly inside the CG units). pa bench, extracted core, ss_hot, 45 % duty (duty loop), R 28..30:} -100 266 0 0 0.17 0.17 {}
-T {0.7 / 0.85 / 1.05 / 1.3 nH: 21.1 / 22.9 / 21.0 / 17.7 % PAE; at 56 % duty 0.85 nH was best too (24.9 % against 22.2 % at 1.1 nH).} -100 282 0 0 0.17 0.17 {}
+T {L0 1.56 nH (2 x 0.78 nH, Q 16): per side 0.78 nH resonates 5.6 pF at 2.4 GHz, the extracted drain's excess C over the load branch} -100 250 0 0 0.17 0.17 {}
+T {(1.6 pF more a drain than the schematic). Less L0 rings the off drain down sooner before turn-on (ff) but adds to the current of the} -100 266 0 0 0.17 0.17 {}
+T {current-limited stack (ss). pa, extracted core, MN6 220 um, R 32..34: 0.65 / 0.75 / 0.78 / 0.8 / 0.85 nH: ss_hot 22.4 / 25.6 / 25.9 / 25.9 / 25.5 %, ff_hot 29.4 / 27.4 / 26.3 / 25.6 / 25.0 %.} -100 282 0 0 0.17 0.17 {}
 C {coil.sym} 400 200 0 0 {name=LCH L=0.2n Q=30 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 400 230 0 0 {name=l8 lab=CT}
@@ -50,7 +50,7 @@ m=3
 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l11 lab=DN}
 C {lab_pin.sym} 200 430 0 0 {name=l12 lab=BN}
-T {Cs 19.6 pF each (3 x 66 um square): DC block, -j3.4 ohm at f0 against the 24 ohm load. The finite-feed Class-E at q = 1.41} -100 450 0 0 0.17 0.17 {}
+T {Cs 19.6 pF each (3 x 66 um square): DC block, -j3.4 ohm at f0 against the 33 ohm load. The finite-feed Class-E at q = 1.41} -100 450 0 0 0.17 0.17 {}
 T {wants a resistive load; pa bench: 15..30 pF best; 8 pF (-j8.3 ohm) 2 points of PAE lower at tt, the same at ss_hot.} -100 466 0 0 0.17 0.17 {}
 C {coil.sym} 0 600 0 0 {name=LA L=3.810n Q=16 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l13 lab=BP}
@@ -74,11 +74,11 @@ C {lab_pin.sym} 400 630 0 0 {name=l18 lab=VSS}
 C {coil.sym} 600 600 0 0 {name=LB L=3.810n Q=16 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l19 lab=BN}
 C {lab_pin.sym} 600 630 0 0 {name=l20 lab=VSS}
-T {Lattice balun, R = 34 ohm per side (68 ohm differential into 50 ohm): L = sqrt(100R)/(2 pi f) = 58.3/15.08e9 = 3.87 nH,} -100 650 0 0 0.17 0.17 {}
-T {C = 1/(2 pi f sqrt(100R)) = 1.14 pF (27.5 um square cap_cmim). R from the power budget: the finite-feed formula R = 1.365 VDD^2/P} -100 666 0 0 0.17 0.17 {}
+T {Lattice balun, R = 33 ohm per side (66 ohm differential into 50 ohm): L = sqrt(100R)/(2 pi f) = 57.4/15.08e9 = 3.81 nH,} -100 650 0 0 0.17 0.17 {}
+T {C = 1/(2 pi f sqrt(100R)) = 1.154 pF (27.8 um square cap_cmim). R from the power budget: the finite-feed formula R = 1.365 VDD^2/P} -100 666 0 0 0.17 0.17 {}
 T {gives 97 ohm for 14 mW a side at 1.0 V, but it assumes a 3.5 VDD swing; the current-limited stack swings the drain to 1.7..2.5 V} -100 682 0 0 0.17 0.17 {}
-T {peak (fundamental ~0.7 V at ss_hot), so R = V1^2/(2P) ~ 18..25 ohm at 56 % duty. At 45 % duty on the extracted core, ss_hot, L0 0.85 nH:} -100 698 0 0 0.17 0.17 {}
-T {R 28 / 30 / 34 ohm: 22.9 / 23.3 (Lch 0.4) / 24.0 % PAE at 11.5 / 11.6 / 11.6 dBm; at 56 % duty 20 / 24 / 28 ohm: 23.2 / 24.9 / 25.8 %.} -100 714 0 0 0.17 0.17 {}
+T {peak (fundamental ~0.7 V at ss_hot), so R = V1^2/(2P) ~ 18..25 ohm at 56 % duty; at 45 % duty on the extracted core R sets ff_hot's PAE:} -100 698 0 0 0.17 0.17 {}
+T {MN6 100 um, L0 0.85 nH, R 30 / 34 / 42 ohm: ff_hot 25.9 / 24.6 / 22.3 %, ss_hot 24.4 / 24.8 / 24.7 %; at L0 0.78 nH 33 ohm holds both.} -100 714 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CD1
 model=cap_cmim
 w=75e-6
