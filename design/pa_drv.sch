@@ -375,8 +375,8 @@ C {lab_pin.sym} 120 2660 0 0 {name=l102 lab=VDD}
 T {stage 5 PMOS: S5 falls fast (OUT rise)} 160 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2660 0 0 {name=MN5
 l=0.13u
-w=130u
-ng=26
+w=100u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -385,8 +385,9 @@ C {lab_pin.sym} 820 2630 0 0 {name=l103 lab=S5}
 C {lab_pin.sym} 780 2660 0 0 {name=l104 lab=S4}
 C {lab_pin.sym} 820 2690 0 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 820 2660 0 0 {name=l106 lab=VSS}
-T {stage 5 NMOS, off when parked (3.3 nA/um at ff 85 C, and longer L leaks more): 130 um, so MP6 turns on as early as before} 860 2620 0 0 0.2 0.2 {}
-T {MN6 grew: with 56 um the duty range at tt fell to 15 to 55 % (dutyloop; 23 to 62 % with 130 um, 60 % at 90 um)} 860 2638 0 0 0.2 0.2 {}
+T {stage 5 NMOS, off when parked (3.3 nA/um at ff 85 C, and longer L leaks more): 100 um, so MP6 turns on as early as before} 860 2620 0 0 0.2 0.2 {}
+T {MN6 grew: at 56 um the duty range at tt fell to 15 to 55 % (dutyloop; 90 / 130 um: up to 60.0 / 63.0 %); 130 um: pa at ss_cold} 860 2638 0 0 0.2 0.2 {}
+T {rang on (duty 22 to 72 % over cycles 40 to 90) and did not settle within 0.05 dB in 160 cycles; 100 um settles by cycle 90} 860 2656 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2880 0 0 {name=MP6
 l=0.13u
 w=300u

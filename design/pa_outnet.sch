@@ -28,7 +28,7 @@ C {lab_pin.sym} 200 170 0 0 {name=l5 lab=DN}
 C {lab_pin.sym} 200 230 0 0 {name=l6 lab=CT}
 T {L0 1.56 nH (2 x 0.78 nH, Q 16): per side 0.78 nH resonates 5.6 pF at 2.4 GHz, the extracted drain's excess C over the load branch} -100 250 0 0 0.17 0.17 {}
 T {(1.6 pF more a drain than the schematic). Less L0 rings the off drain down sooner before turn-on (ff) but adds to the current of the} -100 266 0 0 0.17 0.17 {}
-T {current-limited stack (ss). pa, extracted core, MN6 220 um, R 32..34: 0.65 / 0.75 / 0.78 / 0.8 / 0.85 nH: ss_hot 22.4 / 25.6 / 25.9 / 25.9 / 25.5 %, ff_hot 29.4 / 27.4 / 26.3 / 25.6 / 25.0 %.} -100 282 0 0 0.17 0.17 {}
+T {current-limited stack (ss). pa, extracted core, MN6/MN5 220/56 um, R 32..34: 0.65 / 0.75 / 0.78 / 0.8 / 0.85 nH: ss_hot 22.4 / 25.6 / 25.9 / 25.9 / 25.5 %, ff_hot 29.4 / 27.4 / 26.3 / 25.6 / 25.0 %.} -100 282 0 0 0.17 0.17 {}
 C {coil.sym} 400 200 0 0 {name=LCH L=0.2n Q=30 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 400 230 0 0 {name=l8 lab=CT}

@@ -15,3 +15,4 @@
 - Kept: L0 0.85 nH a side, R 34 ohm (La, Lb 3.87 nH, Ca, Cb 1.14 pF), Cs 19.6 pF, Lch 0.2 nH; figures at every
   corner in the hand-back. Next: faster switch-gate edges at ss (the driver's last stage), less drain capacitance
   in the CG units, or VCG above VDD.
+- Update: L0 0.78 nH, R 33 ohm with MN6 220 um brought ss_hot over both rows (pa_drv-pa_outnet-hot-corner-retune.md).

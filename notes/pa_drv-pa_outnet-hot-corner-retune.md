@@ -1,0 +1,20 @@
+# pa_drv + pa_outnet: pout and PAE at ss_hot and ff_hot, the retune's failed steps
+
+- Failed: on 046f7cb the pa bench (extracted core) gave ss_hot 11.85 dBm, 24.80 % and ff_hot 14.78 dBm, 24.64 %
+  (rows: at least 12 dBm, 25 %). Scratch runs of that run's run.sp and cells.spice, only pa_outnet's values and
+  pa_drv's last two stages changed (ngspice, one thread), ss_hot / ff_hot PAE:
+  - balun R 42 ohm (L0 0.85 nH, MN6 100 um): 24.73 / 22.29 %, 11.73 / 14.21 dBm; R 30 ohm: 24.37 / 25.93 %.
+  - stages 5 and 6 x1.5 (MN5/MP5 80/230, MN6/MP6 150/450 um; R 32 ohm): 25.11 / 24.56 %, ss_hot 12.40 dBm;
+    pdrv 17.2 -> 20.4 mW (ss_hot), 25.8 -> 30.0 mW (ff_hot).
+  - L0 0.65 nH (MN6 220 um, R 32 ohm): 22.35 / 29.37 %, ss_hot 11.97 dBm.
+  - MP6 240 um (L0 0.78 nH, R 33 ohm, MN6 220 um): ss_hot 12.20 dBm, 25.62 %, against 12.38 dBm, 25.87 % at 300 um.
+  - MN6 220 um with MN5 56 um: the pa figures held, but dutyloop at tt gave duty_min / duty_max 15.3 / 55.3 %
+    (row duty_max at least 60; 23.2 / 62.2 % on 046f7cb).
+- Cause: the two corners pull the network opposite ways. At ff_hot the off drain is still at its 2.2 V peak when
+  the switch turns on; a smaller L0 or R rings it down sooner. At ss_hot the stack is current-limited and its gate
+  falls slowly while it carries its peak current; a smaller L0 adds to that current. The driver draws a quarter of
+  the supply power, so scaling the last stages whole costs more at ff_hot than the faster edges give; only the
+  turn-off edge (MN6, the cheap device) pays at both. A faster OUT fall shifts the duty loop's whole range down;
+  the loop still holds 45 % in pa.
+- Fix: MN6 220 um and MN5 130 um (MP5, MP6, stages 1 to 4 unchanged), L0 0.78 nH a side, balun R 33 ohm (La, Lb
+  3.81 nH, Ca, Cb 1.154 pF), Cs and Lch unchanged. Figures in the commit's hand-back and the schematics' comments.
