@@ -10,11 +10,19 @@
   - MP6 240 um (L0 0.78 nH, R 33 ohm, MN6 220 um): ss_hot 12.20 dBm, 25.62 %, against 12.38 dBm, 25.87 % at 300 um.
   - MN6 220 um with MN5 56 um: the pa figures held, but dutyloop at tt gave duty_min / duty_max 15.3 / 55.3 %
     (row duty_max at least 60; 23.2 / 62.2 % on 046f7cb).
+  - MN5 130 um (to restore that range): pa at ss_cold rang (duty 22 to 72 % over cycles 40 to 90) and did not settle
+    within 0.05 dB in 160 cycles (12.795 -> 12.856 dBm).
 - Cause: the two corners pull the network opposite ways. At ff_hot the off drain is still at its 2.2 V peak when
   the switch turns on; a smaller L0 or R rings it down sooner. At ss_hot the stack is current-limited and its gate
-  falls slowly while it carries its peak current; a smaller L0 adds to that current. The driver draws a quarter of
-  the supply power, so scaling the last stages whole costs more at ff_hot than the faster edges give; only the
-  turn-off edge (MN6, the cheap device) pays at both. A faster OUT fall shifts the duty loop's whole range down;
-  the loop still holds 45 % in pa.
-- Fix: MN6 220 um and MN5 130 um (MP5, MP6, stages 1 to 4 unchanged), L0 0.78 nH a side, balun R 33 ohm (La, Lb
-  3.81 nH, Ca, Cb 1.154 pF), Cs and Lch unchanged. Figures in the commit's hand-back and the schematics' comments.
+  falls slowly while it carries its peak current; a smaller L0 adds to that current. The driver draws a fifth to a
+  quarter of the supply power, so scaling the last stages whole costs more at ff_hot than the faster edges
+  give; only the turn-off edge (MN6, the cheap device) pays at both. A faster OUT fall shifts the duty loop's whole range down
+  (the loop still holds 45 % in pa); a stronger MN5 shifts it back. Why the loop's start at ss_cold rang at
+  130 um (stage 4 then at fanout 2.7) and not at 100 um was not isolated.
+- Fix: MN6 220 um and MN5 100 um (MP5, MP6, stages 1 to 4 unchanged), L0 0.78 nH a side, balun R 33 ohm (La, Lb
+  3.81 nH, Ca, Cb 1.154 pF), Cs and Lch unchanged. `signoff sim signoff/classe_pa.toml pa --corner C --samples 0`,
+  extracted core, pout / PAE / pdrv / duty p, n: tt 14.64 dBm / 30.75 % / 23.7 mW / 46.2, 45.6 %; ss_hot 12.44 /
+  25.79 / 19.4 / 46.2, 45.9; ss_cold 12.85 / 29.70 / 19.3 / 46.1, 46.0; ff_hot 15.13 / 26.11 / 28.4 / 45.8, 45.2;
+  ff_cold 15.57 / 29.47 / 28.1 / 45.6, 45.4. dutyloop at tt: 84.8 deg, range 22.4 to 60.9 %. Range at ff_hot
+  (scratch deck of dutyloop's range part): 35.7 to 57.1 %, against 36.9 to 58.3 % before (row duty_max already
+  open there). Not run: dutyloop at the other corners, the mismatch samples, pdn, pdnburst.
