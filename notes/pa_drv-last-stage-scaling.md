@@ -10,4 +10,5 @@
   ss_cold pa run does not settle within its 0.05 dB in 100 cycles, as before this change). Edges slower than
   40 ps remain open (pa_drv-edges-over-40ps.md).
 - Update: at 45 % duty (duty loop) on the extracted core only the NMOS pays: MN6 100 -> 220 um lifted PAE at
-  ss_hot 24.8 -> 25.5 % (L0 0.85 nH, R 34 -> 32 ohm), while stages 5 and 6 x1.5 lost PAE at ff_hot (pa_drv-pa_outnet-hot-corner-retune.md).
+  ss_hot 24.8 -> 25.5 % (L0 0.85 nH, R 34 -> 32 ohm), while stages 5 and 6 x1.5 lost PAE at ff_hot
+  (pa_drv-pa_outnet-hot-corner-retune.md).

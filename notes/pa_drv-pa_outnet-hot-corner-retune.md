@@ -16,8 +16,8 @@
   the switch turns on; a smaller L0 or R rings it down sooner. At ss_hot the stack is current-limited and its gate
   falls slowly while it carries its peak current; a smaller L0 adds to that current. The driver draws a fifth to a
   quarter of the supply power, so scaling the last stages whole costs more at ff_hot than the faster edges
-  give; only the turn-off edge (MN6, the cheap device) pays at both. A faster OUT fall shifts the duty loop's whole range down
-  (the loop still holds 45 % in pa); a stronger MN5 shifts it back. Why the loop's start at ss_cold rang at
+  give; only the turn-off edge (MN6, the cheap device) pays at both. A faster OUT fall shifts the duty loop's
+  whole range down (the loop still holds 45 % in pa); a stronger MN5 shifts it back. Why the loop's start at ss_cold rang at
   130 um (stage 4 then at fanout 2.7) and not at 100 um was not isolated.
 - Fix: MN6 220 um and MN5 100 um (MP5, MP6, stages 1 to 4 unchanged), L0 0.78 nH a side, balun R 33 ohm (La, Lb
   3.81 nH, Ca, Cb 1.154 pF), Cs and Lch unchanged. `signoff sim signoff/classe_pa.toml pa --corner C --samples 0`,
