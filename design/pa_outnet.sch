@@ -79,6 +79,7 @@ T {C = 1/(2 pi f sqrt(100R)) = 1.154 pF (27.8 um square cap_cmim). R from the po
 T {gives 97 ohm for 14 mW a side at 1.0 V, but it assumes a 3.5 VDD swing; the current-limited stack swings the drain to 1.7..2.5 V} -100 682 0 0 0.17 0.17 {}
 T {peak (fundamental ~0.7 V at ss_hot), so R = V1^2/(2P) ~ 18..25 ohm at 56 % duty; at 45 % duty on the extracted core R sets ff_hot's PAE:} -100 698 0 0 0.17 0.17 {}
 T {MN6 100 um, L0 0.85 nH, R 30 / 34 / 42 ohm: ff_hot 25.9 / 24.6 / 22.3 %, ss_hot 24.4 / 24.8 / 24.7 %; at L0 0.78 nH 33 ohm holds both.} -100 714 0 0 0.17 0.17 {}
+T {Kept, with pa_drv MN6/MN5 220/100 um: pa, extracted core, five corners: 12.44 (ss_hot) .. 15.57 dBm, PAE 25.8 (ss_hot) .. 30.7 %.} -100 730 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CD1
 model=cap_cmim
 w=75e-6
