@@ -375,8 +375,8 @@ C {lab_pin.sym} 120 2660 0 0 {name=l102 lab=VDD}
 T {stage 5 PMOS: S5 falls fast (OUT rise)} 160 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2660 0 0 {name=MN5
 l=0.13u
-w=56u
-ng=11
+w=100u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -385,8 +385,9 @@ C {lab_pin.sym} 820 2630 0 0 {name=l103 lab=S5}
 C {lab_pin.sym} 780 2660 0 0 {name=l104 lab=S4}
 C {lab_pin.sym} 820 2690 0 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 820 2660 0 0 {name=l106 lab=VSS}
-T {stage 5 NMOS, off when parked (3.3 nA/um at ff 85 C, and longer L leaks more): 56 um, P/N 2.9;} 860 2620 0 0 0.2 0.2 {}
-T {the loop takes up the skew} 860 2638 0 0 0.2 0.2 {}
+T {stage 5 NMOS, off when parked (3.3 nA/um at ff 85 C, and longer L leaks more): 100 um, so MP6 turns on as early as before} 860 2620 0 0 0.2 0.2 {}
+T {MN6 grew: at 56 um the duty range at tt fell to 15 to 55 % (dutyloop; 90 / 130 um: up to 60.0 / 63.0 %); 130 um: pa at ss_cold} 860 2638 0 0 0.2 0.2 {}
+T {rang on (duty 22 to 72 % over cycles 40 to 90) and did not settle within 0.05 dB in 160 cycles; 100 um settles by cycle 90} 860 2656 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2880 0 0 {name=MP6
 l=0.13u
 w=300u
@@ -399,11 +400,12 @@ C {lab_pin.sym} 120 2850 0 0 {name=l107 lab=VDDO}
 C {lab_pin.sym} 80 2880 0 0 {name=l108 lab=S5}
 C {lab_pin.sym} 120 2910 0 0 {name=l109 lab=OUT}
 C {lab_pin.sym} 120 2880 0 0 {name=l110 lab=VDD}
-T {last stage PMOS on the soft rail VDDO: ~3x MN6 for equal edges; swing follows VDDO} 160 2840 0 0 0.2 0.2 {}
+T {last stage PMOS on the soft rail VDDO: the switch's turn-on edge, at a drain of 1.4 to 2 V either way; swing follows VDDO} 160 2840 0 0 0.2 0.2 {}
+T {(240 um: ss_hot -0.15 dB, pa_drv-pa_outnet-hot-corner-retune.md)} 160 2858 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2880 0 0 {name=MN6
 l=0.13u
-w=100u
-ng=20
+w=220u
+ng=44
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -412,8 +414,8 @@ C {lab_pin.sym} 820 2850 0 0 {name=l111 lab=OUT}
 C {lab_pin.sym} 780 2880 0 0 {name=l112 lab=S5}
 C {lab_pin.sym} 820 2910 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 820 2880 0 0 {name=l114 lab=VSS}
-T {last stage NMOS: 100 um on the 1.2 mm switch (taper ~1/4 of its gate C); wider lost pout and PAE} 860 2840 0 0 0.2 0.2 {}
-T {(notes/pa_drv-last-stage-scaling.md)} 860 2858 0 0 0.2 0.2 {}
+T {last stage NMOS: 220 um, the switch's turn-off edge, where the stack carries its peak current; pa ss_hot, L0 0.85 nH, 100 / 160 / 220 um:} 860 2840 0 0 0.2 0.2 {}
+T {24.8 / 25.3 / 25.5 % for 0.9 / 1.5 mW more pdrv; MP6, MN5/MP5 up too lost PAE at ff_hot (notes/pa_drv-last-stage-scaling.md)} 860 2858 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3100 0 0 {name=MNDO
 l=0.13u
 w=8u
