@@ -19,10 +19,12 @@
   give; only the turn-off edge (MN6, the cheap device) pays at both. A faster OUT fall shifts the duty loop's
   whole range down (the loop still holds 45 % in pa); a stronger MN5 shifts it back. Why the loop's start at ss_cold rang at
   130 um (stage 4 then at fanout 2.7) and not at 100 um was not isolated.
-- Fix: MN6 220 um and MN5 100 um (MP5, MP6, stages 1 to 4 unchanged), L0 0.78 nH a side, balun R 33 ohm (La, Lb
-  3.81 nH, Ca, Cb 1.154 pF), Cs and Lch unchanged. `signoff sim signoff/classe_pa.toml pa --corner C --samples 0`,
+- Fix: MN6 220 um and MN5 100 um (MP5, MP6, stages 1 to 4 unchanged), L0 0.78 nH a side, balun R 33 ohm (La, Lb 3.81
+  nH, Ca, Cb 1.154 pF), Cs and Lch unchanged. `signoff sim signoff/classe_pa.toml pa --corner C --samples 0`,
   extracted core, pout / PAE / pdrv / duty p, n: tt 14.64 dBm / 30.75 % / 23.7 mW / 46.2, 45.6 %; ss_hot 12.44 /
   25.79 / 19.4 / 46.2, 45.9; ss_cold 12.85 / 29.70 / 19.3 / 46.1, 46.0; ff_hot 15.13 / 26.11 / 28.4 / 45.8, 45.2;
   ff_cold 15.57 / 29.47 / 28.1 / 45.6, 45.4. dutyloop at tt: 84.8 deg, range 22.4 to 60.9 %. Range at ff_hot
-  (scratch deck of dutyloop's range part): 35.7 to 57.1 %, against 36.9 to 58.3 % before (row duty_max already
-  open there). Not run: dutyloop at the other corners, the mismatch samples, pdn, pdnburst.
+  (scratch deck of dutyloop's range part): 35.7 to 57.1 % (36.9 to 58.3 % before); dutyloop at ff_cold: 84.6 deg,
+  36.2 to 58.4 % (37.4 to 59.6 % before; rows already open there). Burst at ff_cold: hv_vgd_max_v 1.550,
+  hv_vds_max_v 1.894, lv_vmax_v 1.257, vdd_max_v 1.107, wake_ns 243.3, pout_dbm 15.77, ready_margin_ns 38.6. Not
+  run: dutyloop at ss_hot, ss_cold and ff_hot, the burst at the other corners, the mismatch samples, pdn, pdnburst.
