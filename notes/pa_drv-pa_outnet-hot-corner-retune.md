@@ -25,6 +25,6 @@
   25.79 / 19.4 / 46.2, 45.9; ss_cold 12.85 / 29.70 / 19.3 / 46.1, 46.0; ff_hot 15.13 / 26.11 / 28.4 / 45.8, 45.2;
   ff_cold 15.57 / 29.47 / 28.1 / 45.6, 45.4. dutyloop at tt: 84.8 deg, range 22.4 to 60.9 %. Range at ff_hot
   (scratch deck of dutyloop's range part): 35.7 to 57.1 % (36.9 to 58.3 % before); dutyloop at ff_cold: 84.6 deg,
-  36.2 to 58.4 % (37.4 to 59.6 % before; rows already open there). Burst at ff_cold: hv_vgd_max_v 1.550,
+  36.2 to 58.4 % (37.4 to 59.6 % in pa_drv-duty-range-fast-corners.md; rows already open there). Burst at ff_cold: hv_vgd_max_v 1.550,
   hv_vds_max_v 1.894, lv_vmax_v 1.257, vdd_max_v 1.107, wake_ns 243.3, pout_dbm 15.77, ready_margin_ns 38.6. Not
   run: dutyloop at ss_hot, ss_cold and ff_hot, the burst at the other corners, the mismatch samples, pdn, pdnburst.
