@@ -112,11 +112,12 @@ a side (was 12 mm); the network retuned (L0 1.1 nH, R 24 ohm, Cs 19.6 pF, Lch 0.
 
 Shown by: pa at every corner in the README's run: pae_pct and vd_on_v.
 
-State: open. On the extracted core with the duty loop at 45 % the network was retuned (L0 0.85 nH, R 34 ohm:
-``notes/pa_outnet-extracted-core-45-duty.md``); PAE is under the locked 25 % at ss_hot (24.80 %) and ff_hot (24.64
-%) and pout under 12 dBm at ss_hot (11.85) in the README's run (pending rows pout, pae, function). The extracted
-drain carries 1.6 pF more inside the CG units (``notes/pa_core-drain-vcg-capacitance-in-the-units.md``), and the
-drain is still at 1.3 to 2.1 V at turn-on (row vd_on pending).
+State: PAE and pout closed, zero-voltage turn-on open. On the extracted core with the duty loop at 45 % the network
+was retuned twice (L0 0.85 nH, R 34 ohm: ``notes/pa_outnet-extracted-core-45-duty.md``; then L0 0.78 nH, R 33 ohm
+with pa_drv's MN6 at 220 um: ``notes/pa_drv-pa_outnet-hot-corner-retune.md``): PAE 25.8 to 30.7 % and pout 12.44 to
+15.57 dBm at the five corners in the README's run (rows pae, pout, function met). The extracted drain carries 1.6 pF
+more inside the CG units (``notes/pa_core-drain-vcg-capacitance-in-the-units.md``), and the drain is still at 1.3 to
+2.0 V at turn-on (row vd_on pending).
 
 R13: the switch-gate duty is set open loop
 ------------------------------------------
@@ -126,9 +127,10 @@ skewing stage 2, current-starved (48/24 um starve devices, 9/5 um floors); notes
 Shown by: rows duty_p, duty_n and their mismatch rows (pa), bufstart_duty, dutyloop_pm (dutyloop), and the
 crossings (``doc/crossings.md``).
 
-State: closed at the corners: duty 44.6 to 45.7 % on both sides at the five corners and 44.0 to 46.2 % over the 10
+State: closed at the corners: duty 45.2 to 46.2 % on both sides at the five corners and 44.4 to 46.6 % over the 10
 tt mismatch samples (pa on the extracted core, the README's run; rows duty_p, duty_n, duty_p_mismatch,
-duty_n_mismatch), 44.6 to 46.0 % (bufstart) and 44.6 to 45.8 % (pa) at the five crossings. The loop's range at the fast corners is R22's.
+duty_n_mismatch); at the five crossings 44.6 to 46.0 % (bufstart) and 44.6 to 45.8 % (pa), both run before the last
+retune of the driver's last stage (``doc/crossings.md``). The loop's range at the fast corners is R22's.
 
 R14: no series header in the fast path; the chain at ss -40 C and 0.90 V
 -------------------------------------------------------------------------
@@ -171,8 +173,8 @@ enough at ss_cold: ``notes/pa_seq-ready-before-output.md``). The burst's EN rise
 
 Shown by: burst ready_margin_ns (row ready_after_wake) at every corner; the seq bench's phase sweep is not built.
 
-State: ready_margin_ns 32.4 at tt, 19.6 at ss_hot, 2.09 at ss_cold, 44.5 at ff_hot, 38.6 at ff_cold in the
-README's run (row ready_after_wake; thin at ss_cold); the sequencer bench's phase sweep is not built.
+State: ready_margin_ns 32.0 at tt, 16.7 at ss_hot, 1.67 at ss_cold, 44.5 at ff_hot, 38.6 at ff_cold in the
+README's run (row ready_after_wake met; thin at ss_cold); the sequencer bench's phase sweep is not built.
 
 R18: capacitance-only extraction would hide wiring loss
 -------------------------------------------------------
@@ -214,9 +216,10 @@ Answer: CS and CG widths chosen in pa bench searches with the real driver (the c
 
 Shown by: pa pae_pct and pdrv_mw at every corner.
 
-State: open: under the 25 % row itself at ss_hot and ff_hot on the extracted core (R12); the driver's last stage
-is not yet scaled to the gate (1.5 to 2.1 pC an edge) and its 70 to 110 ps edges overlap the switch current
-(``notes/pa_core-duty-and-edges.md``); at 45 % duty the ss_hot gate spends most of its pulse rising.
+State: the 25 % row is met at every corner on the extracted core (R12): the last stage's NMOS (the turn-off edge)
+was scaled to 220 um; scaling the whole last two stages cost more driver power at ff_hot than it gave
+(``notes/pa_drv-pa_outnet-hot-corner-retune.md``). The drivers take 19 to 28 mW (pa), over their 14 mW budget; the
+30 % target is met at tt only (30.7 %; ss_cold 29.7, ff_cold 29.5).
 
 R21: the duty loop's filter starts railed
 -----------------------------------------
@@ -235,8 +238,8 @@ Answer: the actuator is stage 2 of pa_drv; the buffer keeps its self-bias.
 
 Shown by: dutyloop duty_min_pct and duty_max_pct (rows dutyloop_min, dutyloop_max) at every corner and crossing.
 
-State: open at the fast corners: the range is 36.9 to 58.3 % (ff_hot) and 37.4 to 59.6 % (ff_cold) against 30 to 60
-(pending); at tt 23.2 to 62.2 %; the floors that would widen it lose pulses at ss_cold
+State: open at the fast corners: the range is 35.8 to 57.1 % (ff_hot) and 36.2 to 58.4 % (ff_cold) against 30 to 60
+(pending); at tt 22.4 to 60.9 % (README's run); the floors that would widen it lose pulses at ss_cold
 (``notes/pa_drv-duty-floor-sizing.md``).
 
 R23: VBB ripple through the drain-well capacitance
@@ -247,8 +250,8 @@ Answer: VBB decoupled at the well (12 cap_cmim units in ``pa_cgbias``), printed 
 Shown by: pa vbb_ripple_mv at every corner (row vbb_ripple).
 
 State: open. With the well's spreading resistance in the extracted core, pa reads the ripple inside the well
-(column 4): 74 to 131 mV peak-to-peak in the README's run (row vbb_ripple pending); at the port 3 to 7 mV there,
-80 to 139 mV with the bias cell's rc extraction. Each
+(column 4): 77 to 136 mV peak-to-peak in the README's run (row vbb_ripple pending); at the port 3 to 6 mV there,
+80 to 139 mV with the bias cell's rc extraction (an earlier run). Each
 unit's own spreading resistance sets it, so the metal feeds from both edges did not help
 (``notes/pa_core-well-ripple-after-straps.md``); taps on both sides of each CG row, narrower fingers, decap inside
 the ring, or the fallback of each CG bulk on its source are left.
@@ -259,8 +262,8 @@ Answer: the NAND2 on EN holds the gating cell's clock still while EN is low.
 
 Shown by: pdn at ff_hot, REFCLK running and held high and low (README's run).
 
-State: pdn idd_ua 1.85 uA (worst of five windows) and pdnburst 1.90 uA at ff_hot in the README's run, with the
-drawn bias cell (limit 5 uA, target 3 uA); the schematic bias cell read 1.25 and 1.34 uA; the first cut read 1.86 uA
+State: pdn idd_ua 2.10 uA (worst of five windows) and pdnburst 2.14 uA at ff_hot in the README's run, with the
+drawn bias cell and the larger driver NMOS (limit 5 uA, target 3 uA); the schematic bias cell read 1.25 and 1.34 uA; the first cut read 1.86 uA
 with REFCLK ANDed into the flops.
 
 Second review: cases that held

@@ -11,15 +11,16 @@ within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at
 1.0 to 1.1 V, -40 to 85 C. The limits are locked in `signoff/classe_pa.limits.toml`.
 
 Status: the whole chain works on transistors at every corner, sequencer co-simulated, with pa_core and pa_cgbias as
-drawn and extracted and the rest as schematics. A duty loop in each driver holds the switch gates at 44.6 to 45.7 %
-at every corner and 44.0 to 46.2 % over the 10 tt mismatch samples (pa, the run named below). On the extracted core
-the specification's main rows are not all met: pout is 11.85 dBm at ss_hot (at least 12) and PAE 24.80 % at ss_hot
-and 24.64 % at ff_hot (at least 25); the CG well's bias ripples by 74 to 131 mV inside the well, and the stack's
-on-resistance misses its row at ss_hot (figures below; causes in `doc/design_review.rst` R12, R20, R23). Wake-up,
-power-down current and device stress are met at every corner. Both drawn cells pass DRC and LVS. The model, the
-sequencer's self-checking bench and flow, and two planted faults (the model's and the logic's) are not built. Every
-open item stands in `signoff/pending` with its reason. CI (`.ci/run`) took 68 minutes on 8 cores, over its 30-minute
-aim. Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
+drawn and extracted and the rest as schematics. On the extracted core pout is 12.44 to 15.57 dBm and PAE 25.8 to
+30.7 % at the five corners, wake-up 237.5 to 280.4 ns, power-down current and device stress within their rows (the run
+named below). A duty loop in each driver holds the switch gates at 45.2 to 46.2 % at every corner and 44.4 to 46.6 %
+over the 10 tt mismatch samples. Not met: the CG well's bias ripples by 77 to 136 mV inside the well (at most 20), the
+drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3), the duty loop's range at the fast corners, the chain
+at ss -40 C and 0.90 V, and the stack's on-resistance at ss_hot (causes in `doc/design_review.rst` R12, R14, R22, R23).
+Both drawn cells pass DRC and LVS. The model, the sequencer's self-checking bench and flow, and two planted faults
+(the model's and the logic's) are not built. Every open item stands in `signoff/pending` with its reason. CI
+(`.ci/run`) takes about an hour on 8 cores, over its 30-minute aim. Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is
+not.
 
 ## Block diagram
 
@@ -51,65 +52,67 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 
 ## Key results
 
-The run: `.ci/run` on a clean clone of 60a78ff (HOME empty; 04:14 to 05:23 UTC, 68 minutes in all, on 8 cores with
-up to four other ngspice jobs beside it), whose `signoff run signoff/classe_pa.toml` ended SIGNOFF OPEN (every
-failing row pending), pa_core's SIGNOFF OPEN (its ron row, pending) and pa_cgbias's SIGNOFF PASS. The commits after
-60a78ff change comments, docs, `signoff/pending` reasons, `.ci/run`'s tool checks, classe_pa's core count (7 to 8) and
-the form of `layout/merge_fingers.py` (the same netlist out), not the circuits or the benches.
-The tables below are generated from its folder. The figures are extracted for pa_core and pa_cgbias and schematic
-for the rest; the schematic core's figures, from the run of 58dbd8c (open-loop 56 % duty, the earlier network), were
-pout_dbm 16.1 / 13.61 / 14.2 / 16.57 / 17.18 and pae_pct 32.58 / 26.83 / 32.07 / 27.51 / 31.42 at tt / ss_hot /
-ss_cold / ff_hot / ff_cold. pa_cgbias is simulated with its fingers merged and without its wiring resistance; with
-Magic's rc extraction pa gave 11.61 dBm at ss_hot and 11.75 at ss_cold (`notes/layout-pa_cgbias-extraction-in-classe_pa.md`).
+The run: `.ci/run` on a clean clone of c0a9151 with a copy of the shared folder beside it (HOME empty; 05:58 to 07:03
+UTC, 65 minutes in all, on 8 cores, with up to two other ngspice jobs beside it in its first minutes). Its
+`signoff run signoff/classe_pa.toml` ended SIGNOFF OPEN (every failing row pending; the lock compared and equal),
+pa_core's SIGNOFF OPEN (its ron row, pending) and pa_cgbias's SIGNOFF PASS. The commits after c0a9151 change notes,
+docs and `signoff/pending` (the rows pout, pae and function, met in this run, left it), not the circuits or the
+benches. The tables below are generated from its folder. The figures are extracted for pa_core and pa_cgbias and
+schematic for the rest. Beside them, the schematic core's figures (run of 58dbd8c, open-loop 56 % duty, an earlier
+network): pout_dbm 16.1 / 13.61 / 14.2 / 16.57 / 17.18 and pae_pct 32.58 / 26.83 / 32.07 / 27.51 / 31.42 at tt /
+ss_hot / ss_cold / ff_hot / ff_cold. pa_cgbias is simulated with its fingers merged and without its wiring
+resistance; on the design before the last network retune, Magic's rc extraction of it gave 0.24 dB less at ss_hot
+and 0.38 dB less at ss_cold (`notes/layout-pa_cgbias-extraction-in-classe_pa.md`), which this design's 0.44 dB
+margin at ss_hot covers only if the difference stays the same; it was not run on this design.
 
 <!-- results:start -->
-Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/ci_clone/build/signoff/classe_pa). Every figure comes from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run).
+Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/cit/main/build/signoff/classe_pa). Every figure comes from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run).
 
 **pa**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pout_dbm | 14.21 | 11.85 | 12.13 | 14.78 | 15.23 |
-| pae_pct | 29.47 | 24.8 | 28.3 | 24.64 | 27.94 |
-| pdc_mw | 89.15 | 61.41 | 57.39 | 121.7 | 118.9 |
-| pdrv_mw | 21.4 | 17.24 | 17.19 | 25.84 | 25.67 |
-| h2_dbc | -29.16 | -27.72 | -23.59 | -19.89 | -19.86 |
-| duty_pct_p | 45.55 | 45.6 | 45.72 | 44.94 | 45.05 |
-| duty_pct_n | 45.25 | 45.49 | 45.74 | 44.59 | 44.95 |
-| vd_on_v | 1.709 | 1.399 | 1.318 | 2.06 | 2.05 |
-| vbb_ripple_mv | 98.57 | 73.75 | 74.9 | 125.1 | 131.2 |
+| pout_dbm | 14.64 | 12.44 | 12.85 | 15.12 | 15.57 |
+| pae_pct | 30.75 | 25.79 | 29.7 | 26.11 | 29.47 |
+| pdc_mw | 94.27 | 67.74 | 64.58 | 124.3 | 122.1 |
+| pdrv_mw | 23.66 | 19.36 | 19.3 | 28.39 | 28.14 |
+| h2_dbc | -26.49 | -26.14 | -22.99 | -20.24 | -19.95 |
+| duty_pct_p | 46.16 | 46.18 | 46.07 | 45.83 | 45.62 |
+| duty_pct_n | 45.64 | 45.92 | 45.99 | 45.22 | 45.43 |
+| vd_on_v | 1.657 | 1.372 | 1.293 | 1.998 | 1.975 |
+| vbb_ripple_mv | 102.6 | 77.07 | 77.71 | 130.1 | 136 |
 
 **burst**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| wake_ns | 249.6 | 262.5 | 280 | 237.5 | 243.3 |
-| pout_dbm | 14.35 | 11.83 | 12.12 | 15 | 15.44 |
+| wake_ns | 250 | 265.4 | 280.4 | 237.5 | 243.3 |
+| pout_dbm | 14.78 | 12.43 | 12.86 | 15.33 | 15.77 |
 | ready_ns | 282 | 282.1 | 282.1 | 281.9 | 281.9 |
-| ready_margin_ns | 32.42 | 19.58 | 2.09 | 44.45 | 38.62 |
-| duty_ready_pct_p | 45.72 | 45.81 | 45.07 | 45.18 | 45.05 |
-| duty_ready_pct_n | 45.7 | 45.82 | 45.06 | 45.15 | 45.02 |
-| vdd_max_v | 1.055 | 1.043 | 1.078 | 1.106 | 1.106 |
-| hv_vgd_max_v | 1.207 | 1.038 | 1.077 | 1.351 | 1.495 |
-| hv_vds_max_v | 1.651 | 1.304 | 1.672 | 1.704 | 1.846 |
-| lv_vmax_v | 1.208 | 1.157 | 1.184 | 1.252 | 1.257 |
+| ready_margin_ns | 32 | 16.67 | 1.673 | 44.45 | 38.61 |
+| duty_ready_pct_p | 46.24 | 45.98 | 45.32 | 46.02 | 45.54 |
+| duty_ready_pct_n | 46.21 | 45.88 | 45.18 | 45.99 | 45.51 |
+| vdd_max_v | 1.056 | 1.04 | 1.083 | 1.107 | 1.107 |
+| hv_vgd_max_v | 1.253 | 1.036 | 1.069 | 1.418 | 1.55 |
+| hv_vds_max_v | 1.695 | 1.408 | 1.579 | 1.755 | 1.894 |
+| lv_vmax_v | 1.208 | 1.157 | 1.189 | 1.252 | 1.257 |
 
 **pdn**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.854 |
-| idd_w1_ua | 1.85 |
-| idd_w2_ua | 1.85 |
-| idd_w3_ua | 1.849 |
-| idd_w4_ua | 1.853 |
-| idd_w5_ua | 1.854 |
+| idd_ua | 2.097 |
+| idd_w1_ua | 2.094 |
+| idd_w2_ua | 2.094 |
+| idd_w3_ua | 2.093 |
+| idd_w4_ua | 2.097 |
+| idd_w5_ua | 2.097 |
 
 **pdnburst**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.901 |
+| idd_ua | 2.14 |
 
 **bufloop**
 
@@ -121,69 +124,69 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| settle_ns | 36.97 | 42.51 | 59.64 | 41.89 | 32.74 |
-| duty_pct | 45.39 | 45.87 | 46.3 | 44.43 | 44.95 |
-| pdrv_mw | 9.648 | 7.917 | 7.939 | 11.31 | 11.4 |
-| trise_ps | 87.4 | 111.6 | 110.5 | 70.4 | 65.5 |
-| tfall_ps | 70 | 95.7 | 92.7 | 61.3 | 54.7 |
+| settle_ns | 28.65 | 49.59 | 59.22 | 38.14 | 33.98 |
+| duty_pct | 45.82 | 46.24 | 46.45 | 45.03 | 45.35 |
+| pdrv_mw | 10.72 | 8.893 | 8.923 | 12.55 | 12.62 |
+| trise_ps | 87.1 | 115.1 | 115.4 | 69.5 | 64.8 |
+| tfall_ps | 42.6 | 58.5 | 56.5 | 36.3 | 32.3 |
 
 **dutyloop**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pm_deg | 83.02 | 78.73 | 68.44 | 84.57 | 84.2 |
-| duty_min_pct | 23.16 | 0 | 0 | 36.92 | 37.36 |
-| duty_max_pct | 62.16 | 85.18 | 100 | 58.31 | 59.55 |
+| pm_deg | 84.81 | 79.98 | 71.83 | 86.56 | 84.55 |
+| duty_min_pct | 22.42 | 0 | 0 | 35.75 | 36.25 |
+| duty_max_pct | 60.92 | 100 | 100 | 57.08 | 58.38 |
 
 Status of each row, as the run printed it (spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 11.851 | dBm | ss_hot | 11.851 | 15.226 | missed on the schematic |
-| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 24.642 | % | ff_hot | 24.642 | 29.468 | missed on the schematic |
-| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 280 | ns | ss_cold | 237.5 | 280 | met on the schematic |
-| Power-down supply current, transistors | at most 5 | 1.8537 | uA | ff_hot | 1.8537 | 1.8537 | met on the schematic |
-| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.4954 | V | ff_cold | 1.3512 | 1.4954 | met on the schematic |
-| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.8461 | V | ff_cold | 1.7036 | 1.8461 | met on the schematic |
+| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.444 | dBm | ss_hot | 12.444 | 15.569 | met on the schematic |
+| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 25.785 | % | ss_hot | 25.785 | 30.749 | met on the schematic |
+| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 280.42 | ns | ss_cold | 237.5 | 280.42 | met on the schematic |
+| Power-down supply current, transistors | at most 5 | 2.0975 | uA | ff_hot | 2.0975 | 2.0975 | met on the schematic |
+| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.5502 | V | ff_cold | 1.4183 | 1.5502 | met on the schematic |
+| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.8936 | V | ff_cold | 1.7546 | 1.8936 | met on the schematic |
 | Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2571 | V | ff_cold | 1.2519 | 1.2571 | met on the schematic |
-| Total supply power while transmitting, transistors | at most 150 | 89.152 | mW | tt | 89.152 | 89.152 | met on the schematic |
+| Total supply power while transmitting, transistors | at most 150 | 94.27 | mW | tt | 94.27 | 94.27 | met on the schematic |
 | Model output power against the extracted transistors at the same corner, absolute difference | at most 1 |  | dB |  |  |  | not measured |
-| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.353 | dBm | tt | 14.353 | 14.353 | met on the schematic |
-| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 11.833 | dBm | ss_hot | 11.833 | 15.445 | missed on the schematic |
+| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.779 | dBm | tt | 14.779 | 14.779 | met on the schematic |
+| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 12.43 | dBm | ss_hot | 12.43 | 15.772 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 76.066 | deg | ss_cold | 76.066 | 89.472 | met on the schematic |
-| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 59.64 | ns | ss_cold | 32.742 | 59.64 | met on the schematic |
+| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 59.219 | ns | ss_cold | 28.649 | 59.219 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer routed with the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Output power at the worst corner, extracted | at least 14 | 11.851 | dBm | ss_hot | 11.851 | 15.226 | missed on the schematic (stretch) |
-| Second harmonic under the fixed-seed mismatch run | at most -30 | -27.028 | dBc | tt sample 10 | -33.83 | -27.028 | missed on the schematic (stretch) |
-| Power-down supply current 300 ns after a burst, REFCLK running and held high, carrier on | at most 5 | 1.9014 | uA | ff_hot | 1.9014 | 1.9014 | met on the schematic |
-| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 45.715 | % | ss_cold | 44.942 | 45.715 | met on the schematic |
-| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 45.736 | % | ss_cold | 44.587 | 45.736 | met on the schematic |
-| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.032 | % | tt sample 2 | 44.533 | 46.032 | met on the schematic |
-| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.171 | % | tt sample 10 | 44.007 | 46.171 | met on the schematic |
-| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 2.0601 | V | ff_hot | 1.3183 | 2.0601 | missed on the schematic |
-| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 131.19 | mV | ff_cold | 73.754 | 131.19 | missed on the schematic |
-| READY no earlier than the output within 1 dB of final (R17) | at least 0 | 2.0904 | ns | ss_cold | 2.0904 | 44.45 | met on the schematic |
-| Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.303 | % | ss_cold | 44.433 | 46.303 | met on the schematic |
+| Output power at the worst corner, extracted | at least 14 | 12.444 | dBm | ss_hot | 12.444 | 15.569 | missed on the schematic (stretch) |
+| Second harmonic under the fixed-seed mismatch run | at most -30 | -25.103 | dBc | tt sample 10 | -29.556 | -25.103 | missed on the schematic (stretch) |
+| Power-down supply current 300 ns after a burst, REFCLK running and held high, carrier on | at most 5 | 2.1397 | uA | ff_hot | 2.1397 | 2.1397 | met on the schematic |
+| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 46.178 | % | ss_hot | 45.621 | 46.178 | met on the schematic |
+| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 45.994 | % | ss_cold | 45.224 | 45.994 | met on the schematic |
+| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.608 | % | tt sample 2 | 45.145 | 46.608 | met on the schematic |
+| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.558 | % | tt sample 10 | 44.435 | 46.558 | met on the schematic |
+| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 1.9977 | V | ff_hot | 1.2934 | 1.9977 | missed on the schematic |
+| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 135.96 | mV | ff_cold | 77.069 | 135.96 | missed on the schematic |
+| READY no earlier than the output within 1 dB of final (R17) | at least 0 | 1.673 | ns | ss_cold | 1.673 | 44.45 | met on the schematic |
+| Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.445 | % | ss_cold | 45.026 | 46.445 | met on the schematic |
 | The chain passes the carrier at ss, -40 C and 0.90 V, with the settled duty in range (R14) | at least 43, at most 47 |  | % |  |  |  | not measured |
-| Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 68.441 | deg | ss_cold | 68.441 | 84.567 | met on the schematic |
-| Switch-gate duty with the duty loop's control at its duty-down end: 45 - 15 % or less (R22) | at most 30 | 37.358 | % | ff_cold | 0 | 37.358 | missed on the schematic |
-| Switch-gate duty with the duty loop's control at its duty-up end: 45 + 15 % or more (R22) | at least 60 | 58.308 | % | ff_hot | 58.308 | 100 | missed on the schematic |
+| Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 71.831 | deg | ss_cold | 71.831 | 86.558 | met on the schematic |
+| Switch-gate duty with the duty loop's control at its duty-down end: 45 - 15 % or less (R22) | at most 30 | 36.248 | % | ff_cold | 0 | 36.248 | missed on the schematic |
+| Switch-gate duty with the duty loop's control at its duty-up end: 45 + 15 % or more (R22) | at least 60 | 57.079 | % | ff_hot | 57.079 | 100 | missed on the schematic |
 
 Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by side):
 
 | Bench | Runs | Longest run | Sum |
 |---|---|---|---|
-| pa | 15 | 2.8 | 28.2 |
-| burst | 5 | 40.3 | 170.3 |
-| pdn | 1 | 36.9 | 36.9 |
-| pdnburst | 1 | 34.1 | 34.1 |
+| pa | 15 | 2.1 | 26.4 |
+| burst | 5 | 39.8 | 171.2 |
+| pdn | 1 | 35.7 | 35.7 |
+| pdnburst | 1 | 42.6 | 42.6 |
 | bufloop | 5 | 0.0 | 0.1 |
-| bufstart | 6 | 2.8 | 14.3 |
-| dutyloop | 5 | 5.1 | 22.9 |
+| bufstart | 6 | 2.7 | 14.6 |
+| dutyloop | 5 | 5.6 | 26.9 |
 <!-- results:end -->
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns

@@ -61,7 +61,8 @@ extraction with resistance takes about 14 minutes; the five corners' extracted f
 ## The whole chain, pa (extracted pa_core and pa_cgbias, the rest schematics)
 
 Run: `signoff sim signoff/records/crossings.toml pa --corner ... --samples 0` on a clean clone of 60a78ff (pa_cgbias
-with its fingers merged, pa at reltol 1e-3).
+with its fingers merged, pa at reltol 1e-3), before the network and last-stage retune of c0a9151, which
+was not run at the crossings.
 
 | Figure (row) | x_ss_cold_1v1 | x_ss_hot_1v1 | x_ff_hot_1v0 | x_ss_bcs | x_ff_wcs |
 |---|---|---|---|---|---|

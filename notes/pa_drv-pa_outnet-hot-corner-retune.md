@@ -28,3 +28,6 @@
   36.2 to 58.4 % (37.4 to 59.6 % in pa_drv-duty-range-fast-corners.md; rows already open there). Burst at ff_cold: hv_vgd_max_v 1.550,
   hv_vds_max_v 1.894, lv_vmax_v 1.257, vdd_max_v 1.107, wake_ns 243.3, pout_dbm 15.77, ready_margin_ns 38.6. Not
   run: dutyloop at ss_hot, ss_cold and ff_hot, the burst at the other corners, the mismatch samples, pdn, pdnburst.
+- Then in CI (clean clone of c0a9151, every bench at its corners): the figures above held; pdn 2.10 uA and pdnburst
+  2.14 uA at ff_hot (1.85 and 1.90 before: the wider MN5 and MN6 leak more; row 5 uA, target 3); dutyloop's range
+  35.8 to 57.1 % at ff_hot, 36.2 to 58.4 % at ff_cold; duty over the 10 tt mismatch samples 44.4 to 46.6 %.
