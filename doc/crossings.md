@@ -16,29 +16,30 @@ same benches; nothing here gates CI.
 
 ## pa_buf and pa_drv (schematic)
 
-Run: `signoff sim signoff/records/crossings.toml bufloop bufstart dutyloop --corner ... --samples 0` on main at
-the duty loop's merge (013db85 and the deck edits after it, which changed comments only).
+Run: `signoff sim signoff/records/crossings.toml bufstart dutyloop --corner ... --samples 0` on a clean clone of
+3b6302d (pa_drv's MN5 100 um and MN6 220 um; the same circuits as the CI run that the README names). bufloop (pa_buf
+alone; since then only its deck's opening comments changed) is from the run at the duty loop's merge (013db85).
 
 | Figure (row) | x_ss_cold_1v1 | x_ss_hot_1v1 | x_ff_hot_1v0 | x_ss_bcs | x_ff_wcs |
 |---|---|---|---|---|---|
-| bufloop pm_deg (buf_pm, at least 60) | 76.8 | 84.0 | 88.1 | 79.7 | 87.2 |
-| bufstart settle_ns (buf_startup, at most 100) | 54.5 | 30.8 | 39.4 | 35.8 | 43.6 |
-| bufstart duty_pct (bufstart_duty, 43 to 47) | 45.87 | 45.49 | 44.64 | 45.99 | 44.90 |
-| bufstart pdrv_mw (per cell) | 10.21 | 10.08 | 9.16 | 7.89 | 11.40 |
-| bufstart trise_ps / tfall_ps | 89.3 / 71.6 | 95.3 / 78.4 | 81.6 / 71.0 | 112.7 / 95.6 | 64.4 / 54.5 |
-| bufstart ioff_drv_ua (per cell) | 0.040 | 0.026 | 0.452 | 0.045 | 0.016 |
-| dutyloop pm_deg (dutyloop_pm, at least 60) | 82.4 | 84.0 | 82.8 | 73.2 | 89.1 |
-| dutyloop duty_min_pct (dutyloop_min, at most 30) | 0 | 0 | 31.7 | 0 | 37.0 |
-| dutyloop duty_max_pct (dutyloop_max, at least 60) | 64.9 | 64.0 | 60.3 | 85.0 | 59.4 |
+| bufloop pm_deg (buf_pm, at least 60; 013db85) | 76.8 | 84.0 | 88.1 | 79.7 | 87.2 |
+| bufstart settle_ns (buf_startup, at most 100) | 54.9 | 31.2 | 27.8 | 35.4 | 45.2 |
+| bufstart duty_pct (bufstart_duty, 43 to 47) | 46.10 | 45.92 | 45.26 | 46.31 | 45.31 |
+| bufstart pdrv_mw (per cell) | 11.37 | 11.23 | 10.18 | 8.87 | 12.62 |
+| bufstart trise_ps / tfall_ps | 89.7 / 43.2 | 95.6 / 47.4 | 80.5 / 42.4 | 116.6 / 58.7 | 63.5 / 32.0 |
+| bufstart ioff_drv_ua (per cell) | 0.040 | 0.030 | 0.561 | 0.048 | 0.023 |
+| dutyloop pm_deg (dutyloop_pm, at least 60) | 84.7 | 86.5 | 85.7 | 74.9 | 89.7 |
+| dutyloop duty_min_pct (dutyloop_min, at most 30) | 0 | 0 | 30.6 | 0 | 35.9 |
+| dutyloop duty_max_pct (dutyloop_max, at least 60) | 63.5 | 62.5 | 59.0 | 100 | 58.2 |
 
-Missed: the duty loop's range at x_ff_hot_1v0 (31.7 % at the duty-down end) and x_ff_wcs (37.0 % and 59.4 %), as at
-the fast corners themselves (pending rows dutyloop_min and dutyloop_max, notes/pa_drv-duty-floor-sizing.md). A 0 %
-at the duty-down end means the chain stops there (the loop leaves that state by its sign). The settled duty, the
-phase margins and the start-up hold at every crossing.
+Missed: the duty loop's range at x_ff_hot_1v0 (30.6 % and 59.0 %) and x_ff_wcs (35.9 % and 58.2 %), as at the fast
+corners themselves (pending rows dutyloop_min and dutyloop_max, notes/pa_drv-duty-floor-sizing.md). A 0 % at the
+duty-down end means the chain stops there (the loop leaves that state by its sign). The settled duty, the phase
+margins and the start-up hold at every crossing.
 
 The row chain_ss_cold_0v9 (0.90 V) ran at each crossing too, since `--corner` replaces a row's corners: the chain
-stopped at the three ss crossings (the deck: "the driver output toggled N times only") and passed at the two ff ones (44.86
-and 45.51 %); at its own corner it is pending (notes/pa_drv-ss-cold-0v9.md).
+stopped at the three ss crossings (ngspice's exit 1 from the deck's check that the driver output toggles) and
+passed at the two ff ones (45.54 and 45.93 %); at its own corner it is pending (notes/pa_drv-ss-cold-0v9.md).
 
 ## pa_cgbias (extracted, Magic rc)
 
@@ -60,23 +61,21 @@ extraction with resistance takes about 14 minutes; the five corners' extracted f
 
 ## The whole chain, pa (extracted pa_core and pa_cgbias, the rest schematics)
 
-Run: `signoff sim signoff/records/crossings.toml pa --corner ... --samples 0` on a clean clone of 60a78ff (pa_cgbias
-with its fingers merged, pa at reltol 1e-3), before the network and last-stage retune of c0a9151, which
-was not run at the crossings.
+Run: `signoff sim signoff/records/crossings.toml pa --corner ... --samples 0` on the same clone of 3b6302d.
 
 | Figure (row) | x_ss_cold_1v1 | x_ss_hot_1v1 | x_ff_hot_1v0 | x_ss_bcs | x_ff_wcs |
 |---|---|---|---|---|---|
-| pout_dbm (pout, at least 12) | 14.75 | 14.21 | 13.50 | 11.68 | 15.85 |
-| pae_pct (pae, at least 25) | 32.73 | 28.50 | 25.19 | 24.54 | 31.08 |
-| pdc_mw | 90.94 | 92.28 | 88.64 | 59.69 | 123.4 |
-| pdrv_mw | 22.55 | 22.28 | 20.53 | 17.24 | 25.56 |
-| duty_pct_p / duty_pct_n (duty_p, duty_n: 43 to 47) | 45.76 / 45.59 | 45.83 / 45.25 | 45.03 / 44.65 | 45.60 / 45.58 | 45.20 / 44.57 |
-| vd_on_v (vd_on, at most 0.3) | 1.640 | 1.700 | 1.769 | 1.433 | 1.976 |
-| vbb_ripple_mv (vbb_ripple, at most 20) | 101.8 | 99.3 | 97.9 | 77.4 | 126.3 |
+| pout_dbm (pout, at least 12) | 15.25 | 14.67 | 13.89 | 12.27 | 16.20 |
+| pae_pct (pae, at least 25) | 33.94 | 29.58 | 26.58 | 25.60 | 32.53 |
+| pdc_mw | 98.38 | 98.81 | 91.90 | 65.52 | 127.8 |
+| pdrv_mw | 24.98 | 24.72 | 22.68 | 19.37 | 27.98 |
+| duty_pct_p / duty_pct_n (duty_p, duty_n: 43 to 47) | 46.11 / 45.80 | 46.48 / 45.52 | 45.97 / 45.30 | 46.18 / 46.16 | 45.85 / 45.01 |
+| vd_on_v (vd_on, at most 0.3) | 1.591 | 1.657 | 1.715 | 1.378 | 1.917 |
+| vbb_ripple_mv (vbb_ripple, at most 20) | 105.9 | 103.4 | 102.5 | 79.9 | 131.0 |
 
-Missed: pout and PAE at x_ss_bcs (ss, 1.0 V, 85 C with best-case passives), 11.68 dBm and 24.54 %, a little under
-ss_hot itself (11.85 dBm, 24.80 %), as the rows pout and pae are at ss_hot (pending); vd_on and vbb_ripple at every
-crossing, as at every corner (pending). The duty holds at every crossing.
+pout and PAE hold at every crossing; the lowest is x_ss_bcs (ss, 1.0 V, 85 C with best-case passives), 12.27 dBm
+and 25.60 %, under ss_hot itself (12.44 dBm, 25.79 %). Before the network and last-stage retune (60a78ff) it gave
+11.68 dBm and 24.54 %. Missed: vd_on and vbb_ripple at every crossing, as at every corner (pending).
 
 ## Not run at the crossings
 
