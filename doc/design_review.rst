@@ -129,8 +129,7 @@ crossings (``doc/crossings.md``).
 
 State: closed at the corners: duty 45.2 to 46.2 % on both sides at the five corners and 44.4 to 46.6 % over the 10
 tt mismatch samples (pa on the extracted core, the README's run; rows duty_p, duty_n, duty_p_mismatch,
-duty_n_mismatch); at the five crossings 44.6 to 46.0 % (bufstart) and 44.6 to 45.8 % (pa), both run before the last
-retune of the driver's last stage (``doc/crossings.md``). The loop's range at the fast corners is R22's.
+duty_n_mismatch); at the five crossings 45.3 to 46.3 % (bufstart) and 45.0 to 46.5 % (pa) (``doc/crossings.md``). The loop's range at the fast corners is R22's.
 
 R14: no series header in the fast path; the chain at ss -40 C and 0.90 V
 -------------------------------------------------------------------------
