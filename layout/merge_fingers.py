@@ -18,8 +18,8 @@ def params(words, line):
     return out
 
 
-def merged_src(body):
-    """The nets of each element that is not a capacitor: resistors and MIM capacitors (X name a b ... model)."""
+def element_nets(body):
+    """The nets of each element other than a wiring capacitor: resistors and MIM capacitors (X a b ... model)."""
     for line in body:
         w = line.split()
         if w[0][0] in "Xx":
@@ -27,12 +27,12 @@ def merged_src(body):
 
 
 def merge(text):
-    """(header lines, merged MOS lines, other lines, finger count, instance count)."""
+    """(.subckt line, merged MOS lines, the other elements, .ends line, finger count, floating nets dropped)."""
     head, body, tail, groups, order = [], [], [], defaultdict(lambda: defaultdict(float)), []
     inside = False
     fingers = 0
     for line in text.splitlines():
-        line = line.split("$", 1)[0]   # Magic's trailing remarks ("$ **FLOATING": a net that no port reaches)
+        line = line.split("$", 1)[0]   # Magic's trailing remarks ("$ **FLOATING")
         w = line.split()
         if not w or w[0].startswith("*"):
             continue
@@ -83,13 +83,17 @@ def merge(text):
         groups[key]["ng"] += 1
         groups[key]["l"] = v["l"]
         fingers += 1
+    if len(head) != 1 or len(tail) != 1:
+        raise ValueError("Magic's netlist must hold one .subckt and its .ends")
+    if not order:
+        raise ValueError("Magic's netlist holds no MOS device")
     # a piece of metal that touches no device and no port (Magic's extraction keeps its capacitance) has no DC path:
     # its capacitors are dropped, as ngspice finds no operating point with it
-    wired = set(head[0].split()[2:]) if head else set()
-    for line in merged_src(body):
-        wired.update(line)
+    wired = set(head[0].split()[2:])
+    for nets in element_nets(body):
+        wired.update(nets)
     for key in order:
-        wired.update((key[1], key[2], key[3], key[4]))
+        wired.update(key[1:5])
     floating = set()
     kept = []
     for line in body:
@@ -99,10 +103,6 @@ def merge(text):
             continue
         kept.append(line)
     body = kept
-    if len(head) != 1 or len(tail) != 1:
-        raise ValueError("Magic's netlist must hold one .subckt and its .ends")
-    if not order:
-        raise ValueError("Magic's netlist holds no MOS device")
     merged = []
     for n, key in enumerate(order):
         model, d, g, s, b, _ = key
