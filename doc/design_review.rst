@@ -115,7 +115,8 @@ Shown by: pa at every corner in the README's run: pae_pct and vd_on_v.
 State: PAE and pout closed, zero-voltage turn-on open. On the extracted core with the duty loop at 45 % the network
 was retuned twice (L0 0.85 nH, R 34 ohm: ``notes/pa_outnet-extracted-core-45-duty.md``; then L0 0.78 nH, R 33 ohm
 with pa_drv's MN6 at 220 um: ``notes/pa_drv-pa_outnet-hot-corner-retune.md``): PAE 25.8 to 30.7 % and pout 12.44 to
-15.57 dBm at the five corners in the README's run (rows pae, pout, function met). The extracted drain carries 1.6 pF
+15.57 dBm at the five corners in the README's run (rows pae, pout, function met), on pa_cgbias without its wiring
+resistance; with it (outside CI) PAE at ss_hot is 24.91 % (R18). The extracted drain carries 1.6 pF
 more inside the CG units (``notes/pa_core-drain-vcg-capacitance-in-the-units.md``), and the drain is still at 1.3 to
 2.0 V at turn-on (row vd_on pending).
 
@@ -186,7 +187,8 @@ netlist (7,000 fingers as devices) keeps one pa run past 27 minutes
 (``notes/layout-pa_core-pex-resistance-short.md``). pa_cgbias is simulated from Magic's capacitance with each
 device's fingers merged (``layout/merge_fingers.py``): its rc extraction, 437 fingers as devices, kept CI past its
 7,200 s (``notes/layout-pa_cgbias-extraction-in-classe_pa.md``); its wiring resistance is left out of classe_pa and
-kept in its own configuration.
+kept in its own configuration. With it (Magic's rc extraction of pa_cgbias, outside CI) pa at ss_hot gives PAE
+24.91 % against 25.79 % merged: the bias cell's wiring resistance is not negligible for the row pae (R23).
 
 Shown by: pa and burst on the extracted core in CI; pa_core's configuration (DRC, LVS, ron, fault_layout).
 

@@ -18,3 +18,11 @@
   corners moved with it: ss_hot 11.61 -> 11.85 dBm, ss_cold 11.75 -> 12.13 dBm, PAE ss_hot 23.95 -> 24.80 %
   (rc in CI on 56e89e1 at reltol 1e-4, merged "c" at 1e-3 by hand in a scratch clone). pa_cgbias's own
   configuration (signoff/pa_cgbias.toml) keeps the rc extraction for its VCG and VBB ratios.
+- Measured again on the retuned design (3b6302d, pa_outnet L0 0.78 nH, pa_drv MN6 220 um), pa with pa_cgbias from
+  Magic's rc extraction (a scratch configuration, `signoff sim ... pa --corner ss_hot,ss_cold --samples 0`, outside
+  CI): ss_hot 12.215 dBm and PAE 24.91 %, ss_cold 12.497 dBm and 28.18 %, against 12.44 dBm, 25.79 % and 12.85 dBm,
+  29.70 % with the merged netlist that CI judges. VBB inside the well ripples 117 and 135 mV (77 and 78 mV merged).
+  So PAE at ss_hot meets its row only without the bias cell's wiring resistance: the decap array's metal feed to VBB
+  is worth about 0.9 points there. Left: put that feed's resistance into the merged netlist (or decouple VBB inside
+  the core's ring, R23) and judge the row again.
+
