@@ -80,6 +80,7 @@ T {gives 97 ohm for 14 mW a side at 1.0 V, but it assumes a 3.5 VDD swing; the c
 T {peak (fundamental ~0.7 V at ss_hot), so R = V1^2/(2P) ~ 18..25 ohm at 56 % duty; at 45 % duty on the extracted core R sets ff_hot's PAE:} -100 698 0 0 0.17 0.17 {}
 T {MN6 100 um, L0 0.85 nH, R 30 / 34 / 42 ohm: ff_hot 25.9 / 24.6 / 22.3 %, ss_hot 24.4 / 24.8 / 24.7 %; at L0 0.78 nH 33 ohm holds both.} -100 714 0 0 0.17 0.17 {}
 T {Kept, with pa_drv MN6/MN5 220/100 um: pa, extracted core, five corners: 12.44 (ss_hot) .. 15.57 dBm, PAE 25.8 (ss_hot) .. 30.7 %.} -100 730 0 0 0.17 0.17 {}
+T {(pa_cgbias without its wiring resistance; with Magic's rc extraction of it ss_hot gives 12.2 dBm, 24.9 %: layout-pa_cgbias-extraction-in-classe_pa.md)} -100 746 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CD1
 model=cap_cmim
 w=75e-6
