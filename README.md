@@ -57,8 +57,9 @@ The run: `.ci/run` on a clean clone of c0a9151 with a copy of the shared folder 
 UTC, 65 minutes in all, on 8 cores, with up to two other ngspice jobs beside it in its first minutes). Its
 `signoff run signoff/classe_pa.toml` ended SIGNOFF OPEN (every failing row pending; the lock compared and equal),
 pa_core's SIGNOFF OPEN (its ron row, pending) and pa_cgbias's SIGNOFF PASS. The commits after c0a9151 change notes,
-docs, `signoff/pending` (the rows pout, pae and function, met in this run, left it) and the form of
-`layout/merge_fingers.py` (the same netlist out), not the circuits or the benches. The tables below are generated from its folder. The figures are extracted for pa_core and pa_cgbias and
+docs, `signoff/pending` (the rows pout, pae and function, met in this run, left it), a comment in
+`design/pa_outnet.sch` and the form of `layout/merge_fingers.py` (the same netlists out), not the circuits or the
+benches. The tables below are generated from its folder. The figures are extracted for pa_core and pa_cgbias and
 schematic for the rest. Beside them, the schematic core's figures (run of 58dbd8c, open-loop 56 % duty, an earlier
 network): pout_dbm 16.1 / 13.61 / 14.2 / 16.57 / 17.18 and pae_pct 32.58 / 26.83 / 32.07 / 27.51 / 31.42 at tt /
 ss_hot / ss_cold / ff_hot / ff_cold. pa_cgbias is simulated with its fingers merged and without its wiring
