@@ -184,6 +184,7 @@ def test_burst_wake_and_power():
     assert figs["duty_ready_pct_n"] == pytest.approx(52.0, abs=0.5)
     assert figs["hv_vds_max_v"] == pytest.approx(3.0, abs=1e-3)
     assert figs["hv_vgd_max_v"] == pytest.approx(2.0, abs=1e-3)
+    assert figs["hv_vdb_max_v"] == pytest.approx(3.0, abs=1e-3)
     assert figs["lv_vmax_v"] == pytest.approx(1.0, abs=1e-3)
 
 

@@ -90,8 +90,9 @@ def four_waves():
                     "d1": z + 0.2, "g1": z + 0.2, "s1": z + 0.2, "b1": -1.0 * one,
                     # xb: drain at 0.9 V against the rest: 0.9 V, below xa's bulk pairs
                     "d2": 0.9 * one, "g2": z, "s2": z, "b2": z,
-                    # xc sets the gate-drain peak (2.9 V) and xd the drain-source peak (3.3 V)
-                    "d3": 2.4 * one, "g3": -0.5 * one, "s3": z, "b3": z,
+                    # xc sets the gate-drain peak (2.9 V) and, its bulk pulled to -1.2 V, the drain-bulk peak
+                    # (3.6 V); xd the drain-source peak (3.3 V)
+                    "d3": 2.4 * one, "g3": -0.5 * one, "s3": z, "b3": -1.2 * one,
                     "d4": 3.3 * one, "g4": 1.0 * one, "s4": z, "b4": z})
 
 
@@ -101,6 +102,7 @@ def test_bulk_pairs_and_worst_device_in_both_orders(tmp_path, order):
     assert s["lv_vmax_v"] == ("xa", pytest.approx(1.2))
     assert s["hv_vgd_max_v"] == ("xc", pytest.approx(2.9))
     assert s["hv_vds_max_v"] == ("xd", pytest.approx(3.3))
+    assert s["hv_vdb_max_v"] == ("xc", pytest.approx(3.6))
 
 
 def test_savelist_names_every_terminal_node(tmp_path):

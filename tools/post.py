@@ -165,7 +165,7 @@ def burst_figures(plot, par, devices):
     if np.any(ready[between] > vdd / 2):
         raise BenchError("READY rose between EN's fall and the re-enable")
     stress = peak_stress(devices, plot)
-    for figure in ("hv_vgd_max_v", "hv_vds_max_v", "lv_vmax_v"):
+    for figure in ("hv_vgd_max_v", "hv_vds_max_v", "hv_vdb_max_v", "lv_vmax_v"):
         if figure not in stress:
             raise BenchError(f"no device gives {figure}")
         device, value = stress[figure]

@@ -16,7 +16,7 @@ SHOWN = {
     "pa": ["pout_dbm", "pae_pct", "pdc_mw", "pdrv_mw", "h2_dbc", "duty_pct_p", "duty_pct_n", "vd_on_v",
            "vbb_ripple_mv"],
     "burst": ["wake_ns", "pout_dbm", "ready_ns", "ready_margin_ns", "duty_ready_pct_p", "duty_ready_pct_n",
-              "vdd_max_v", "hv_vgd_max_v", "hv_vds_max_v", "lv_vmax_v"],
+              "vdd_max_v", "hv_vgd_max_v", "hv_vds_max_v", "hv_vdb_max_v", "lv_vmax_v"],
     "pdn": ["idd_ua", "idd_w1_ua", "idd_w2_ua", "idd_w3_ua", "idd_w4_ua", "idd_w5_ua"],
     "pdnburst": ["idd_ua"],
     "bufloop": ["pm_deg"],

@@ -143,15 +143,16 @@ def _node(plot, name, cache):
 
 
 def peak_stress(devices, plot):
-    """hv_vgd_max_v, hv_vds_max_v (sg13_hv) and lv_vmax_v (any of an sg13_lv's six terminal pairs) over the run,
-    each as (the device that sets it, the value)."""
+    """hv_vgd_max_v, hv_vds_max_v, hv_vdb_max_v (sg13_hv) and lv_vmax_v (any of an sg13_lv's six terminal pairs)
+    over the run, each as (the device that sets it, the value)."""
     cache = {}
-    hv_gd, hv_ds, lv = [], [], []
+    hv_gd, hv_ds, hv_db, lv = [], [], [], []
     for inst, model, term in devices:
         v = {k: _node(plot, n, cache) for k, n in term.items()}
         if MOS[model] == "hv":
             hv_gd.append((inst, float(np.max(np.abs(v["g"] - v["d"])))))
             hv_ds.append((inst, float(np.max(np.abs(v["d"] - v["s"])))))
+            hv_db.append((inst, float(np.max(np.abs(v["d"] - v["b"])))))
         else:
             pairs = [(a, b) for i, a in enumerate(TERMINALS) for b in TERMINALS[i + 1:]]
             peak = max(float(np.max(np.abs(np.asarray(v[a] - v[b])))) for a, b in pairs)
@@ -160,6 +161,7 @@ def peak_stress(devices, plot):
     if hv_gd:
         out["hv_vgd_max_v"] = worst(hv_gd, "max")
         out["hv_vds_max_v"] = worst(hv_ds, "max")
+        out["hv_vdb_max_v"] = worst(hv_db, "max")
     if lv:
         out["lv_vmax_v"] = worst(lv, "max")
     return out
