@@ -119,3 +119,18 @@ wcnt0: build pex
 
 clean:
 	rm -rf build
+
+# ---- SEQUENCER BENCH AND FLOW
+#   make seq      the sequencer's self-checking Icarus bench and reset test from X (bench/tb_pa_seq.sv), into SEQ_DIR;
+#                 prints failures, checks and unknown_outputs, and fails if it did not run to its end
+#   make flow     pa_seq through the kit's stock OpenROAD flow (flow/flow.sh) into build/flow/; prints
+#                 route_violations and the worst setup and hold slack over the slow and fast corners, 5 % derate
+SEQ_DIR ?= build/seq/tb
+.PHONY: seq flow
+
+seq: bench/tb_pa_seq.sv $(RTL)
+	@mkdir -p $(SEQ_DIR)
+	@iverilog -g2012 -Wall -s tb_pa_seq -o $(SEQ_DIR)/tb_pa_seq.vvp bench/tb_pa_seq.sv $(RTL)
+	@rc=0; vvp -n $(SEQ_DIR)/tb_pa_seq.vvp > $(SEQ_DIR)/tb_pa_seq.log || rc=$$?; cat $(SEQ_DIR)/tb_pa_seq.log; \
+	for f in failures checks unknown_outputs; do grep -Eq "^$$f = [0-9]+$$" $(SEQ_DIR)/tb_pa_seq.log || rc=1; done; \
+	test $$rc -eq 0 || { echo "seq: the bench stopped (exit $$rc) or printed no figures" >&2; exit 1; }
