@@ -134,3 +134,6 @@ seq: bench/tb_pa_seq.sv $(RTL)
 	@rc=0; vvp -n $(SEQ_DIR)/tb_pa_seq.vvp > $(SEQ_DIR)/tb_pa_seq.log || rc=$$?; cat $(SEQ_DIR)/tb_pa_seq.log; \
 	for f in failures checks unknown_outputs; do grep -Eq "^$$f = [0-9]+$$" $(SEQ_DIR)/tb_pa_seq.log || rc=1; done; \
 	test $$rc -eq 0 || { echo "seq: the bench stopped (exit $$rc) or printed no figures" >&2; exit 1; }
+
+flow: $(RTL) flow/flow.sh flow/config.mk flow/pa_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/sta_corner.tcl tools/flowfig.py
+	NUM_CORES=2 flow/flow.sh
