@@ -296,7 +296,8 @@ module tb_pa_seq;
             #(5.0);
             en = 1'b0;
             falls(2);
-            // stopped in FAST (fc high), in the wait (WCNT 1), in RUN before READY, after READY
+            // stopped at FAST's second fall (fc high at WCNT 4 and 7, the wait at WCNT 1), in RUN before READY,
+            // after READY
             for (int w = 1; w < 8; w += 3) begin
                 int n_run;
                 n_run = (w >= MIN_FAST) ? w : N_SLOW;
