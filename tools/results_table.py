@@ -22,6 +22,8 @@ SHOWN = {
     "bufloop": ["pm_deg"],
     "bufstart": ["settle_ns", "duty_pct", "pdrv_mw", "trise_ps", "tfall_ps"],
     "dutyloop": ["pm_deg", "duty_min_pct", "duty_max_pct"],
+    "seq": ["failures", "checks", "unknown_outputs"],
+    "flow": ["route_violations", "setup_slack_ns", "hold_slack_ns"],
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -33,7 +35,7 @@ def fail(msg):
 
 def figures(run):
     figs, error = {}, ""
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "command.log", "post.log"):
         path = run / name
         if not path.exists():
             continue
@@ -50,11 +52,11 @@ def figures(run):
 
 
 def minutes(run):
-    cmd = run / "run.log.cmd"
-    ends = [run / n for n in ("post.log", "run.log") if (run / n).exists()]
-    if not cmd.exists() or not ends:
+    cmds = [run / n for n in ("run.log.cmd", "command.log.cmd") if (run / n).exists()]
+    ends = [run / n for n in ("post.log", "run.log", "command.log") if (run / n).exists()]
+    if not cmds or not ends:
         return None
-    return (max(e.stat().st_mtime for e in ends) - cmd.stat().st_mtime) / 60
+    return (max(e.stat().st_mtime for e in ends) - cmds[0].stat().st_mtime) / 60
 
 
 def drawn_cells(config):
