@@ -119,3 +119,20 @@ wcnt0: build pex
 
 clean:
 	rm -rf build
+
+# ---- the model (model/) ----
+#   make model          the model bench at tt: block benches, the model and the pa deck on transistors
+#   make model-records  the model against supply (0.9 to 1.2 V) and temperature (-40 to 85 C) at tt, and the wake time
+#                       against WCNT 0..7, with the pa bench on transistors at three points beside it (a record,
+#                       outside CI): CSV files in build/records/model/
+.PHONY: model model-records
+model: build pex
+	signoff sim signoff/classe_pa.toml model --corner tt --samples 0 --out build/sim/model
+
+MODEL_REC := build/records/model
+model-records: build pex
+	signoff sim -j 2 signoff/records/model.toml model_sweep --corner tt --samples 0 --at vdd=0.9,1.0,1.05,1.1,1.2 --out $(MODEL_REC)/supply
+	signoff sim -j 2 signoff/records/model.toml model_sweep --corner tt --samples 0 --at temp=-40,0,27,85 --out $(MODEL_REC)/temp
+	signoff sim -j 2 signoff/classe_pa.toml pa --corner tt --samples 0 --at vdd=0.9,1.2 --out $(MODEL_REC)/pa_supply
+	signoff sim -j 1 signoff/classe_pa.toml pa --corner tt --samples 0 --at temp=-40 --out $(MODEL_REC)/pa_temp
+	$(PYTHON) model/records.py $(MODEL_REC)
