@@ -279,3 +279,10 @@ def test_bench_outside_signoff_fails_clearly(tmp_path):
     assert done.returncode == 1
     assert "SIGNOFF_DIR is not set" in done.stderr
     assert done.stdout == ""
+
+
+def test_records_without_runs_fail(tmp_path):
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "model/records.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "no runs of bench model_sweep" in done.stderr
