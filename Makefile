@@ -129,10 +129,12 @@ clean:
 model: build pex
 	signoff sim signoff/classe_pa.toml model --corner tt --samples 0 --out build/sim/model
 
+# signoff sim exits 1 where a row misses at a point (0.9 and 1.2 V lie outside the supply range), so its exit is not
+# taken; model/records.py fails on any run that printed no figures
 MODEL_REC := build/records/model
 model-records: build pex
-	signoff sim -j 2 signoff/records/model.toml model_sweep --corner tt --samples 0 --at vdd=0.9,1.0,1.05,1.1,1.2 --out $(MODEL_REC)/supply
-	signoff sim -j 2 signoff/records/model.toml model_sweep --corner tt --samples 0 --at temp=-40,0,27,85 --out $(MODEL_REC)/temp
-	signoff sim -j 2 signoff/classe_pa.toml pa --corner tt --samples 0 --at vdd=0.9,1.2 --out $(MODEL_REC)/pa_supply
-	signoff sim -j 1 signoff/classe_pa.toml pa --corner tt --samples 0 --at temp=-40 --out $(MODEL_REC)/pa_temp
+	-signoff sim -j 2 signoff/records/model.toml model_sweep --corner tt --samples 0 --at vdd=0.9,1.0,1.05,1.1,1.2 --out $(MODEL_REC)/supply
+	-signoff sim -j 2 signoff/records/model.toml model_sweep --corner tt --samples 0 --at temp=-40,0,27,85 --out $(MODEL_REC)/temp
+	-signoff sim -j 2 signoff/classe_pa.toml pa --corner tt --samples 0 --at vdd=0.9,1.2 --out $(MODEL_REC)/pa_supply
+	-signoff sim -j 1 signoff/classe_pa.toml pa --corner tt --samples 0 --at temp=-40 --out $(MODEL_REC)/pa_temp
 	$(PYTHON) model/records.py $(MODEL_REC)

@@ -193,9 +193,10 @@ def main(argv):
     }
 
     # ---- block figures ----
-    coil_loss = {}
+    coil_loss = {"coil_loss_mw": 1e3 * sum(result["coil_loss_w"].values())}
     for name, coil in network.coils(elements, f0).items():
         coil_loss[f"r0_{name.lower()}_ohm"] = coil.r0
+        coil_loss[f"loss_{name.lower()}_mw"] = 1e3 * result["coil_loss_w"][name]
     figures.update({
         "ron_ohm": max(switches[s].on_resistance(0.04, vdd) for s in "pn"),
         "ion_ma": 1e3 * min(switches[s].current(vdd, vdd)[0] for s in "pn"),

@@ -62,7 +62,9 @@ def solve(elements, measured, switches, drive, supply, f0, pin=0.0, cycles=160, 
           settle_db=0.05, settle_pct=1.0):
     c = build(elements, measured, switches, drive, supply, f0)
     h = 1.0 / (f0 * per_cycle)
-    t, rec = c.run(h, cycles * per_cycle, ["rfo", "dp", "dn", "vsup", ("V", "vsup")], t_op=None)
+    coils = network.coils(elements, f0)
+    branches = [("L", f"xnet.{name}") for name in coils]
+    t, rec = c.run(h, cycles * per_cycle, ["rfo", "dp", "dn", "vsup", ("V", "vsup")] + branches, t_op=None)
     t_end = t[-1]
     results = []
     for end in (t_end, t_end - window / f0):
@@ -77,7 +79,9 @@ def solve(elements, measured, switches, drive, supply, f0, pin=0.0, cycles=160, 
         raise SolveError(f"not settled after {cycles} cycles: pout {pout0*1e3:.3f} -> {pout*1e3:.3f} mW, "
                          f"pdc {pdc0*1e3:.3f} -> {pdc*1e3:.3f} mW")
     mask = t > t_end - window / f0
+    coil_loss = {name: coil.loss(rec[("L", f"xnet.{name}")][mask]) for name, coil in coils.items()}
     return {
+        "coil_loss_w": coil_loss,
         "pout_w": pout,
         "pdc_w": pdc,
         "pae": (pout - pin) / pdc,

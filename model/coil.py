@@ -1,6 +1,8 @@
 """A lumped coil of inductance L and quality factor Q at f0 (design/coil.spice): series loss R0 = w0 L / Q."""
 import math
 
+import numpy as np
+
 
 class Coil:
     def __init__(self, name, inductance, q, f0, kdc=1.0):
@@ -19,6 +21,9 @@ class Coil:
         """Series resistance at f0: R0 = w0 L / Q."""
         return 2 * math.pi * self.f0 * self.inductance / self.q
 
-    def loss(self, i_peak, i_dc=0.0):
-        """Power lost for a current i_dc + i_peak cos(w0 t): R0 (i_dc^2 + i_peak^2 / 2)."""
-        return self.r0 * (i_dc * i_dc + i_peak * i_peak / 2)
+    def loss(self, current):
+        """Power lost for a current sampled uniformly over whole periods: R0 mean(i^2) (kdc = 1: R0 at DC too)."""
+        current = np.asarray(current, dtype=float)
+        if current.size == 0:
+            raise ValueError(f"coil {self.name}: no current samples")
+        return self.r0 * float(np.mean(current * current))

@@ -85,8 +85,11 @@ def test_rc_charge_follows_its_time_constant():
 def test_coil_loss_at_its_q():
     coil = Coil("l", 1e-9, 16, 2.4e9)
     assert coil.r0 == pytest.approx(2 * math.pi * 2.4e9 * 1e-9 / 16, rel=1e-12)   # 0.9425 ohm
-    assert coil.loss(0.1) == pytest.approx(0.5 * 0.9425 * 0.01, rel=1e-4)        # 0.1 A peak: 4.71 mW
-    assert coil.loss(0.0, 0.1) == pytest.approx(0.9425 * 0.01, rel=1e-4)         # kdc = 1: DC sees R0 too
+    phase = 2 * math.pi * np.arange(10 * 64) / 64                                 # ten whole periods
+    assert coil.loss(0.1 * np.cos(phase)) == pytest.approx(0.5 * 0.9425 * 0.01, rel=1e-4)   # 0.1 A peak: 4.71 mW
+    assert coil.loss(np.full(8, 0.1)) == pytest.approx(0.9425 * 0.01, rel=1e-4)  # kdc = 1: DC sees R0 too
+    with pytest.raises(ValueError, match="no current"):
+        coil.loss([])
 
 
 def test_coil_in_the_network_carries_r0():
