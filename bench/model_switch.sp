@@ -2,8 +2,9 @@ model_switch: pa_core's stack, each side: on-state I(Vds) at stepped gate levels
 * model/bench.py prepends the corner's header and the cells (pa_core, pa_cgbias) and runs it in its own folder.
 * VCG and VBB come from pa_cgbias with BIAS_ON high and FC low, as while transmitting. The side not measured
 * has its gate at 0 and its drain at VDD, as the choke holds it.
-* Files: switch_p.txt, switch_n.txt (per gate level: drain voltage, drain current), cap_p.txt, cap_n.txt
-* (drain voltage, small-signal drain capacitance at f0 to AC ground), bias.txt (VCG, VBB, bias supply current).
+* Files: switch_p.txt, switch_n.txt (per gate level: drain voltage, drain current), cap_p.txt, cap_n.txt (drain
+* voltage; the off-state drain's admittance Y at f0 to AC ground as cd = Im(Y)/w and in series form
+* 1/Y = rs + 1/(j w cs)), bias.txt (VCG, VBB, the bias cell's supply current).
 VDD vdd 0 {vdd}
 VON on 0 {vdd}
 VFC fc 0 0
