@@ -8,32 +8,37 @@ import plots
 from rawgen import write_raw
 
 
-def test_supply_csv_sorted_by_supply(tmp_path):
-    p = tmp_path / "s.csv"
-    p.write_text("# made by hand\nsource,vdd_v,pout_dbm,pae_pct\nmodel,1.2,16.0,31.0\nmodel,0.9,12.0,27.0\n"
-                 "transistors,1.05,14.6,30.7\n")
-    rows = plots.read_supply_csv(str(p))
-    assert rows["model"][:, 0].tolist() == [0.9, 1.2]
-    assert rows["model"][0, 1] == 12.0 and rows["model"][1, 2] == 31.0
-    assert rows["transistors"].tolist() == [[1.05, 14.6, 30.7]]
+MODEL_HEAD = "vdd_v,temp_c,pout_model_dbm,pae_model_pct,ron_ohm\n"
+PA_HEAD = "vdd_v,temp_c,pout_dbm,pae_pct\n"
+
+
+def test_supply_points_at_27_c_sorted_by_supply(tmp_path):
+    m, p = tmp_path / "m.csv", tmp_path / "p.csv"
+    m.write_text(MODEL_HEAD + "1.2,27,16.0,31.0,1.2\n0.9,27,12.0,27.0,2.0\n1.05,-40,15.1,32.6,1.3\n")
+    p.write_text(PA_HEAD + "1.05,-40,14.8,32.6\n0.9,27,11.2,26.1\n")
+    model, pa = plots.supply_points(str(m), str(p))
+    assert model.tolist() == [[0.9, 12.0, 27.0], [1.2, 16.0, 31.0]]
+    assert pa.tolist() == [[0.9, 11.2, 26.1]]
 
 
 @pytest.mark.parametrize("text", [
-    "source,vdd_v,pout_dbm,pae_pct\nmodel,1.0,abc,30\n",          # not a number
-    "source,vdd_v,pout_dbm,pae_pct\nguess,1.0,12,30\n",           # unknown source
-    "source,vdd_v,pout_dbm\nmodel,1.0,12\n",                      # a column missing
-    "source,vdd_v,pout_dbm,pae_pct\ntransistors,1.0,12,30\n",     # no model rows
-    "source,vdd_v,pout_dbm,pae_pct\nmodel,1.0,nan,30\n",          # not finite
+    MODEL_HEAD + "1.0,27,abc,30,1\n",          # not a number
+    "vdd_v,temp_c,pout_model_dbm\n1.0,27,12\n",  # a column missing
+    MODEL_HEAD,                                 # no rows
+    MODEL_HEAD + "1.0,27,nan,30,1\n",          # not finite
+    MODEL_HEAD + "1.0,85,12,30,1\n",           # no row at 27 C
 ])
-def test_garbled_supply_csv_fails(tmp_path, text):
-    p = tmp_path / "s.csv"
-    p.write_text(text)
+def test_garbled_model_csv_fails(tmp_path, text):
+    m, p = tmp_path / "m.csv", tmp_path / "p.csv"
+    m.write_text(text)
+    p.write_text(PA_HEAD + "0.9,27,11.2,26.1\n")
     with pytest.raises(plots.PlotError):
-        plots.read_supply_csv(str(p))
+        plots.supply_points(str(m), str(p))
 
 
 def test_missing_inputs_fail(tmp_path, capsys):
-    assert plots.main(["plots.py", "supply", str(tmp_path / "none.csv"), str(tmp_path / "o.png")]) == 1
+    assert plots.main(["plots.py", "supply", str(tmp_path / "none.csv"), str(tmp_path / "n.csv"),
+                       str(tmp_path / "o.png")]) == 1
     assert plots.main(["plots.py", "waves", str(tmp_path), str(tmp_path / "o.png")]) == 1
     assert plots.main(["plots.py", "wake", str(tmp_path), str(tmp_path / "o.png")]) == 1
     assert "plots:" in capsys.readouterr().err

@@ -2,7 +2,8 @@
 """The datasheet's plots (doc/*.png), from finished runs (a generator: the datasheet names each plot's run).
 
 usage: plots.py waves RUN_DIR OUT.png        drain and switch-gate waveforms, last three carrier cycles of a pa run
-       plots.py supply CSV OUT.png           pout and PAE against supply: model lines, transistor points
+       plots.py supply MODEL.csv PA.csv OUT.png   pout and PAE against supply at 27 C (make model-records' CSVs):
+                                             model lines, transistor points
        plots.py wake RUN_DIR OUT.png [...]   cycle-averaged output power from EN, one burst or wake run a curve
 
 A missing or garbled input stops it with a message and exit 1; nothing is drawn from a partial input.
@@ -64,36 +65,44 @@ def waves(run_dir, out):
     fig.savefig(out, dpi=90)
 
 
-def read_supply_csv(path):
-    """Rows: source (model or transistors), vdd_v, pout_dbm, pae_pct."""
+def read_csv(path, columns):
+    """The named columns of a records CSV (model/records.py) as float rows; a missing or garbled one fails."""
     if not os.path.exists(path):
         raise PlotError(f"{path}: no such file")
-    rows = {"model": [], "transistors": []}
+    rows = []
     with open(path, newline="") as f:
         for n, row in enumerate(csv.DictReader(line for line in f if not line.startswith("#")), start=2):
             try:
-                source = row["source"]
-                point = (float(row["vdd_v"]), float(row["pout_dbm"]), float(row["pae_pct"]))
+                point = tuple(float(row[c]) for c in columns)
             except (KeyError, TypeError, ValueError):
                 raise PlotError(f"{path}: row {n} not understood: {row}") from None
-            if source not in rows or not all(map(math.isfinite, point)):
-                raise PlotError(f"{path}: row {n} not understood: {row}")
-            rows[source].append(point)
-    if not rows["model"]:
-        raise PlotError(f"{path}: no model rows")
-    return {k: np.array(sorted(v)) for k, v in rows.items()}
+            if not all(map(math.isfinite, point)):
+                raise PlotError(f"{path}: row {n} not finite: {row}")
+            rows.append(point)
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    return np.array(rows)
 
 
-def supply(path, out):
-    rows = read_supply_csv(path)
+def supply_points(model_csv, pa_csv, temp_c=27.0):
+    """(model, transistors): rows vdd_v, pout_dbm, pae_pct at temp_c, sorted by supply."""
+    model = read_csv(model_csv, ("vdd_v", "temp_c", "pout_model_dbm", "pae_model_pct"))
+    pa = read_csv(pa_csv, ("vdd_v", "temp_c", "pout_dbm", "pae_pct"))
+    pick = [np.array(sorted(r[:, [0, 2, 3]].tolist())) for r in (model[model[:, 1] == temp_c],
+                                                                 pa[pa[:, 1] == temp_c])]
+    if not len(pick[0]):
+        raise PlotError(f"{model_csv}: no row at {temp_c} C")
+    return pick[0], pick[1]
+
+
+def supply(model_csv, pa_csv, out):
+    m, x = supply_points(model_csv, pa_csv)
     plt = pyplot()
     fig, left = plt.subplots(figsize=(6.4, 3.6))
     right = left.twinx()
-    m = rows["model"]
     left.plot(m[:, 0], m[:, 1], "C0-", label="pout, model")
     right.plot(m[:, 0], m[:, 2], "C1-", label="PAE, model")
-    if len(rows["transistors"]):
-        x = rows["transistors"]
+    if len(x):
         left.plot(x[:, 0], x[:, 1], "C0o", label="pout, transistors")
         right.plot(x[:, 0], x[:, 2], "C1s", label="PAE, transistors")
     left.set_xlabel("supply (V), tt, 27 C")
@@ -136,7 +145,9 @@ def main(argv):
         if argv[1] == "waves":
             waves(argv[2], argv[3])
         elif argv[1] == "supply":
-            supply(argv[2], argv[3])
+            if len(argv) != 5:
+                raise PlotError("supply takes MODEL.csv PA.csv OUT.png")
+            supply(argv[2], argv[3], argv[4])
         else:
             wake(argv[2:-1], argv[-1])
     except (PlotError, RawError, MeasureError, OSError) as e:
