@@ -5,6 +5,8 @@
 #                 sg13g2 cells
 #   make crossings  each block's shortest bench at the crossings of signoff/records/ (a record, outside CI)
 #   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
+#   make wcnt-sweep  one wake-up at tt for each WCNT 0 to 7, three at a time (a record, doc/wcnt_sweep.csv)
+#   make ramp     the supply ramp at power-up at ff_hot, EN low (a record)
 #   make layout   pa_core and pa_cgbias drawn by Magic (layout/draw.tcl) into build/layout/; layout-png: doc/ PNGs
 #   make pex      pa_core's and pa_cgbias's netlists for simulation (build/layout/*_pex.spice), which classe_pa
 #                 simulates
@@ -24,7 +26,7 @@ CORES_classe_pa := 8
 CORES_pa_core := 1
 CORES_pa_cgbias := 1
 
-.PHONY: all build test pytest signoff signoff-pa-core crossings wcnt0 layout layout-png pex clean
+.PHONY: all build test pytest signoff signoff-pa-core crossings wcnt0 wcnt-sweep ramp layout layout-png pex clean FORCE
 .DELETE_ON_ERROR:
 
 all: build pex
@@ -114,8 +116,27 @@ crossings: build layout pex
 	signoff sim signoff/records/crossings_cgbias.toml vcg --corner $(CROSSINGS) --out build/crossings/pa_cgbias
 	signoff sim signoff/records/crossings_core.toml ron --schematic --corner $(CROSSINGS) --out build/crossings/pa_core
 
+clean:
+	rm -rf build
+
+# ---- RECORDS (outside CI; signoff/records/) ----
 wcnt0: build pex
 	signoff sim signoff/records/wcnt.toml burst --corner tt --samples 0 --at wcnt=0 --out build/records/wcnt0
 
-clean:
-	rm -rf build
+# bench wake at tt for each count, each in its own folder, WCNT_JOBS at a time, the long counts (0 to 3) first; a run
+# that fails is kept in the table with its cause (tools/wcnt_table.py reads each folder's log)
+WCNTS := 0 1 2 3 4 5 6 7
+WCNT_JOBS ?= 3
+wcnt-sweep: build pex
+	$(MAKE) -j$(WCNT_JOBS) $(WCNTS:%=build/records/wcnt/%.rc)
+	$(PYTHON) tools/wcnt_table.py build/records/wcnt $(WCNTS) > doc/wcnt_sweep.csv
+
+build/records/wcnt/%.rc: FORCE
+	@mkdir -p $(@D)
+	nice -n 5 signoff sim signoff/records/wcnt.toml wake --corner tt --samples 0 --at wcnt=$* \
+	  --out build/records/wcnt/$* > build/records/wcnt/$*.log 2>&1; echo $$? > $@
+
+ramp: build pex
+	nice -n 5 signoff sim signoff/records/ramp.toml ramp --corner ff_hot --samples 0 --out build/records/ramp
+
+FORCE:

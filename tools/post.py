@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post scripts of the transistor benches: read the run's raw file (and netlist) and print figures.
 
-usage: post.py pa|burst|pdn|pdnburst [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
+usage: post.py pa|burst|wake|pdn|pdnburst [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
 
 Each figure is printed as 'name = number'. A missing or garbled raw file, a missing vector, a window outside the
 run or an unsettled result prints an error, no figure, and exits 1.
@@ -10,6 +10,7 @@ Bench conventions (the decks write these vectors):
              gates xdut.gp xdut.gn, the drains xdut.dp xdut.dn, the well bias port xdut.vbb and a node of the
              p-well inside the core, vbb_well; the parameter file pa.par
   burst.raw  time rfo en ready vdd_int vsup + every MOS terminal node; burst.par
+  wake.raw   time rfo en ready vdd_int vsup xdut.gp xdut.gn; wake.par
   pdn.raw    time vsup i(vsup); pdn.par      pdnburst.raw  time vsup i(vsup) ready; pdnburst.par
 A .par file holds 'name value' lines: the carrier frequency, the load, and the bench's time marks.
 """
@@ -121,27 +122,18 @@ def switch_figures(plot, f0, t_stop, cycles):
     return figures
 
 
-def burst_figures(plot, par, devices):
-    """Wake-up, settled power and stress of the burst.
-
-    EN's edges are read from its waveform: the first rise is the wake-up's reference, the first fall after it
-    ends the first enable, whose last `final_window` seconds give the final power (it must be flat within
-    0.1 dB); the last rise is the re-enable, after which READY must rise again. The switch gates' duty is taken
-    over the `duty_cycles` carrier cycles from READY.
-    """
-    f0, r_load, final_window, duty_cycles = need(par, "f0", "rload", "final_window", "duty_cycles")
-    t, rfo, en, ready, v_internal, vsup, gate_p, gate_n = vectors(plot, "time", "rfo", "en", "ready", "vdd_int",
-                                                                  "vsup", "xdut.gp", "xdut.gn")
-    vdd = float(np.median(vsup))
-    t_rise = crossing(t, en, vdd / 2, rising=True)
-    t_off = crossing(t, en, vdd / 2, rising=False, after=t_rise)
+def wake_up(t, rfo, ready, vdd, t_rise, t_end, par):
+    """Wake-up from EN's rise at t_rise to an enable that holds until t_end: READY's first rise, the final power
+    over the last `final_window` seconds before t_end (flat within 0.1 dB, and after READY) and the time to
+    cycle-averaged power within 1 dB of it. Returns (figures, READY's time)."""
+    f0, r_load, final_window = need(par, "f0", "rload", "final_window")
     t_ready = crossing(t, ready, vdd / 2, rising=True, after=t_rise)
-    t_final = t_off - final_window
+    t_final = t_end - final_window
     if t_ready > t_final:
         raise BenchError(f"READY rose {(t_ready - t_rise)*1e9:.1f} ns after EN, after the final window's start")
     final_cycles = int(math.floor(final_window * f0))
-    harmonics = harmonic_powers_dbm(t, rfo, f0, t_off, final_cycles, r_load, nharm=1)
-    ends, cycle_powers = cycle_power(t, rfo, f0, t_rise, t_off, r_load)
+    harmonics = harmonic_powers_dbm(t, rfo, f0, t_end, final_cycles, r_load, nharm=1)
+    ends, cycle_powers = cycle_power(t, rfo, f0, t_rise, t_end, r_load)
     final_powers = cycle_powers[ends > t_final]
     half = len(final_powers) // 2
     if half < 2:
@@ -150,12 +142,32 @@ def burst_figures(plot, par, devices):
     if drift_db > 0.1:
         raise BenchError(f"output power still moves {drift_db:.2f} dB within the final window")
     wake = settle_time(ends, cycle_powers, t_rise, float(np.mean(final_powers)), tol_db=1.0)
-    figures = {"wake_ns": wake * 1e9, "pout_dbm": harmonics[0], "ready_ns": (t_ready - t_rise) * 1e9,
+    figures = {"wake_ns": wake * 1e9, "pout_dbm": harmonics[0], "ready_ns": (t_ready - t_rise) * 1e9}
+    figures["ready_margin_ns"] = figures["ready_ns"] - figures["wake_ns"]
+    return figures, t_ready
+
+
+def burst_figures(plot, par, devices):
+    """Wake-up, settled power and stress of the burst.
+
+    EN's edges are read from its waveform: the first rise is the wake-up's reference, the first fall after it
+    ends the first enable, whose last `final_window` seconds give the final power (it must be flat within
+    0.1 dB); the last rise is the re-enable, after which READY must rise again. The switch gates' duty is taken
+    over the `duty_cycles` carrier cycles from READY.
+    """
+    f0, duty_cycles = need(par, "f0", "duty_cycles")
+    t, rfo, en, ready, v_internal, vsup, gate_p, gate_n = vectors(plot, "time", "rfo", "en", "ready", "vdd_int",
+                                                                  "vsup", "xdut.gp", "xdut.gn")
+    vdd = float(np.median(vsup))
+    t_rise = crossing(t, en, vdd / 2, rising=True)
+    t_off = crossing(t, en, vdd / 2, rising=False, after=t_rise)
+    wake, t_ready = wake_up(t, rfo, ready, vdd, t_rise, t_off, par)
+    figures = {"wake_ns": wake["wake_ns"], "pout_dbm": wake["pout_dbm"], "ready_ns": wake["ready_ns"],
                "vdd_max_v": float(np.max(v_internal))}
     t_reenable = crossings(t, en, vdd / 2, rising=True)[-1]
     if t_reenable <= t_off:
         raise BenchError("EN never rises again after the first enable")
-    figures["ready_margin_ns"] = figures["ready_ns"] - figures["wake_ns"]
+    figures["ready_margin_ns"] = wake["ready_margin_ns"]
     t_duty = t_ready + int(duty_cycles) / f0
     figures["duty_ready_pct_p"] = 100 * duty(t, gate_p, vdd / 2, f0, t_duty, int(duty_cycles))
     figures["duty_ready_pct_n"] = 100 * duty(t, gate_n, vdd / 2, f0, t_duty, int(duty_cycles))
@@ -171,6 +183,26 @@ def burst_figures(plot, par, devices):
         device, value = stress[figure]
         figures[figure] = value
         print(f"# {figure} set by {device}")
+    return figures
+
+
+def wake_figures(plot, par):
+    """One wake-up (bench wake): EN rises once and holds to the end of the run, whose last `final_window` seconds
+    give the final power; READY must rise before them and stay high. The switch gates' duty over the
+    `duty_cycles` carrier cycles from READY."""
+    f0, duty_cycles = need(par, "f0", "duty_cycles")
+    t, rfo, en, ready, vsup, gate_p, gate_n = vectors(plot, "time", "rfo", "en", "ready", "vsup", "xdut.gp",
+                                                      "xdut.gn")
+    vdd = float(np.median(vsup))
+    t_rise = crossing(t, en, vdd / 2, rising=True)
+    if np.any(crossings(t, en, vdd / 2, rising=False) > t_rise):
+        raise BenchError("EN falls after its rise: the wake bench holds one enable to the end of the run")
+    figures, t_ready = wake_up(t, rfo, ready, vdd, t_rise, float(t[-1]), par)
+    if np.any(ready[t > t_ready + 2e-9] < vdd / 2):
+        raise BenchError("READY fell after it rose, EN high")
+    t_duty = t_ready + int(duty_cycles) / f0
+    figures["duty_ready_pct_p"] = 100 * duty(t, gate_p, vdd / 2, f0, t_duty, int(duty_cycles))
+    figures["duty_ready_pct_n"] = 100 * duty(t, gate_n, vdd / 2, f0, t_duty, int(duty_cycles))
     return figures
 
 
@@ -206,7 +238,7 @@ def pdn_figures(plot, par):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "pdn", "pdnburst"):
+    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "wake", "pdn", "pdnburst"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[1]
@@ -218,6 +250,8 @@ def main(argv):
             figures = pa_figures(plot, par)
         elif bench == "burst":
             figures = burst_figures(plot, par, flatten(os.path.join(run, "run.sp")))
+        elif bench == "wake":
+            figures = wake_figures(plot, par)
         else:
             figures = pdn_figures(plot, par)
     except (RawError, MeasureError, NetlistError, BenchError) as e:
