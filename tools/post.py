@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post scripts of the transistor benches: read the run's raw file (and netlist) and print figures.
 
-usage: post.py pa|burst|wake|pdn|pdnburst [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
+usage: post.py pa|burst|wake|pdn|pdnburst|ramp [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
 
 Each figure is printed as 'name = number'. A missing or garbled raw file, a missing vector, a window outside the
 run or an unsettled result prints an error, no figure, and exits 1.
@@ -12,6 +12,7 @@ Bench conventions (the decks write these vectors):
   burst.raw  time rfo en ready vdd_int vsup + every MOS terminal node; burst.par
   wake.raw   time rfo en ready vdd_int vsup xdut.gp xdut.gn; wake.par
   pdn.raw    time vsup i(vsup); pdn.par      pdnburst.raw  time vsup i(vsup) ready; pdnburst.par
+  ramp.raw   time vsup i(vsup); ramp.par (as pdn: the windows after the supply's ramp)
 A .par file holds 'name value' lines: the carrier frequency, the load, and the bench's time marks.
 """
 import math
@@ -238,7 +239,7 @@ def pdn_figures(plot, par):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "wake", "pdn", "pdnburst"):
+    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "wake", "pdn", "pdnburst", "ramp"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[1]
