@@ -129,7 +129,7 @@ WCNTS := 0 1 2 3 4 5 6 7
 WCNT_JOBS ?= 3
 wcnt-sweep: build pex
 	$(MAKE) -j$(WCNT_JOBS) $(WCNTS:%=build/records/wcnt/%.rc)
-	$(PYTHON) tools/wcnt_table.py build/records/wcnt $(WCNTS) > doc/wcnt_sweep.csv
+	$(PYTHON) tools/wcnt_table.py doc/wcnt_sweep.csv build/records/wcnt $(WCNTS)
 
 build/records/wcnt/%.rc: FORCE
 	@mkdir -p $(@D)
