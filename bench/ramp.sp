@@ -27,17 +27,46 @@ xcrdy ready 0 cparasitic c=50f
 
 * as pdn: rshunt for the operating point (under 1 nA for the macro), reltol 1e-3 and KLU, a 100 ps step bound
 .options method=gear reltol=1e-3 rshunt=1e12 klu
+.csparam vdd={vdd}
 .tran 100p 1737.5n
 .control
 set num_threads=1
 save v(vsup) i(vsup) v(vdd_int) v(xdut.bias_on) v(xdut.buf_en) v(xdut.fc) v(xdut.drv_en) v(ready)
 run
-* peaks of the sequencer's outputs and READY over the whole run, the ramp included
+* PEAKS of the sequencer's outputs and READY: over the whole run (with the supply at that instant), and from the
+* supply's crossing of VDD/2 on, where the sg13g2 cells and the blocks they enable have gain
+let vh = vdd/2
+meas tran t_half WHEN v(vdd_int)=$&vh RISE=1
 meas tran bias_on_max_v MAX v(xdut.bias_on)
+meas tran tpk MAX_AT v(xdut.bias_on)
+meas tran vsat FIND v(vdd_int) AT=$&tpk
+meas tran bias_on_late_max_v MAX v(xdut.bias_on) FROM=$&t_half
+let tpk_ns = tpk*1e9
+echo "# bias_on peak at $&tpk_ns ns, supply $&vsat V"
 meas tran buf_en_max_v MAX v(xdut.buf_en)
+meas tran tpk MAX_AT v(xdut.buf_en)
+meas tran vsat FIND v(vdd_int) AT=$&tpk
+meas tran buf_en_late_max_v MAX v(xdut.buf_en) FROM=$&t_half
+let tpk_ns = tpk*1e9
+echo "# buf_en peak at $&tpk_ns ns, supply $&vsat V"
 meas tran fc_max_v MAX v(xdut.fc)
+meas tran tpk MAX_AT v(xdut.fc)
+meas tran vsat FIND v(vdd_int) AT=$&tpk
+meas tran fc_late_max_v MAX v(xdut.fc) FROM=$&t_half
+let tpk_ns = tpk*1e9
+echo "# fc peak at $&tpk_ns ns, supply $&vsat V"
 meas tran drv_en_max_v MAX v(xdut.drv_en)
+meas tran tpk MAX_AT v(xdut.drv_en)
+meas tran vsat FIND v(vdd_int) AT=$&tpk
+meas tran drv_en_late_max_v MAX v(xdut.drv_en) FROM=$&t_half
+let tpk_ns = tpk*1e9
+echo "# drv_en peak at $&tpk_ns ns, supply $&vsat V"
 meas tran ready_max_v MAX v(ready)
+meas tran tpk MAX_AT v(ready)
+meas tran vsat FIND v(vdd_int) AT=$&tpk
+meas tran ready_late_max_v MAX v(ready) FROM=$&t_half
+let tpk_ns = tpk*1e9
+echo "# ready peak at $&tpk_ns ns, supply $&vsat V"
 meas tran vdd_max_v MAX v(vdd_int)
 write ramp.raw v(vsup) i(vsup)
 echo "fref 32e6" > ramp.par
