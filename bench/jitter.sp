@@ -1,10 +1,10 @@
 jitter: driver jitter at the switch gate, an ESTIMATE from .noise (pa_buf, pa_drv, one CS switch as load)
 * ngspice has no periodic noise analysis and its devices are silent in transient, so each stage is taken alone at
-* its trip point: its input is held at the voltage that puts its output at VDD/2, .noise gives the
-* rms noise at that output over the band, and that over the output's slope at VDD/2 in a transient is the stage's
-* edge jitter. The stages' jitters add in rms (independent sources, each edge delay passed on one to one). The
-* buffer is self-biased at its trip point. A stage is held at its trip point for the whole band, where a real edge
-* passes through it in tens of ps: an upper-side estimate.
+* its trip point: its input is held at the voltage that puts its output at VDD/2, .noise gives the rms noise at that
+* output over the band, and that over the output's slope at VDD/2 in a transient is the stage's edge jitter. The
+* stages' jitters add in rms (independent sources, each edge delay passed on one to one) in tools/jitter.py, which
+* prints jitter_est_fs. The buffer is self-biased at its trip point. A stage is held at its trip point for the whole
+* band, where a real edge passes through it in tens of ps: an upper-side estimate.
 
 .param tper=416.6667p
 
@@ -173,35 +173,18 @@ foreach out xdrv.s1 xdrv.s2 xdrv.s3 xdrv.s4 xdrv.s5 gp
   alter ra$&k 1e12
   let k = k + 1
 end
-* EDGES: seven inversions from the pin; the switch gate rises when stages 6, 4, 2 and 0 rise and 5, 3, 1 fall
-let jr2 = 0
-let jf2 = 0
+* the stages' noise and slopes for tools/jitter.py (stage 6 drives the switch gate), volts and V/s
+echo "stages 7" > jitter.par
 let k = 0
 while k < 7
-  let even = (k = 0) + (k = 2) + (k = 4) + (k = 6)
-  if even > 0
-    let jr2 = jr2 + (vn[k]/sr[k])^2
-    let jf2 = jf2 + (vn[k]/sf[k])^2
-  else
-    let jr2 = jr2 + (vn[k]/sf[k])^2
-    let jf2 = jf2 + (vn[k]/sr[k])^2
-  end
+  let x = vn[k]
+  let y = sr[k]
+  let z = sf[k]
+  echo "vn$&k $&x" >> jitter.par
+  echo "sr$&k $&y" >> jitter.par
+  echo "sf$&k $&z" >> jitter.par
   let k = k + 1
 end
-let jitter_est_rise_fs = sqrt(jr2)*1e15
-let jitter_est_fall_fs = sqrt(jf2)*1e15
-let jitter_est_fs = max(jitter_est_rise_fs, jitter_est_fall_fs)
-let k = 0
-while k < 7
-  let vn_uv = vn[k]*1e6
-  let srv = sr[k]*1e-9
-  let sfv = sf[k]*1e-9
-  echo "# stage $&k: noise $&vn_uv uV rms, slopes $&srv / $&sfv V/ns (rise / fall)"
-  let k = k + 1
-end
-echo "jitter_est_rise_fs = $&jitter_est_rise_fs"
-echo "jitter_est_fall_fs = $&jitter_est_fall_fs"
-echo "jitter_est_fs = $&jitter_est_fs"
 quit 0
 .endc
 .end
