@@ -4,7 +4,7 @@ jitter: driver jitter at the switch gate, an ESTIMATE from .noise (pa_buf, pa_dr
 * output over the band, and that over the output's slope at VDD/2 in a transient is the stage's edge jitter. The
 * stages' jitters add in rms (independent sources, each edge delay passed on one to one) in tools/jitter.py, which
 * prints jitter_est_fs. The buffer is self-biased at its trip point. A stage is held at its trip point for the whole
-* band, where a real edge passes through it in tens of ps: an upper-side estimate.
+* band, where a real edge passes through it in tens of ps: the estimate leans high.
 
 .param tper=416.6667p
 
