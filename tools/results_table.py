@@ -24,6 +24,7 @@ SHOWN = {
     "dutyloop": ["pm_deg", "duty_min_pct", "duty_max_pct"],
     "model": ["pout_err_db", "pout_model_dbm", "pout_pa_dbm", "pae_model_pct", "ron_ohm", "cd_0v_pf", "cd_vdd_pf",
               "rd_ohm", "coil_loss_mw", "wake_model_ns"],
+    "jitter": ["jitter_est_fs"],
     "seq": ["failures", "checks", "unknown_outputs"],
     "flow": ["route_violations", "setup_slack_ns", "hold_slack_ns"],
 }
