@@ -57,9 +57,14 @@ R6: without REFCLK the sequencer cannot reach OFF
 -------------------------------------------------
 Answer: every flop reset asynchronously by EN low; REFCLK AND EN before any flop; the fast PMOS conducts only on FC AND BIAS_ON (local NAND in ``pa_cgbias``).
 
-Shown by: pdn at ff_hot, windows with REFCLK running and stopped: idd_ua 1.86 uA at ff_hot, the worst of the four windows. The Icarus reset test from X and the pdn run after a supply ramp are not built (pending).
+Shown by: pdn at ff_hot, windows with REFCLK running and stopped (README's run). The seq bench's reset test from X
+(``bench/tb_pa_seq.sv``: from power-up with EN, REFCLK and WCNT unknown, and from live states with X forced into
+every flop and the clock gate's latch, REFCLK stopped low, high and running): unknown_outputs 0 (row seq_reset).
+The supply ramp at power-up (``make ramp``, ``bench/ramp.sp``, a record: ff_hot, VDD 0 to 1.1 V in 1 us, EN low,
+the sequencer as sg13g2 cells on transistors): every control at most 0.12 V while the supply is under 0.23 V and
+at most 67 uV once it passes VDD/2; 2.29 uA 300 ns after the ramp with REFCLK running, 2.17 uA with it held low.
 
-State: closed in pdn; the reset test from X and the supply-ramp run are pending.
+State: closed (pdn and seq in CI; the ramp a record, run once on the circuits of the records' merge).
 
 R7: complement controls had no driver
 -------------------------------------
@@ -89,9 +94,9 @@ R10: EN glitch restarted the switches into a ringing drain
 ----------------------------------------------------------
 Answer: drv_en and ready fall asynchronously and rise only from synchronised state after OFF.
 
-Shown by: burst: a 15 ns EN glitch 20 ns after EN falls; the post script fails if READY rises before the re-enable; stress figures include it. The sequencer bench's glitch cases are not built (pending).
+Shown by: burst: a 15 ns EN glitch 20 ns after EN falls; the post script fails if READY rises before the re-enable; stress figures include it. The seq bench: nine EN glitches of 5 to 28 ns (some across a REFCLK fall), EN falling at every fall from FAST's start to past READY and four low-going glitches in RUN, every output checked to fall with EN and rise only on a counted fall (row seq_bench, failures 0).
 
-State: closed in burst at every corner (READY stays low through the glitch; READY comes back 201 ns after the re-enable); the sequencer bench is pending.
+State: closed in burst at every corner and in the seq bench.
 
 R11: CI time
 ------------
@@ -163,7 +168,12 @@ slow, 200 ohm fast); counts under 4 wait 48 REFCLK cycles for the slow dividers
 Shown by: burst wake_ns at WCNT 4 at every corner (README's run); the bias cell with the core as load (scratch
 deck, all corners): VCG within 2 % 45 to 75 ns and VBB 56 to 91 ns after BIAS_ON.
 
-State: closed at WCNT 4; the WCNT 0 burst (``make wcnt0``) was not run on this design.
+The WCNT sweep (``make wcnt-sweep``, bench wake, tt, transistors with pa_core and pa_cgbias as classe_pa simulates
+them; ``doc/wcnt_sweep.csv``): counts 0 to 3 wake in 1625.4 ns (the 48-cycle wait), counts 4 to 7 in 250, 281.25,
+312.5 and 343.75 ns, each with READY 32 ns after it (31.6 at counts 0 to 3) and 14.78 dBm.
+
+State: closed: at count 4 the window carries the wake-up (250 ns against 1625 ns without it). The full burst at
+WCNT 0 (``make wcnt0``) was not rerun; the wake deck ran count 0 to its end.
 
 R17: READY before the output; a runt clock edge at EN rising
 ------------------------------------------------------------
@@ -171,10 +181,11 @@ Answer: REFCLK blocked by a NAND2 on EN, then the kit's latch clock gate (``rtl/
 REFCLK's falls, and EN rising with REFCLK high makes no short pulse. READY two cycles after drv_en (one was not
 enough at ss_cold: ``notes/pa_seq-ready-before-output.md``). The burst's EN rises 0.5 ns after a REFCLK fall.
 
-Shown by: burst ready_margin_ns (row ready_after_wake) at every corner; the seq bench's phase sweep is not built.
+Shown by: burst ready_margin_ns (row ready_after_wake) at every corner; the seq bench's phase sweep (EN rising at
+32 offsets over one REFCLK period: FAST on the third counted fall, no runt edge counted; row seq_bench).
 
 State: ready_margin_ns 32.0 at tt, 16.7 at ss_hot, 1.67 at ss_cold, 44.5 at ff_hot, 38.6 at ff_cold in the
-README's run (row ready_after_wake met; thin at ss_cold); the sequencer bench's phase sweep is not built.
+README's run (row ready_after_wake met; thin at ss_cold); the seq bench's phase sweep passes.
 
 R18: capacitance-only extraction would hide wiring loss
 -------------------------------------------------------
