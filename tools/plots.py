@@ -11,6 +11,7 @@ A missing or garbled input stops it with a message and exit 1; nothing is drawn 
 import csv
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -127,8 +128,10 @@ def wake(run_dirs, out):
         falls = t[(t > t_rise) & (en < vdd_half)]
         t_end = float(falls[0]) if len(falls) else float(t[-1])
         ends, p = cycle_power(t, rfo, F0, t_rise, t_end, R_LOAD)
-        ax.plot((ends - t_rise) * 1e9, [dbm(x) if x > 0 else np.nan for x in p], label=os.path.basename(
-            os.path.normpath(run_dir)))
+        name = os.path.basename(os.path.normpath(run_dir))
+        count = re.search(r"wcnt_(\d+)", name)
+        ax.plot((ends - t_rise) * 1e9, [dbm(x) if x > 0 else np.nan for x in p],
+                label=f"WCNT {count.group(1)}" if count else name)
     ax.set_xlabel("time from EN rising (ns)")
     ax.set_ylabel("cycle-averaged output power (dBm)")
     ax.set_ylim(bottom=-10)

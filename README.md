@@ -10,18 +10,18 @@ Specification (customer's): at least 12 dBm into 50 ohm and 25 % PAE at every co
 within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at most 150 mW at typical. Supply
 1.0 to 1.1 V, -40 to 85 C. The limits are locked in `signoff/classe_pa.limits.toml`.
 
-Status: the whole chain works on transistors at every corner, sequencer co-simulated, with pa_core and pa_cgbias as
-drawn and extracted and the rest as schematics. On the extracted core pout is 12.44 to 15.57 dBm and PAE 25.8 to
-30.7 % at the five corners, wake-up 237.5 to 280.4 ns, power-down current and device stress within their rows (the run
-named below; PAE at ss_hot is 24.91 % when pa_cgbias's wiring resistance is simulated too, see Key results). A
-duty loop in each driver holds the switch gates at 45.2 to 46.2 % at every corner and 44.4 to 46.6 %
-over the 10 tt mismatch samples. Not met: the CG well's bias ripples by 77 to 136 mV inside the well (at most 20), the
-drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3), the duty loop's range at the fast corners, the chain
-at ss -40 C and 0.90 V, and the stack's on-resistance at ss_hot (causes in `doc/design_review.rst` R12, R14, R22, R23).
-Both drawn cells pass DRC and LVS. The model, the sequencer's self-checking bench and flow, and two planted faults
-(the model's and the logic's) are not built. Every open item stands in `signoff/pending` with its reason. CI
-(`.ci/run`) takes about an hour on 8 cores, over its 30-minute aim. Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is
-not.
+Status: every part of the specification is built. The whole chain works on transistors at every corner, sequencer
+co-simulated, with pa_core and pa_cgbias as drawn and extracted and the rest as schematics; the Python model
+(`model/`) meets its row against the extracted transistors at every corner; the sequencer passes its self-checking
+bench and reset test from X and goes through the kit's stock OpenROAD flow with no violation and positive slack; the
+four planted faults (two in circuits, one of them the model's, one in the layout, one in the logic) are caught.
+The datasheet is `doc/datasheet.md`. Figures of the run named below: <!-- status-figures -->. Not met, each a
+project row in `signoff/pending` with its cause: the CG well's bias ripples by 77 to 136 mV inside the well (at
+most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3), the duty loop's range at the fast
+corners, the chain at ss -40 C and 0.90 V, and the stack's on-resistance at ss_hot (`doc/design_review.rst` R12,
+R14, R22, R23). The extracted netlists that CI simulates are a stand-in that Magic's own rc extraction of both cells
+beats by about 5 points of PAE at ss_hot and ff_hot (the design review's R25): until the two are reconciled, the
+margins below are the stand-in's. <!-- ci-time --> Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
@@ -194,8 +194,9 @@ Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by si
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns
 above is that case. With WCNT under 4 the sequencer waits 48 reference cycles (1.5 us) for the slow dividers alone
-(the VBB divider's time constant is 330 ns, `notes/pa_cgbias-slow-path-strength.md`). `make wcnt0` runs that case;
-it was not run on this design (the last record, 327 ns at N_SLOW = 8, belongs to the first cut's core).
+(the VBB divider's time constant is 330 ns, `notes/pa_cgbias-slow-path-strength.md`). The WCNT sweep on transistors
+(`make wcnt-sweep`, bench wake at tt, pa_core and pa_cgbias extracted; `doc/wcnt_sweep.csv`): counts 0 to 3 wake in
+1625 ns, READY 31.6 ns later; counts 4 to 7 in 250 / 281 / 312.5 / 344 ns, READY 32 ns later, 14.78 dBm each.
 
 ## Layout
 
@@ -210,8 +211,9 @@ it was not run on this design (the last record, 327 ns at N_SLOW = 8, belongs to
 ## Building and testing
 
 Tools the project needs, all on the machine's image: `signoff` (the project's sign-off command), ngspice 45 (with
-its ivlng code model for d_cosim), xschem, Icarus Verilog, Yosys (with read_slang), Magic, Netgen, KLayout, Python 3
-with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and checks the rest.
+its ivlng code model for d_cosim), xschem, Icarus Verilog, Yosys (with read_slang), OpenROAD and its stock flow
+scripts (`$FLOW_HOME`), Magic, Netgen, KLayout, Python 3 with numpy, pytest and matplotlib (the datasheet's plots),
+and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and checks the rest.
 
 - `make`: netlists the leaf schematics, compiles and synthesises the sequencer, then runs the typical
   whole-circuit burst (`signoff sim signoff/classe_pa.toml burst --corner tt`) and prints its figures.
@@ -223,7 +225,15 @@ with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` insta
 - `make signoff-pa-core`: `signoff run signoff/pa_core.toml` alone (about 18 minutes, 14 of them Magic's
   extraction with resistance).
 - `make crossings`: each block's shortest bench at five crossings of the corners (a record, `doc/crossings.md`).
-- `make wcnt0`: the burst at tt with WCNT = 0 (a record, not a gate).
+- `make seq`: the sequencer's self-checking bench and reset test from X (under a second); `make flow`: pa_seq
+  through the kit's stock OpenROAD flow into build/flow/ (about a minute on 2 cores).
+- `make model`: the model bench at tt (about 2.5 minutes); `make model-records`: the model against supply and
+  temperature and the wake time against WCNT, with transistor points beside it (a record, about 10 minutes; CSVs
+  copied to `doc/records/`).
+- `make wcnt-sweep`: bench wake at tt for WCNT 0 to 7, three at a time (a record, about 70 minutes;
+  `doc/wcnt_sweep.csv`); `make wcnt0`: the whole burst at tt with WCNT = 0 (a record, not a gate).
+- `make ramp`: the supply ramp at power-up at ff_hot, EN low (a record, about 4 minutes).
+- The datasheet's plots: `tools/plots.py` (waves, supply, wake) from the runs that the datasheet names.
 
 `signoff run` ends with its verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item stands on a row of `signoff/pending`, with its reason.
@@ -235,12 +245,13 @@ item stands on a row of `signoff/pending`, with its reason.
 | `design/` | xschem leaf cells (`pa_buf`, `pa_drv`, `pa_core`, `pa_cgbias`, `pa_outnet`), `coil.spice` and its symbol, `pa_top.spice` (hand-written levels above) |
 | `rtl/` | `pa_seq.sv`, the wake-up sequencer; `pa_clkgate.sv`, its REFCLK block (the kit's NAND2 and clock-gating cell) |
 | `layout/` | `draw.tcl`, the Magic script that draws pa_core and pa_cgbias; `extract_c.tcl` (Magic's devices and capacitance), `pa_core_pex.py` (pa_core's netlist for simulation: the wiring's and p-well's resistance from the drawing) and `merge_fingers.py` (pa_cgbias's: each device's fingers as one instance); `extblock.py`, `png.py` (the layout plots in doc/) |
-| `flow/` | `synth_seq.tcl`: Yosys synthesis of the sequencer to sg13g2 cells (for the pdn bench) |
-| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnburst`, `bufloop`, `bufstart`, `dutyloop`; `core_ron`, `cgbias_vcg` for the drawn cells |
-| `tools/` | measurement scripts (raw files, harmonics, duty, envelope and wake time, device stress), the burst's save list, the gate-netlist to SPICE generator, the xschem netlister, this table's generator |
+| `model/` | the Python model: `switch.py`, `coil.py`, `network.py`, `circuit.py` (the state equations' solver), `classe.py` (the periodic steady state), `drive.py`, `wake.py`; `bench.py`, the command bench `model`; `records.py` |
+| `flow/` | `synth_seq.tcl`: Yosys synthesis of the sequencer to sg13g2 cells (for the pdn bench); `flow.sh`, `config.mk`, `pa_seq.sdc`, `sta_corner.tcl` and the track and route settings: the stock OpenROAD flow on pa_seq |
+| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnburst`, `bufloop`, `bufstart`, `dutyloop`, `jitter`, `wake`, `ramp`; `model_switch`, `model_drive`, `model_wake` (the model's block benches); `core_ron`, `cgbias_vcg` for the drawn cells; `tb_pa_seq.sv`, the sequencer's Icarus bench |
+| `tools/` | measurement scripts (raw files, harmonics, duty, envelope and wake time, device stress, jitter, the flow's figures), the burst's save list, the gate-netlist to SPICE generator, the xschem netlister, this table's generator (`results_table.py`, also the datasheet's), the WCNT table and the datasheet's plots |
 | `tests/` | pytest tests of the scripts; `cases/` inputs the project writes; `faults/` planted faults (deliberate test bugs applied by signoff to a copy) |
-| `signoff/` | configurations (`classe_pa`, `pa_core`, `pa_cgbias`), copy of the locked limits, `pending`; `records/`: configurations of the records run outside CI (crossings, WCNT 0) |
-| `doc/` | `design_review.rst`: the design review's findings R1 to R24 and the second review's cases, with the runs that close them; `crossings.md`; the layout plots |
+| `signoff/` | configurations (`classe_pa`, `pa_core`, `pa_cgbias`), copy of the locked limits, `pending`; `records/`: configurations of the records run outside CI (crossings, WCNT, the model's sweeps, the supply ramp) |
+| `doc/` | `datasheet.md`; `design_review.rst`: the design review's findings R1 to R24 and the second review's cases, with the runs that close them; `crossings.md`; `wcnt_sweep.csv` and `records/` (the records' figures); the datasheet's plots |
 | `notes/` | one short note per design failure met, with cause and fix |
 
 ## Benches and what they measure
@@ -248,13 +259,19 @@ item stands on a row of `signoff/pending`, with its reason.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | pa | pa_ana (buffers, drivers, core, bias, network) with every control high, from the operating point; 160 carrier cycles; figures over the last 30, which must agree with the 30 before | pout_dbm, pae_pct, pdc_mw, pdrv_mw, pin_mw, h2_dbc, duty_pct_p, duty_pct_n, vd_on_v, vbb_ripple_mv |
-| burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises just after a REFCLK fall (the worst phase), 600 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable; stress on the simulator's own time points | wake_ns, pout_dbm, ready_ns, ready_margin_ns, duty_ready_pct_p/n, reen_ready_ns, vdd_max_v, hv_vgd_max_v, hv_vds_max_v, lv_vmax_v |
+| burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises just after a REFCLK fall (the worst phase), 600 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable; stress on the simulator's own time points | wake_ns, pout_dbm, ready_ns, ready_margin_ns, duty_ready_pct_p/n, reen_ready_ns, vdd_max_v, hv_vgd_max_v, hv_vds_max_v, hv_vdb_max_v, lv_vmax_v |
 | pdn | pa_top with the sequencer as sg13g2 cells on transistors, EN low; windows of two REFCLK cycles, 300 ns after the carrier moved: carrier off with REFCLK running, held high, held low; carrier on with REFCLK running, held high | idd_ua (worst window), idd_wN_ua |
 | pdnburst | as pdn, carrier on: a burst through READY, then EN low; one window 300 ns later, REFCLK running | idd_ua |
 | bufloop | one pa_buf at its operating point, self-bias loop broken by a Middlebrook probe (.ac) | pm_deg |
 | bufstart | pa_buf, pa_drv and a switch from EN rising with the carrier on; fails unless the duty loop has settled | settle_ns, duty_pct, pdrv_mw, trise_ps, tfall_ps, ioff_drv_ua |
 | dutyloop | as bufstart, the duty loop opened in a transient by eight 4 mV tones (5 to 120 MHz) in series at the switch gate; then the control forced to each end | pm_deg, fc_mhz, duty_min_pct, duty_max_pct |
 | core_ron (pa_core) | the drawn core alone (Magic rc), one side on, 20 mA into its drain | ron_ohm |
+| model | command: pa_outnet's parts at the corner, the stack's I(Vds, Vg) and its drain as series R and C(Vds) at f0 (extracted core), the drive from DRV_EN, the bias paths' charging (extracted pa_cgbias); the model's steady state; bench/pa.sp's circuit on transistors | pout_err_db, pout_model_dbm, pout_pa_dbm, pae_model_pct, ron_ohm, cd_0v_pf, cd_vdd_pf, rd_ohm, coil_loss_mw, wake_model_ns |
+| jitter | pa_buf, pa_drv and one switch; each stage held at its trip point, .noise over 1 kHz to 1 THz divided by its slope at VDD/2, rms over the stages (an estimate) | jitter_est_fs |
+| seq | command, no corners: Icarus self-checking bench of rtl/pa_seq.sv (WCNT 0 to 7, EN at 32 phases, EN glitches, EN falling in FAST and RUN, REFCLK stopped high and low, WCNT changed mid-burst) and reset test from X | failures, checks, unknown_outputs |
+| flow | command, no corners: pa_seq through the kit's stock OpenROAD flow, routed timing at the slow and fast Liberty each alone, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
+| wake (record) | as burst, one enable held until READY plus 250 ns; at WCNT 0 to 7 | wake_ns, pout_dbm, ready_ns, ready_margin_ns |
+| ramp (record) | pa_top with the sequencer as cells, EN low, VDD 0 to 1.1 V in 1 us at ff_hot, REFCLK running, then held low | each control's peak, idd_ua |
 | cgbias_vcg (pa_cgbias) | the drawn bias cell alone (Magic rc), BIAS_ON high, FC low | vcg_ratio, vbb_ratio |
 
 The coil model's DC resistance (`kdc`) is 1 (its RF resistance) in pa and pdn, conservative for power, and 0.4 in
