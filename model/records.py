@@ -12,8 +12,12 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.benchdata import BenchDataError, values  # noqa: E402
+
 MODEL = ["pout_model_dbm", "pae_model_pct", "pdc_model_mw", "ron_ohm", "ion_ma", "cd_0v_pf", "cd_vdd_pf", "rd_ohm",
          "pdrv_mw", "duty_model_pct", "tdrv_ns", "tau_vcg_fast_ns", "tau_vbb_slow_ns", "wake_model_ns"]
+WAKE = [f"wake_w{count}_ns" for count in range(8)]
 PA = ["pout_dbm", "pae_pct", "pdc_mw", "pdrv_mw", "duty_pct_p", "duty_pct_n"]
 
 
@@ -21,18 +25,15 @@ class RecordError(Exception):
     pass
 
 
-def figures(path):
-    if not os.path.exists(path):
-        raise RecordError(f"{path}: no such file")
-    found = {}
-    with open(path) as f:
-        for line in f:
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if match:
-                try:
-                    found[match[1]] = float(match[2])
-                except ValueError:
-                    raise RecordError(f"{path}: {line.strip()!r}: not a number") from None
+def figures(run, log, names):
+    """The named 'name = number' figures of a run's log; a run without them fails with its name."""
+    try:
+        found = values(os.path.join(run, log))
+    except BenchDataError as e:
+        raise RecordError(str(e)) from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{run}: no {', '.join(missing)}")
     return found
 
 
@@ -76,13 +77,10 @@ def main(argv):
             rows = []
             for run in runs(os.path.join(top, part), "model_sweep"):
                 vdd, temp = corner(run)
-                found = figures(os.path.join(run, "command.log"))
-                missing = [name for name in MODEL if name not in found]
-                if missing:
-                    raise RecordError(f"{run}: no {', '.join(missing)}")
+                found = figures(run, "command.log", MODEL + WAKE)
                 rows.append([vdd, temp] + [found[name] for name in MODEL])
                 if part == "supply" and abs(vdd - 1.05) < 1e-9:
-                    wcnt_rows = [[vdd, temp, count, found[f"wake_w{count}_ns"]] for count in range(8)]
+                    wcnt_rows = [[vdd, temp, count, found[name]] for count, name in enumerate(WAKE)]
             write(os.path.join(top, f"model_{part}.csv"), ["vdd_v", "temp_c"] + MODEL, rows)
         if not wcnt_rows:
             raise RecordError(f"{top}/supply: no run at 1.05 V for the WCNT sweep")
@@ -91,10 +89,7 @@ def main(argv):
         for part in ("pa_supply", "pa_temp"):
             for run in runs(os.path.join(top, part), "pa"):
                 vdd, temp = corner(run)
-                found = figures(os.path.join(run, "post.log"))
-                missing = [name for name in PA if name not in found]
-                if missing:
-                    raise RecordError(f"{run}: no {', '.join(missing)}")
+                found = figures(run, "post.log", PA)
                 rows.append([vdd, temp] + [found[name] for name in PA])
         write(os.path.join(top, "pa.csv"), ["vdd_v", "temp_c"] + PA, rows)
     except (RecordError, OSError) as e:
