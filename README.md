@@ -15,13 +15,19 @@ co-simulated, with pa_core and pa_cgbias as drawn and extracted and the rest as 
 (`model/`) meets its row against the extracted transistors at every corner; the sequencer passes its self-checking
 bench and reset test from X and goes through the kit's stock OpenROAD flow with no violation and positive slack; the
 four planted faults (two in circuits, one of them the model's, one in the layout, one in the logic) are caught.
-The datasheet is `doc/datasheet.md`. Figures of the run named below: <!-- status-figures -->. Not met, each a
+The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.44
+to 15.57 dBm and PAE 25.8 to 30.7 % on the extracted core at the five corners, wake-up 237.5 to 280.4 ns,
+power-down current 2.10 uA, stress inside its rows, the model within 0.10 to 0.90 dB of the transistors (high at
+every corner), the driver-jitter estimate 63 to 133 fs rms. Not met, each a
 project row in `signoff/pending` with its cause: the CG well's bias ripples by 77 to 136 mV inside the well (at
 most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3), the duty loop's range at the fast
 corners, the chain at ss -40 C and 0.90 V, and the stack's on-resistance at ss_hot (`doc/design_review.rst` R12,
 R14, R22, R23). The extracted netlists that CI simulates are a stand-in that Magic's own rc extraction of both cells
 beats by about 5 points of PAE at ss_hot and ff_hot (the design review's R25): until the two are reconciled, the
-margins below are the stand-in's. <!-- ci-time --> Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
+margins below are the stand-in's. CI takes 55 minutes on 8 cores, over its 30-minute aim: the bursts (up to 22 minutes each) and pdnburst (31,
+started after them) set it. The sg13_hv cascode's drain-bulk peak over a burst is 1.39 to 2.10 V (worst at
+ff_cold), over the 1.6 V that the kit's SOA card lists as a warning; the specification's stress rows are met
+(datasheet, Stress). Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
@@ -53,19 +59,18 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 
 ## Key results
 
-The run: `.ci/run` on a clean clone of c0a9151 with a copy of the shared folder beside it (HOME empty; 05:58 to 07:03
-UTC, 65 minutes in all, on 8 cores, with up to two other ngspice jobs beside it in its first minutes). Its
-`signoff run signoff/classe_pa.toml` ended SIGNOFF OPEN (every failing row pending; the lock compared and equal),
-pa_core's SIGNOFF OPEN (its ron row, pending) and pa_cgbias's SIGNOFF PASS. The commits after c0a9151 change notes,
-docs, `signoff/pending` (the rows pout, pae and function, met in this run, left it), a comment in
-`design/pa_outnet.sch` and the form of `layout/merge_fingers.py` (the same netlists out), not the circuits or the
-benches. The tables below are generated from its folder. The figures are extracted for pa_core and pa_cgbias and
-schematic for the rest. Beside them, the schematic core's figures (run of 58dbd8c, open-loop 56 % duty, an earlier
-network): pout_dbm 16.1 / 13.61 / 14.2 / 16.57 / 17.18 and pae_pct 32.58 / 26.83 / 32.07 / 27.51 / 31.42 at tt /
-ss_hot / ss_cold / ff_hot / ff_cold. pa_cgbias is simulated with its fingers merged and without its wiring
-resistance. **With Magic's rc extraction of pa_cgbias instead (outside CI, same design) PAE at ss_hot is 24.91 %,
-under its 25 % row**, and pout 12.22 dBm at ss_hot, 12.50 at ss_cold: the decap array's metal feed to VBB lets the
-well ripple more (117 against 77 mV) and costs about 0.9 points of PAE there
+The run: `.ci/run` on a clean clone of e183bef with a copy of the shared folder beside it (CI=true, HOME empty;
+14:49 to 15:45 UTC, 55 minutes in all, on 8 cores, exit 0). Its `signoff run signoff/classe_pa.toml` ended SIGNOFF
+OPEN (every failing row pending; the lock compared and equal; the faults fault_circuit, fault_logic and
+fault_circuit_model caught), pa_core's SIGNOFF OPEN (its ron row, pending; fault_layout caught) and pa_cgbias's
+SIGNOFF PASS. The commits after e183bef change docs, the datasheet's plots and tables, and the form of
+`model/records.py` (the same CSVs out), not the circuits, the benches or the configurations. The tables below are
+generated from its folder. The figures are extracted for pa_core and pa_cgbias and schematic for the rest; the
+model's figures (bench model) come from the model, beside the transistors' pout in the same run; seq and flow from
+the RTL and the routed gate netlist. pa_cgbias is simulated with its fingers merged and without its wiring
+resistance. **With Magic's rc extraction of pa_cgbias instead (outside CI, the same circuits as this run) PAE at
+ss_hot is 24.91 %, under its 25 % row**, and pout 12.22 dBm at ss_hot, 12.50 at ss_cold: the decap array's metal
+feed to VBB lets the well ripple more (117 against 77 mV) and costs about 0.9 points of PAE there
 (`notes/layout-pa_cgbias-extraction-in-classe_pa.md`). The row pae is met in CI on the merged netlist only.
 
 <!-- results:start -->
@@ -76,14 +81,14 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | pout_dbm | 14.64 | 12.44 | 12.85 | 15.12 | 15.57 |
-| pae_pct | 30.75 | 25.79 | 29.7 | 26.11 | 29.47 |
+| pae_pct | 30.75 | 25.78 | 29.7 | 26.11 | 29.46 |
 | pdc_mw | 94.27 | 67.74 | 64.58 | 124.3 | 122.1 |
 | pdrv_mw | 23.66 | 19.36 | 19.3 | 28.39 | 28.14 |
-| h2_dbc | -26.49 | -26.14 | -22.99 | -20.24 | -19.95 |
+| h2_dbc | -26.49 | -26.14 | -22.99 | -20.24 | -19.96 |
 | duty_pct_p | 46.16 | 46.18 | 46.07 | 45.83 | 45.62 |
 | duty_pct_n | 45.64 | 45.92 | 45.99 | 45.22 | 45.43 |
 | vd_on_v | 1.657 | 1.372 | 1.293 | 1.998 | 1.975 |
-| vbb_ripple_mv | 102.6 | 77.07 | 77.71 | 130.1 | 136 |
+| vbb_ripple_mv | 102.6 | 77.07 | 77.7 | 130.1 | 136 |
 
 **burst**
 
@@ -98,6 +103,7 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 | vdd_max_v | 1.056 | 1.04 | 1.083 | 1.107 | 1.107 |
 | hv_vgd_max_v | 1.253 | 1.036 | 1.069 | 1.418 | 1.55 |
 | hv_vds_max_v | 1.695 | 1.408 | 1.579 | 1.755 | 1.894 |
+| hv_vdb_max_v | 1.785 | 1.392 | 1.53 | 1.931 | 2.099 |
 | lv_vmax_v | 1.208 | 1.157 | 1.189 | 1.252 | 1.257 |
 
 **pdn**
@@ -141,29 +147,66 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 | duty_min_pct | 22.42 | 0 | 0 | 35.75 | 36.25 |
 | duty_max_pct | 60.92 | 100 | 100 | 57.08 | 58.38 |
 
+**model**
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| pout_err_db | 0.3143 | 0.9011 | 0.742 | 0.2096 | 0.09625 |
+| pout_model_dbm | 14.95 | 13.34 | 13.59 | 15.33 | 15.67 |
+| pout_pa_dbm | 14.64 | 12.44 | 12.85 | 15.12 | 15.57 |
+| pae_model_pct | 31.48 | 30.13 | 32.33 | 27.26 | 29.21 |
+| ron_ohm | 1.487 | 2.092 | 1.592 | 1.469 | 1.099 |
+| cd_0v_pf | 20.08 | 19.45 | 19.72 | 20.43 | 20.72 |
+| cd_vdd_pf | 4.617 | 4.641 | 4.632 | 4.597 | 4.605 |
+| rd_ohm | 1.158 | 1.247 | 1.213 | 1.101 | 1.074 |
+| coil_loss_mw | 11.48 | 7.096 | 7.392 | 14.4 | 15.35 |
+| wake_model_ns | 262.4 | 273.7 | 272.1 | 247.6 | 248.9 |
+
+**jitter**
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| jitter_est_fs | 88.03 | 133.1 | 113.8 | 83.72 | 62.51 |
+
+**seq**
+
+| Figure | tt |
+|---|---|
+| failures | 0 |
+| checks | 2.283e+04 |
+| unknown_outputs | 0 |
+
+**flow**
+
+| Figure | tt |
+|---|---|
+| route_violations | 0 |
+| setup_slack_ns | 14.14 |
+| hold_slack_ns | 0.0799 |
+
 Status of each row, as the run printed it (spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.444 | dBm | ss_hot | 12.444 | 15.569 | met on the schematic |
-| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 25.785 | % | ss_hot | 25.785 | 30.749 | met on the schematic |
+| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.443 | dBm | ss_hot | 12.443 | 15.569 | met on the schematic |
+| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 25.783 | % | ss_hot | 25.783 | 30.747 | met on the schematic |
 | Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 280.42 | ns | ss_cold | 237.5 | 280.42 | met on the schematic |
 | Power-down supply current, transistors | at most 5 | 2.0975 | uA | ff_hot | 2.0975 | 2.0975 | met on the schematic |
-| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.5502 | V | ff_cold | 1.4183 | 1.5502 | met on the schematic |
-| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.8936 | V | ff_cold | 1.7546 | 1.8936 | met on the schematic |
+| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.5503 | V | ff_cold | 1.4183 | 1.5503 | met on the schematic |
+| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.8938 | V | ff_cold | 1.7546 | 1.8938 | met on the schematic |
 | Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2571 | V | ff_cold | 1.2519 | 1.2571 | met on the schematic |
 | Total supply power while transmitting, transistors | at most 150 | 94.27 | mW | tt | 94.27 | 94.27 | met on the schematic |
-| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 |  | dB |  |  |  | not measured |
+| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 | 0.90106 | dB | ss_hot | 0.09625 | 0.90106 | met on the schematic |
 | Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.779 | dBm | tt | 14.779 | 14.779 | met on the schematic |
 | Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 12.43 | dBm | ss_hot | 12.43 | 15.772 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 76.066 | deg | ss_cold | 76.066 | 89.472 | met on the schematic |
 | Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 59.219 | ns | ss_cold | 28.649 | 59.219 | met on the schematic |
-| Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer routed with the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Output power at the worst corner, extracted | at least 14 | 12.444 | dBm | ss_hot | 12.444 | 15.569 | missed on the schematic (stretch) |
+| Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer routed with the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 14.138 | ns | tt | 14.138 | 14.138 | met |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.0799 | ns | tt | 0.0799 | 0.0799 | met |
+| Output power at the worst corner, extracted | at least 14 | 12.443 | dBm | ss_hot | 12.443 | 15.569 | missed on the schematic (stretch) |
 | Second harmonic under the fixed-seed mismatch run | at most -30 | -25.103 | dBc | tt sample 10 | -29.556 | -25.103 | missed on the schematic (stretch) |
 | Power-down supply current 300 ns after a burst, REFCLK running and held high, carrier on | at most 5 | 2.1397 | uA | ff_hot | 2.1397 | 2.1397 | met on the schematic |
 | Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 46.178 | % | ss_hot | 45.621 | 46.178 | met on the schematic |
@@ -171,10 +214,11 @@ Status of each row, as the run printed it (spec/table.md):
 | Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.608 | % | tt sample 2 | 45.145 | 46.608 | met on the schematic |
 | Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.558 | % | tt sample 10 | 44.435 | 46.558 | met on the schematic |
 | Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 1.9977 | V | ff_hot | 1.2934 | 1.9977 | missed on the schematic |
-| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 135.96 | mV | ff_cold | 77.069 | 135.96 | missed on the schematic |
+| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 135.95 | mV | ff_cold | 77.067 | 135.95 | missed on the schematic |
 | READY no earlier than the output within 1 dB of final (R17) | at least 0 | 1.673 | ns | ss_cold | 1.673 | 44.45 | met on the schematic |
 | Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.445 | % | ss_cold | 45.026 | 46.445 | met on the schematic |
 | The chain passes the carrier at ss, -40 C and 0.90 V, with the settled duty in range (R14) | at least 43, at most 47 |  | % |  |  |  | not measured |
+| Driver jitter at the switch gate, rms, an estimate from .noise with each stage at its trip point | at most 1000 | 133.08 | fs | ss_hot | 62.512 | 133.08 | met on the schematic |
 | Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 71.831 | deg | ss_cold | 71.831 | 86.558 | met on the schematic |
 | Switch-gate duty with the duty loop's control at its duty-down end: 45 - 15 % or less (R22) | at most 30 | 36.248 | % | ff_cold | 0 | 36.248 | missed on the schematic |
 | Switch-gate duty with the duty loop's control at its duty-up end: 45 + 15 % or more (R22) | at least 60 | 57.079 | % | ff_hot | 57.079 | 100 | missed on the schematic |
@@ -183,13 +227,17 @@ Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by si
 
 | Bench | Runs | Longest run | Sum |
 |---|---|---|---|
-| pa | 15 | 2.1 | 26.4 |
-| burst | 5 | 39.8 | 171.2 |
-| pdn | 1 | 35.7 | 35.7 |
-| pdnburst | 1 | 42.6 | 42.6 |
+| pa | 15 | 0.9 | 12.0 |
+| burst | 5 | 22.2 | 90.1 |
+| pdn | 1 | 23.0 | 23.0 |
+| pdnburst | 1 | 30.7 | 30.7 |
 | bufloop | 5 | 0.0 | 0.1 |
-| bufstart | 6 | 2.7 | 14.6 |
-| dutyloop | 5 | 5.6 | 26.9 |
+| bufstart | 6 | 1.5 | 8.4 |
+| dutyloop | 5 | 3.7 | 17.8 |
+| model | 5 | 3.1 | 14.3 |
+| jitter | 5 | 1.2 | 5.6 |
+| seq | 1 | 0.0 | 0.0 |
+| flow | 1 | 1.5 | 1.5 |
 <!-- results:end -->
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns
