@@ -13,21 +13,21 @@ within 400 ns, at most 5 uA when off, device stress inside the kit's ratings, at
 Status: every part of the specification is built. The whole chain works on transistors at every corner, sequencer
 co-simulated, with pa_core and pa_cgbias as drawn and extracted and the rest as schematics; the Python model
 (`model/`) meets its row against the extracted transistors at every corner; the sequencer passes its self-checking
-bench and reset test from X and goes through the kit's stock OpenROAD flow with no violation and positive slack; the
-four planted faults (two in circuits, one of them the model's, one in the layout, one in the logic) are caught.
-The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.44
-to 15.57 dBm and PAE 25.8 to 30.7 % on the extracted core at the five corners, wake-up 237.5 to 280.4 ns,
-power-down current 2.10 uA, stress inside its rows, the model within 0.10 to 0.90 dB of the transistors (high at
-every corner), the driver-jitter estimate 63 to 133 fs rms. Not met, each a
-project row in `signoff/pending` with its cause: the CG well's bias ripples by 77 to 136 mV inside the well (at
-most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3), the duty loop's range at the fast
-corners, the chain at ss -40 C and 0.90 V, and the stack's on-resistance at ss_hot (`doc/design_review.rst` R12,
-R14, R22, R23). The extracted netlists that CI simulates are a stand-in that Magic's own rc extraction of both cells
-beats by about 5 points of PAE at ss_hot and ff_hot (the design review's R25): until the two are reconciled, the
-margins below are the stand-in's. CI takes 55 minutes on 8 cores, over its 30-minute aim: the bursts (up to 22 minutes each) and pdnburst (31,
-started after them) set it. The sg13_hv cascode's drain-bulk peak over a burst is 1.39 to 2.10 V (worst at
-ff_cold), over the 1.6 V that the kit's SOA card lists as a warning; the specification's stress rows are met
-(datasheet, Stress). Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
+bench and reset test from X and goes through the kit's stock OpenROAD flow with no violation and positive slack;
+the four planted faults (two in circuits, one of them the model's, one in the layout, one in the logic) are caught.
+The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.44 to 15.57 dBm and PAE 25.8 to
+30.7 % on the extracted core at the five corners, wake-up 237.5 to 280.4 ns, power-down current 2.10 uA, stress
+inside its rows, the model within 0.10 to 0.90 dB of the transistors (high at every corner), the driver-jitter
+estimate 63 to 133 fs rms. Not met, each a project row in `signoff/pending` with its cause: the CG well's bias
+ripples by 77 to 136 mV inside the well (at most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at
+most 0.3), the duty loop's range at the fast corners, the chain at ss -40 C and 0.90 V, and the stack's
+on-resistance at ss_hot (`doc/design_review.rst` R12, R14, R22, R23). The extracted netlists that CI simulates are
+a stand-in: Magic's own rc extraction of both cells gives about 5 points more PAE at ss_hot and ff_hot (the design
+review's R25): until the two are reconciled, the margins below are the stand-in's. CI takes 55 minutes on 8 cores,
+over its 30-minute aim: the bursts (up to 22 minutes each) and pdnburst (31, started after them) set it. The
+sg13_hv cascode's drain-bulk peak over a burst is 1.39 to 2.10 V (worst at ff_cold), over the 1.6 V that the kit's
+SOA card lists as a warning; the specification's stress rows are met (datasheet, Stress). Only SIGNOFF PASS is a
+sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
