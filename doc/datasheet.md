@@ -1,7 +1,7 @@
 # eurburst-classe-pa datasheet
 
 A burst-mode 2.4 GHz Class-E power amplifier hard macro for a low-power radio SoC on IHP SG13G2. It takes a
-differential carrier, drives single-ended RF into 50 ohm through an on-chip lumped balun, wakes from power-down in
+differential carrier, drives single-ended RF into 50 ohm through a lumped lattice balun (coils as lumped models outside the drawn core), wakes from power-down in
 a few hundred nanoseconds and draws about 2 uA when off. A wake-up sequencer (SystemVerilog, pa_seq) charges the
 cascode gate bias through a PMOS for a counted number of reference cycles (charging acceleration), then starts the
 drivers and raises READY.
@@ -11,9 +11,9 @@ extracted layout. "Extracted" means pa_core and pa_cgbias as drawn by `layout/dr
 netlists that `signoff/classe_pa.toml` simulates (pa_core with the wiring and p-well resistance computed by
 `layout/pa_core_pex.py`, pa_cgbias with its fingers merged and no wiring resistance); pa_buf, pa_drv and pa_outnet
 are always their schematics, and the coils are lumped models (`design/coil.spice`). Magic's own rc extraction of
-both cells gives a higher PAE than this stand-in (about 5 points at ss_hot and ff_hot, the design review's R25):
-the stand-in is the conservative one, and until the two are reconciled the margins below are those of the
-stand-in.
+both cells gives a higher PAE than this stand-in (about 5 points at ss_hot and ff_hot, the design review's R25),
+while pa_cgbias's rc extraction alone gives a lower one (24.91 % at ss_hot, README): until the netlists are
+reconciled, the margins below are those of the stand-in.
 
 ## Ports
 
