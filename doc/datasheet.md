@@ -1,10 +1,10 @@
 # eurburst-classe-pa datasheet
 
 A burst-mode 2.4 GHz Class-E power amplifier hard macro for a low-power radio SoC on IHP SG13G2. It takes a
-differential carrier, drives single-ended RF into 50 ohm through a lumped lattice balun (coils as lumped models outside the drawn core), wakes from power-down in
-a few hundred nanoseconds and draws about 2 uA when off. A wake-up sequencer (SystemVerilog, pa_seq) charges the
-cascode gate bias through a PMOS for a counted number of reference cycles (charging acceleration), then starts the
-drivers and raises READY.
+differential carrier, drives single-ended RF into 50 ohm through a lumped lattice balun (coils as lumped models
+outside the drawn core), wakes from power-down in a few hundred nanoseconds and draws about 2 uA when off. A
+wake-up sequencer (SystemVerilog, pa_seq) charges the cascode gate bias through a PMOS for a counted number of
+reference cycles (charging acceleration), then starts the drivers and raises READY.
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
 extracted layout. "Extracted" means pa_core and pa_cgbias as drawn by `layout/draw.tcl` and extracted by Magic, the
