@@ -123,11 +123,12 @@ def switch_figures(plot, f0, t_stop, cycles):
     return figures
 
 
-def wake_up(t, rfo, ready, vdd, t_rise, t_end, par):
+def wake_up(t, rfo, ready, gates, vdd, t_rise, t_end, par):
     """Wake-up from EN's rise at t_rise to an enable that holds until t_end: READY's first rise, the final power
-    over the last `final_window` seconds before t_end (flat within 0.1 dB, and after READY) and the time to
-    cycle-averaged power within 1 dB of it. Returns (figures, READY's time)."""
-    f0, r_load, final_window = need(par, "f0", "rload", "final_window")
+    over the last `final_window` seconds before t_end (flat within 0.1 dB, and after READY), the time to
+    cycle-averaged power within 1 dB of it, and the switch gates' (p, n) duty over the `duty_cycles` carrier cycles
+    from READY. Returns (figures, READY's time)."""
+    f0, r_load, final_window, duty_cycles = need(par, "f0", "rload", "final_window", "duty_cycles")
     t_ready = crossing(t, ready, vdd / 2, rising=True, after=t_rise)
     t_final = t_end - final_window
     if t_ready > t_final:
@@ -145,6 +146,9 @@ def wake_up(t, rfo, ready, vdd, t_rise, t_end, par):
     wake = settle_time(ends, cycle_powers, t_rise, float(np.mean(final_powers)), tol_db=1.0)
     figures = {"wake_ns": wake * 1e9, "pout_dbm": harmonics[0], "ready_ns": (t_ready - t_rise) * 1e9}
     figures["ready_margin_ns"] = figures["ready_ns"] - figures["wake_ns"]
+    t_duty = t_ready + int(duty_cycles) / f0
+    for side, gate in zip("pn", gates):
+        figures[f"duty_ready_pct_{side}"] = 100 * duty(t, gate, vdd / 2, f0, t_duty, int(duty_cycles))
     return figures, t_ready
 
 
@@ -156,22 +160,16 @@ def burst_figures(plot, par, devices):
     0.1 dB); the last rise is the re-enable, after which READY must rise again. The switch gates' duty is taken
     over the `duty_cycles` carrier cycles from READY.
     """
-    f0, duty_cycles = need(par, "f0", "duty_cycles")
     t, rfo, en, ready, v_internal, vsup, gate_p, gate_n = vectors(plot, "time", "rfo", "en", "ready", "vdd_int",
                                                                   "vsup", "xdut.gp", "xdut.gn")
     vdd = float(np.median(vsup))
     t_rise = crossing(t, en, vdd / 2, rising=True)
     t_off = crossing(t, en, vdd / 2, rising=False, after=t_rise)
-    wake, t_ready = wake_up(t, rfo, ready, vdd, t_rise, t_off, par)
-    figures = {"wake_ns": wake["wake_ns"], "pout_dbm": wake["pout_dbm"], "ready_ns": wake["ready_ns"],
-               "vdd_max_v": float(np.max(v_internal))}
+    figures, _ = wake_up(t, rfo, ready, (gate_p, gate_n), vdd, t_rise, t_off, par)
+    figures["vdd_max_v"] = float(np.max(v_internal))
     t_reenable = crossings(t, en, vdd / 2, rising=True)[-1]
     if t_reenable <= t_off:
         raise BenchError("EN never rises again after the first enable")
-    figures["ready_margin_ns"] = wake["ready_margin_ns"]
-    t_duty = t_ready + int(duty_cycles) / f0
-    figures["duty_ready_pct_p"] = 100 * duty(t, gate_p, vdd / 2, f0, t_duty, int(duty_cycles))
-    figures["duty_ready_pct_n"] = 100 * duty(t, gate_n, vdd / 2, f0, t_duty, int(duty_cycles))
     figures["reen_ready_ns"] = (crossing(t, ready, vdd / 2, rising=True, after=t_reenable) - t_reenable) * 1e9
     # READY must stay low from EN's fall to the re-enable (glitch and ring-down included)
     between = (t > t_off + 2e-9) & (t < t_reenable)
@@ -191,19 +189,15 @@ def wake_figures(plot, par):
     """One wake-up (bench wake): EN rises once and holds to the end of the run, whose last `final_window` seconds
     give the final power; READY must rise before them and stay high. The switch gates' duty over the
     `duty_cycles` carrier cycles from READY."""
-    f0, duty_cycles = need(par, "f0", "duty_cycles")
     t, rfo, en, ready, vsup, gate_p, gate_n = vectors(plot, "time", "rfo", "en", "ready", "vsup", "xdut.gp",
                                                       "xdut.gn")
     vdd = float(np.median(vsup))
     t_rise = crossing(t, en, vdd / 2, rising=True)
     if np.any(crossings(t, en, vdd / 2, rising=False) > t_rise):
         raise BenchError("EN falls after its rise: the wake bench holds one enable to the end of the run")
-    figures, t_ready = wake_up(t, rfo, ready, vdd, t_rise, float(t[-1]), par)
+    figures, t_ready = wake_up(t, rfo, ready, (gate_p, gate_n), vdd, t_rise, float(t[-1]), par)
     if np.any(ready[t > t_ready + 2e-9] < vdd / 2):
         raise BenchError("READY fell after it rose, EN high")
-    t_duty = t_ready + int(duty_cycles) / f0
-    figures["duty_ready_pct_p"] = 100 * duty(t, gate_p, vdd / 2, f0, t_duty, int(duty_cycles))
-    figures["duty_ready_pct_n"] = 100 * duty(t, gate_n, vdd / 2, f0, t_duty, int(duty_cycles))
     return figures
 
 
