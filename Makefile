@@ -20,10 +20,11 @@ RTL := rtl/pa_clkgate.sv rtl/pa_seq.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # cores for each configuration's `signoff run`; the configurations run side by side. classe_pa takes all eight: its
-# long runs (five bursts, pdn, pdnburst) start in the order of its rows, and pdnburst's row is not among the first;
-# pa_core's DRC and Magic extraction with resistance (about 20 minutes) and pa_cgbias's checks share the machine
+# runs start in the order of its rows, the locked ones first, so its longest (pdn, from a burst) starts at once;
+# pa_core's DRC and Magic extraction with resistance (about 20 minutes) and pa_cgbias's checks share the machine;
+# pa_core's three let its DRC and LVS run beside the extraction and its five ron runs in two rounds after it
 CORES_classe_pa := 8
-CORES_pa_core := 1
+CORES_pa_core := 3
 CORES_pa_cgbias := 1
 
 .PHONY: all build test pytest signoff signoff-pa-core crossings wcnt0 wcnt-sweep ramp layout layout-png pex clean FORCE

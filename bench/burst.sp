@@ -13,7 +13,8 @@ burst: the whole macro from power-down, sequencer co-simulated; wake-up, settled
 * READY comes two cycles after drv_en, about 280 ns after the re-enable at WCNT 4 and 1.66 us at WCNT 0 to 3
 .param slow={wcnt >= 4 ? 0 : 1}
 * REFCLK falls through vdd/2 at 21.125 ns (+ k x 31.25 ns); EN crosses vdd/2 at t_en + 0.5 ns
-.param t_en=21.125n t_off={t_en+600n+slow*1200n} t_re={t_off+60n} tstop={t_re+320n+slow*1450n}
+* the output is within 0.03 dB of its final power 260 ns after EN at tt, so the final window ends 450 ns after it
+.param t_en=21.125n t_off={t_en+450n+slow*1350n} t_re={t_off+60n} tstop={t_re+350n+slow*1450n}
 
 * SUPPLY, CARRIER, CONTROLS
 vsup vsup 0 {vdd}
@@ -51,6 +52,9 @@ xcrdy ready 0 cparasitic c=50f
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 wherever there are 'A' devices (the bridges, d_cosim); 7 is ngspice's default, which
+* every other bench runs (notes/bench-burst-xspice-trtol.md)
+set xtrtol=7
 run
 write burst.raw
 echo "f0 2.4e9" > burst.par

@@ -1,4 +1,4 @@
-pdn: power-down supply current of the whole macro, sequencer as synthesised sg13g2 cells on transistors
+pdn: power-down supply current after a burst, carrier on, sequencer as synthesised sg13g2 cells on transistors
 .include design/pa_top.spice
 .param coil_kdc=1
 .param f0=2.4e9 tc={1/f0} tedge=30p
@@ -7,22 +7,19 @@ pdn: power-down supply current of the whole macro, sequencer as synthesised sg13
 vsup vsup 0 {vdd}
 lbw vsup vbw 0.5n
 rbw vbw vdd_int 0.1
-* CARRIER, on from 547.5 ns
+* CARRIER, on throughout
 vcp carp 0 pulse(0 0.5 0 {tedge} {tedge} {tc/2-tedge} {tc})
 vcn carn 0 pulse(0.5 0 0 {tedge} {tedge} {tc/2-tedge} {tc})
-vgc gcar 0 pwl(0 0 547.5n 0 548.5n 1)
+vgc gcar 0 1
 bsp srcp 0 v = v(carp) * v(gcar)
 bsn srcn 0 v = v(carn) * v(gcar)
 rinp srcp rfip 50
 rinn srcn rfin 50
-* REFCLK: running, held high or held low
-vck ckg 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
-vgr grun 0 pwl(0 1 362.5n 1 362.6n 0 547.5n 0 547.6n 1 910n 1 910.1n 0)
-vgh ghigh 0 pwl(0 0 362.5n 0 362.6n 1 455n 1 455.1n 0 910n 0 910.1n 1)
-bck cks 0 v = v(ckg) * v(grun) + {vdd} * v(ghigh)
+* REFCLK running
+vck cks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
 rck cks refclk 50
-* EN: low throughout (bench pdnburst starts from the state that a burst leaves)
-ven ens 0 0
+* EN: one burst through READY (about 270 ns), then low
+ven ens 0 pwl(0 0 10n 0 11n {vdd} 300n {vdd} 301n 0)
 ren ens en 50
 vw2 w2s 0 {vdd}
 rw2 w2s w2 50
@@ -33,23 +30,19 @@ xdut vdd_int 0 rfip rfin rfo en refclk w2 w1 w0 ready pa_top
 xcrdy ready 0 cparasitic c=50f
 
 * rshunt lets the operating point converge (nodes between off devices float at DC): under 1 nA for the macro.
-* reltol 1e-3 and KLU: 2.5 times faster; the average current moved 0.3 % against reltol 1e-4 (60 ns, carrier on)
-.options method=gear reltol=1e-3 rshunt=1e12 klu
+* trap: 17 % fewer iterations than gear at ff_hot, idd 2.1402 against 2.1397 uA (notes/bench-pdn-split.md)
+.options method=trap reltol=1e-3 rshunt=1e12 klu
 * the 100 ps step bound is for average currents only (the carrier's own edges set the steps while it runs)
-.tran 100p 1002.5n
+.tran 100p 663.5n
 .control
 set num_threads=1
-save v(vsup) i(vsup)
+save v(vsup) i(vsup) v(ready)
 run
-write pdn.raw v(vsup) i(vsup)
+write pdn.raw v(vsup) i(vsup) v(ready)
 echo "fref 32e6" > pdn.par
-* WINDOWS: two REFCLK cycles each, 300 ns after EN or the carrier last moved, 30 ns after REFCLK did
-*   carrier off, from the operating point: w1 REFCLK running, w2 held high, w3 held low
-*   carrier on:                            w4 REFCLK running, w5 held high
-echo "w1_end 362.5e-9" >> pdn.par
-echo "w2_end 455e-9" >> pdn.par
-echo "w3_end 547.5e-9" >> pdn.par
-echo "w4_end 910e-9" >> pdn.par
-echo "w5_end 1002.5e-9" >> pdn.par
+echo "burst_on 10e-9" >> pdn.par
+echo "burst_off 300e-9" >> pdn.par
+* WINDOW: two REFCLK cycles, 300 ns after EN fell
+echo "w1_end 663.5e-9" >> pdn.par
 .endc
 .end

@@ -145,7 +145,7 @@ def test_main_fails_without_raw(tmp_path, capsys):
     assert "=" not in out.out
 
 
-def burst_plot(ready_low_between=True):
+def burst_plot(ready_low_between=True, v_internal=None):
     """EN: reset edge at 0, rise at 20 ns, fall at 620 ns, 15 ns glitch at 640 ns, re-enable at 680 ns.
     Output: 1 V peak from READY (200 ns) with a linear amplitude ramp to 240 ns, off after 620 ns."""
     t = np.linspace(0, 920e-9, 920 * 200 + 1)                   # a 5 ps grid, as the burst deck writes
@@ -160,7 +160,9 @@ def burst_plot(ready_low_between=True):
     phase = (t * F0) % 1.0                                        # switch gates: 45 % and 52 % duty, unequal
     gp = np.where(phase < 0.45, vdd, 0.0)
     gn = np.where((phase >= 0.40) & (phase < 0.92), vdd, 0.0)
-    return plot_of({"time": t, "rfo": rfo, "en": en, "ready": ready, "vdd_int": np.full_like(t, vdd),
+    if v_internal is None:
+        v_internal = np.full_like(t, vdd)
+    return plot_of({"time": t, "rfo": rfo, "en": en, "ready": ready, "vdd_int": v_internal(t) if callable(v_internal) else v_internal,
                     "xdut.gp": gp, "xdut.gn": gn,
                     "vsup": np.full_like(t, vdd), "n1": 3.0 * amp, "n2": np.full_like(t, 1.0)})
 
@@ -186,6 +188,15 @@ def test_burst_wake_and_power():
     assert figs["hv_vgd_max_v"] == pytest.approx(2.0, abs=1e-3)
     assert figs["hv_vdb_max_v"] == pytest.approx(3.0, abs=1e-3)
     assert figs["lv_vmax_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_burst_supply_minimum_and_maximum():
+    # a 0.12 V dip at the re-enable and a 0.04 V bump at the first drv_en: each figure finds its own extreme
+    def v_internal(t):
+        return 1.05 - 0.12 * np.exp(-((t - 717e-9) / 5e-9) ** 2) + 0.04 * np.exp(-((t - 160e-9) / 5e-9) ** 2)
+    figs = post.burst_figures(burst_plot(v_internal=v_internal), BURST_PAR, DEVS)
+    assert figs["vdd_min_v"] == pytest.approx(0.93, abs=1e-4)
+    assert figs["vdd_max_v"] == pytest.approx(1.09, abs=1e-4)
 
 
 def test_burst_ready_during_glitch_fails():

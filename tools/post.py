@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post scripts of the transistor benches: read the run's raw file (and netlist) and print figures.
 
-usage: post.py pa|burst|wake|pdn|pdnburst|ramp [RUN_DIR]     (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
+usage: post.py pa|burst|wake|pdn|pdnoff|pdncar|ramp [RUN_DIR]    (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
 
 Each figure is printed as 'name = number'. A missing or garbled raw file, a missing vector, a window outside the
 run or an unsettled result prints an error, no figure, and exits 1.
@@ -11,7 +11,8 @@ Bench conventions (the decks write these vectors):
              p-well inside the core, vbb_well; the parameter file pa.par
   burst.raw  time rfo en ready vdd_int vsup + every MOS terminal node; burst.par
   wake.raw   time rfo en ready vdd_int vsup xdut.gp xdut.gn; wake.par
-  pdn.raw    time vsup i(vsup); pdn.par      pdnburst.raw  time vsup i(vsup) ready; pdnburst.par
+  pdn.raw    time vsup i(vsup) ready (a burst, then power-down); pdn.par
+  pdnoff.raw, pdncar.raw  time vsup i(vsup) (power-down from the operating point); pdnoff.par, pdncar.par
   ramp.raw   time vsup i(vsup); ramp.par (as pdn: the windows after the supply's ramp)
 A .par file holds 'name value' lines: the carrier frequency, the load, and the bench's time marks.
 """
@@ -167,6 +168,8 @@ def burst_figures(plot, par, devices):
     t_off = crossing(t, en, vdd / 2, rising=False, after=t_rise)
     figures, _ = wake_up(t, rfo, ready, (gate_p, gate_n), vdd, t_rise, t_off, par)
     figures["vdd_max_v"] = float(np.max(v_internal))
+    # over the whole run: both enables, the glitch and the off time between (R29)
+    figures["vdd_min_v"] = float(np.min(v_internal))
     t_reenable = crossings(t, en, vdd / 2, rising=True)[-1]
     if t_reenable <= t_off:
         raise BenchError("EN never rises again after the first enable")
@@ -233,7 +236,7 @@ def pdn_figures(plot, par):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "wake", "pdn", "pdnburst", "ramp"):
+    if len(argv) not in (2, 3) or argv[1] not in ("pa", "burst", "wake", "pdn", "pdnoff", "pdncar", "ramp"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[1]

@@ -1,47 +1,0 @@
-pdnburst: power-down supply current after a burst, sequencer as synthesised sg13g2 cells on transistors
-.include design/pa_top.spice
-.param coil_kdc=1
-.param f0=2.4e9 tc={1/f0} tedge=30p
-
-* SUPPLY
-vsup vsup 0 {vdd}
-lbw vsup vbw 0.5n
-rbw vbw vdd_int 0.1
-* CARRIER, on throughout
-vcp carp 0 pulse(0 0.5 0 {tedge} {tedge} {tc/2-tedge} {tc})
-vcn carn 0 pulse(0.5 0 0 {tedge} {tedge} {tc/2-tedge} {tc})
-vgc gcar 0 1
-bsp srcp 0 v = v(carp) * v(gcar)
-bsn srcn 0 v = v(carn) * v(gcar)
-rinp srcp rfip 50
-rinn srcn rfin 50
-* REFCLK running
-vck cks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
-rck cks refclk 50
-* EN: one burst through READY (about 270 ns), then low
-ven ens 0 pwl(0 0 10n 0 11n {vdd} 300n {vdd} 301n 0)
-ren ens en 50
-vw2 w2s 0 {vdd}
-rw2 w2s w2 50
-rw1 w1 0 50
-rw0 w0 0 50
-rload rfo 0 50
-xdut vdd_int 0 rfip rfin rfo en refclk w2 w1 w0 ready pa_top
-xcrdy ready 0 cparasitic c=50f
-
-* rshunt and reltol as in bench pdn
-.options method=gear reltol=1e-3 rshunt=1e12 klu
-* the 100 ps step bound is for average currents only (the carrier's own edges set the steps while it runs)
-.tran 100p 663.5n
-.control
-set num_threads=1
-save v(vsup) i(vsup) v(ready)
-run
-write pdnburst.raw v(vsup) i(vsup) v(ready)
-echo "fref 32e6" > pdnburst.par
-echo "burst_on 10e-9" >> pdnburst.par
-echo "burst_off 300e-9" >> pdnburst.par
-* WINDOW: two REFCLK cycles, 300 ns after EN fell
-echo "w1_end 663.5e-9" >> pdnburst.par
-.endc
-.end
