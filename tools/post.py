@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Post scripts of the transistor benches: read the run's raw file (and netlist) and print figures.
+"""post.py: figures of the transistor benches from their raw files
+
+Reads the run's raw file (and netlist) and prints figures.
 
 usage: post.py pa|burst|wake|pdn|pdnoff|pdncar|ramp [RUN_DIR]    (RUN_DIR defaults to $SIGNOFF_DIR, else the current folder)
 
