@@ -308,8 +308,8 @@ C {lab_pin.sym} 820 2000 0 0 {name=l82 lab=VDD}
 T {follower current, 1/4 of the tail (~4 uA): off with the bias} 860 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2220 0 0 {name=MP3
 l=0.13u
-w=36u
-ng=7
+w=28u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -318,12 +318,11 @@ C {lab_pin.sym} 120 2190 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 80 2220 0 0 {name=l84 lab=S2}
 C {lab_pin.sym} 120 2250 0 0 {name=l85 lab=S3}
 C {lab_pin.sym} 120 2220 0 0 {name=l86 lab=VDD}
-T {stage 3 PMOS: fanout ~2 per stage from here on (2.2 and more lost pulses at ss_cold, notes);} 160 2180 0 0 0.2 0.2 {}
-T {P/N 2.4, near the ratio that balanced a fanout-2 chain at ss_cold} 160 2198 0 0 0.2 0.2 {}
+T {stage 3 PMOS: P/N 2.4; stage 2's load, so the starve range holds (19/8 um: dutyloop tt 31 to 58 %)} 160 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2220 0 0 {name=MN3
 l=0.13u
-w=15u
-ng=3
+w=12u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -335,8 +334,8 @@ C {lab_pin.sym} 820 2220 0 0 {name=l90 lab=VSS}
 T {stage 3 NMOS} 860 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2440 0 0 {name=MP4
 l=0.15u
-w=75u
-ng=15
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -345,12 +344,11 @@ C {lab_pin.sym} 120 2410 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 80 2440 0 0 {name=l92 lab=S3}
 C {lab_pin.sym} 120 2470 0 0 {name=l93 lab=S4}
 C {lab_pin.sym} 120 2440 0 0 {name=l94 lab=VDD}
-T {stage 4 PMOS, off when parked: L 0.15 um leaks 1.5 nA/um at ff 85 C against 2.7 at 0.13 um} 160 2400 0 0 0.2 0.2 {}
-T {(-90 nA, the front's leakage budget) for ~20 % less drive} 160 2418 0 0 0.2 0.2 {}
+T {stage 4 PMOS: fanout ~3.2 into stage 5; L 0.15 um, off when parked: half the leakage of 0.13 um} 160 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2440 0 0 {name=MN4
 l=0.13u
-w=32u
-ng=6
+w=17u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -362,8 +360,8 @@ C {lab_pin.sym} 820 2440 0 0 {name=l98 lab=VSS}
 T {stage 4 NMOS} 860 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2660 0 0 {name=MP5
 l=0.13u
-w=160u
-ng=32
+w=110u
+ng=22
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -372,11 +370,11 @@ C {lab_pin.sym} 120 2630 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 80 2660 0 0 {name=l100 lab=S4}
 C {lab_pin.sym} 120 2690 0 0 {name=l101 lab=S5}
 C {lab_pin.sym} 120 2660 0 0 {name=l102 lab=VDD}
-T {stage 5 PMOS: S5 falls fast (OUT rise)} 160 2620 0 0 0.2 0.2 {}
+T {stage 5 PMOS: fanout ~2.9 into the last stage (R38); 100/64 um lost pulses in pa at ss_cold} 160 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2660 0 0 {name=MN5
 l=0.13u
-w=100u
-ng=20
+w=70u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -385,9 +383,7 @@ C {lab_pin.sym} 820 2630 0 0 {name=l103 lab=S5}
 C {lab_pin.sym} 780 2660 0 0 {name=l104 lab=S4}
 C {lab_pin.sym} 820 2690 0 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 820 2660 0 0 {name=l106 lab=VSS}
-T {stage 5 NMOS, off when parked (3.3 nA/um at ff 85 C, and longer L leaks more): 100 um, so MP6 turns on as early as before} 860 2620 0 0 0.2 0.2 {}
-T {MN6 grew: at 56 um the duty range at tt fell to 15 to 55 % (dutyloop; 90 / 130 um: up to 60.0 / 63.0 %); 130 um: pa at ss_cold} 860 2638 0 0 0.2 0.2 {}
-T {rang on (duty 22 to 72 % over cycles 40 to 90) and did not settle within 0.05 dB in 160 cycles; 100 um settles by cycle 90} 860 2656 0 0 0.2 0.2 {}
+T {stage 5 NMOS: P/N 1.6, it turns MP6 on (the switch turn-on edge); 56 um with the old stage 4: duty range 15 to 55 %} 860 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2880 0 0 {name=MP6
 l=0.13u
 w=300u

@@ -9,3 +9,6 @@
 - Not fixed: floors kept at 9/5 um; the rows dutyloop_min and dutyloop_max stay open at ff_hot and ff_cold. A
   floor that is weaker at ff than at ss (a current-limited floor tracking the corner) or a second starved stage
   might give both; neither was tried.
+- Update (stages 3 to 5 cut for power, pa_drv-stage3-duty-range.md): duty_min_pct / duty_max_pct 38.7 / 56.4 at
+  ff_hot and 39.2 / 57.6 at ff_cold (before 35.8 / 57.1 and 36.2 / 58.4), tt 27.6 / 60.1 (22.4 / 60.9): worse,
+  still open at the fast corners.

@@ -14,3 +14,6 @@
   70.4/61.3 ff_hot; pdrv_mw 9.55 tt, 11.2 ff_hot per cell. Still open.
 - Update (stage 2 x1.5): bufstart trise_ps/tfall_ps 87.4/70.0 tt, 110.5/92.7 ss_cold, 70.4/61.3 ff_hot; pdrv_mw
   9.65 tt, 11.31 ff_hot per cell. Still open.
+- Update (stages 3 to 5 cut for power to 28/12, 40/17, 110/70 um, R38): bufstart trise_ps/tfall_ps 91.0/49.1 tt,
+  117.2/66.2 ss_cold, 117.5/68.6 ss_hot, 73.2/41.3 ff_hot, 68.0/36.8 ff_cold (before 87.1/42.6, 115.4/56.5,
+  115.1/58.5, 69.5/36.3, 64.8/32.3); pdrv_mw 9.71 tt per cell (10.72 before). Slower by 2 to 10 ps; still open.

@@ -27,3 +27,12 @@
 - The final cell (stage 2 x1.5, floors 9/5 um): the row chain_ss_cold_0v9 gives no value, "toggled 4 times only".
   The same deck at 0.90 V at the other corners (run once): ss_hot stops too ("toggled 30 times only"); tt, ff_hot
   and ff_cold settle at 46.0, 44.9 and 45.7 %.
+- Attempt 3 (same bench, `--at vdd=0.9`): stages 3 to 5 cut for the drive's power (R38) to 28/12, 40/17 and
+  110/70 um (fanout about 1.4, 3.2 and 2.9 by gate width; stage 2 and the last stage unchanged): "toggled 3
+  times only" (the first cut of the retaper, stage 3 at 19/8 um: 4). Not met. The retaper goes the other way
+  from what the chain needs here (fanout <= 1.7), and the pa bench at ss_cold, 1.0 V, sets its limit: a stage 5 of
+  148 or 164 um fell into a period-5 duty cycle (switch-gate duty 23 to 61 % cycle by cycle, pout 10.7 dBm) that
+  starts at the buffer's output with the supply (pa_drv-power-18mw.md). Three attempts recorded; left open.
+  Best figure: none; the chain stops after 3 to 4 edges in all three. The same deck at 0.90 V at the other
+  corners with the cut: ss_hot stops ("toggled 35 times only"); tt, ff_hot and ff_cold settle at 46.6, 45.4
+  and 46.0 %.
