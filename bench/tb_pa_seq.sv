@@ -4,11 +4,11 @@ module tb_pa_seq;
     // The expected sequence, from the design's intent (rtl/pa_seq.sv, README 'Signal interface'):
     // FAST starts on the third REFCLK fall after EN rises (two synchroniser stages, then the state flop); bias_on,
     // buf_en and fc rise there, fc for exactly WCNT counted falls (never at WCNT 0); drv_en rises WCNT falls after
-    // FAST's start, or N_SLOW falls for counts under MIN_FAST; ready two falls after drv_en; every output low while
-    // EN is low and falling at the instant EN falls; nothing moves but on a REFCLK fall with EN high.
+    // FAST's start for WCNT 1 to 7, N_SLOW falls at WCNT 0; ready on the REFCLK rise after the second fall after
+    // drv_en; every output low while EN is low and falling at the instant EN falls; nothing moves but on a REFCLK
+    // fall with EN high, and ready on a REFCLK rise with EN high.
     localparam realtime TCK      = 31.25;   // REFCLK, 32 MHz
     localparam int      S        = 3;
-    localparam int      MIN_FAST = 4;
     localparam int      N_SLOW   = 48;
 
     int failures = 0;
@@ -47,8 +47,9 @@ module tb_pa_seq;
     end
 
     // ---- reference: falls counted since EN rose
-    realtime t_en_rise = -1.0, t_en_fall = -1.0, t_ck_fall = -1.0;
+    realtime t_en_rise = -1.0, t_en_fall = -1.0, t_ck_fall = -1.0, t_ck_rise = -1.0;
     int      k = 0;          // REFCLK falls after EN rose, EN high
+    bit      h = 1'b0;       // a REFCLK rise with EN high since the last counted fall
     bit      amb = 1'b0;     // a fall at the same instant as EN's rise: the design may count it (a race in zero delay)
     int      s_eff = S;      // FAST's fall as the design took it
     int      w_ref = 4;      // WCNT as it stood at FAST's fall; later changes do not count (quasi-static input)
@@ -57,6 +58,7 @@ module tb_pa_seq;
     always @(posedge en) begin
         t_en_rise = $realtime;
         k = 0;
+        h = 1'b0;
         amb = (t_ck_fall == $realtime);
         s_eff = S;
     end
@@ -64,21 +66,30 @@ module tb_pa_seq;
     always @(negedge refclk) begin
         t_ck_fall = $realtime;
         if (en === 1'b1 && t_en_rise == $realtime) amb = 1'b1;
-        else if (en === 1'b1) k++;
+        else if (en === 1'b1) begin k++; h = 1'b0; end
         if (k <= s_eff) w_ref = wcnt;
     end
+    always @(posedge refclk) begin
+        t_ck_rise = $realtime;
+        if (en === 1'b1) h = 1'b1;
+    end
 
-    // expected outputs after k counted falls with WCNT w: {bias_on, buf_en, fc, drv_en, ready}
-    function automatic logic [4:0] expect_q(input int kk, input int se, input int w, input logic e);
+    // cycles from FAST's start to drv_en with WCNT w
+    function automatic int n_of(input int w);
+        return (w == 0) ? N_SLOW : w;
+    endfunction
+
+    // expected outputs after k counted falls and a rise or not (hh) with WCNT w: {bias_on, buf_en, fc, drv_en, ready}
+    function automatic logic [4:0] expect_q(input int kk, input bit hh, input int se, input int w, input logic e);
         int f, n;
         logic b, c, d, r;
         if (e !== 1'b1 || kk < se) return 5'b0;
         f = kk - se;
-        n = (w >= MIN_FAST) ? w : N_SLOW;
+        n = n_of(w);
         b = 1'b1;
         c = (f < w);
         d = (f >= n);
-        r = (f >= n + 2);
+        r = (f > n + 2) || (f == n + 2 && hh);
         return {b, b, c, d, r};
     endfunction
 
@@ -86,18 +97,19 @@ module tb_pa_seq;
         logic [4:0] e;
         // EN rising on a REFCLK fall: the design may take that fall as its first
         if (amb && s_eff == S && k == S - 1 && bias_on === 1'b1) s_eff = S - 1;
-        e = expect_q(k, s_eff, w_ref, en);
+        e = expect_q(k, h, s_eff, w_ref, en);
         for (int i = 0; i < 5; i++)
             check(q[i] === e[i], $sformatf("%s: %s = %b, expected %b (WCNT %0d, %0d falls since EN rose)",
                                            where, names[i], q[i], e[i], w_ref, k));
     endtask
 
-    // compared 1 ps after every REFCLK fall and every EN edge
+    // compared 1 ps after every REFCLK edge and every EN edge
     always @(negedge refclk) if (armed) begin #0.001; compare("after a REFCLK fall"); end
+    always @(posedge refclk) if (armed) begin #0.001; compare("after a REFCLK rise"); end
     always @(en) if (armed) begin #0.001; compare("after an EN edge"); end
 
-    // ---- every output change: at a REFCLK fall with EN high, or a fall at the instant EN falls; never twice at one
-    // instant (a glitch), never unknown
+    // ---- every output change: at a REFCLK fall with EN high (ready: a rise), or a fall at the instant EN falls;
+    // never twice at one instant (a glitch), never unknown
     logic [4:0] q_prev;
     realtime    t_change [5];
     initial foreach (t_change[i]) t_change[i] = -1.0;
@@ -105,8 +117,10 @@ module tb_pa_seq;
         for (int i = 0; i < 5; i++) if (q[i] !== q_prev[i]) begin
             check(q[i] === 1'b0 || q[i] === 1'b1, $sformatf("%s unknown (%b)", names[i], q[i]));
             check(t_change[i] != $realtime, $sformatf("%s glitch: changed twice at one instant", names[i]));
-            check((en === 1'b1 && t_ck_fall == $realtime) || (q[i] === 1'b0 && t_en_fall == $realtime),
-                  $sformatf("%s changed to %b neither on a REFCLK fall with EN high nor at EN's fall", names[i], q[i]));
+            check((en === 1'b1 && (i == 0 ? t_ck_rise : t_ck_fall) == $realtime)
+                  || (q[i] === 1'b0 && t_en_fall == $realtime),
+                  $sformatf("%s changed to %b neither on a REFCLK %s with EN high nor at EN's fall", names[i], q[i],
+                            i == 0 ? "rise" : "fall"));
             t_change[i] = $realtime;
         end
         q_prev = q;
@@ -139,12 +153,14 @@ module tb_pa_seq;
         #0.003;
         drv_at = fr;
         check(fc === 1'b0, "fc high at drv_en");
-        check(fr == ((w_ref >= MIN_FAST) ? w_ref : N_SLOW),
+        check(fr == n_of(w_ref),
               $sformatf("drv_en %0d falls after FAST's start, WCNT %0d", fr, w_ref));
     end
     always @(posedge ready) begin
+        check(refclk === 1'b1 && t_ck_rise == $realtime, "ready rose off a REFCLK rise");
         #0.003;
-        check(drv_at >= 0 && fr - drv_at == 2, $sformatf("ready %0d falls after drv_en, expected 2", fr - drv_at));
+        check(drv_at >= 0 && fr - drv_at == 2, $sformatf("ready %0d falls after drv_en, expected 2 and a rise",
+                                                          fr - drv_at));
     end
 
     // ================================================================ STIMULUS
@@ -169,6 +185,7 @@ module tb_pa_seq;
         ck_run = 1'b0;
         #(TCK / 2 + 0.1);
         refclk = 1'b1;
+        #0.001;
         hold(d);
     endtask
     // while REFCLK is held, nothing may change: the change monitor flags any move; the state is compared at the end
@@ -196,12 +213,13 @@ module tb_pa_seq;
         compare("off after a burst");
     endtask
 
-    // falls from EN to READY with WCNT w: S, the window or N_SLOW, two
+    // falls from EN to the last before READY with WCNT w: S, the window or N_SLOW, two (READY on the next rise)
     function automatic int to_ready(input int w);
-        return S + ((w >= MIN_FAST) ? w : N_SLOW) + 2;
+        return S + n_of(w) + 2;
     endfunction
 
     int f_ready;
+    int stop_w [4] = '{0, 1, 4, 7};
     initial begin
         en = 1'b0;                 // from unknown: the first edge resets every flop
         #1;
@@ -251,8 +269,8 @@ module tb_pa_seq;
         // low-going EN glitches in RUN
         for (int w = 0; w < 8; w += 1) begin
             int n_run;
-            n_run = (w >= MIN_FAST) ? w : N_SLOW;
-            for (int at = S; at <= S + n_run + 3; at += ((w < MIN_FAST && at > S + 2 && at < S + n_run - 2) ? 15 : 1)) begin
+            n_run = n_of(w);
+            for (int at = S; at <= S + n_run + 3; at += ((w == 0 && at > S + 2 && at < S + n_run - 2) ? 15 : 1)) begin
                 burst(w, 17.0, at, (at % 4) * 7.0 + 1.0);
             end
         end
@@ -296,11 +314,13 @@ module tb_pa_seq;
             #(5.0);
             en = 1'b0;
             falls(2);
-            // stopped at FAST's second fall (fc high at WCNT 4 and 7, the wait at WCNT 1), in RUN before READY,
-            // after READY
-            for (int w = 1; w < 8; w += 3) begin
-                int n_run;
-                n_run = (w >= MIN_FAST) ? w : N_SLOW;
+            // stopped at FAST's second fall (fc high at WCNT 4 and 7, the wait at WCNT 0, drv_en's fall at WCNT 1),
+            // at drv_en's fall (WCNT 1: the fall after it), at RUN's second fall (READY waits for the rise that
+            // ends the stop), after READY
+            foreach (stop_w[j]) begin
+                int w, n_run;
+                w = stop_w[j];
+                n_run = n_of(w);
                 wcnt = w[2:0];
                 @(negedge refclk);
                 #(9.0);
@@ -308,11 +328,13 @@ module tb_pa_seq;
                 falls(S);
                 if (lvl) stop_high(400.0); else stop_low(400.0);
                 resume();
-                falls(n_run - 1);
+                if (n_run > 2) falls(n_run - 2);
                 if (lvl) stop_high(150.0); else stop_low(150.0);
                 resume();
-                falls(2);
+                if (n_run >= 2) falls(1);
                 if (lvl) stop_high(150.0); else stop_low(150.0);
+                check(ready === lvl[0], $sformatf("ready = %b in a REFCLK stop %s after RUN's second fall, WCNT %0d",
+                                                  ready, lvl ? "high" : "low", w));
                 resume();
                 falls(3);
                 check(ready === 1'b1, $sformatf("no READY after REFCLK stops, WCNT %0d", w));
@@ -380,7 +402,7 @@ module tb_pa_seq;
 
     task automatic all_x();
         dut_x.sync1 = 1'bx;  dut_x.awake = 1'bx;
-        dut_x.cnt = 'x;      dut_x.w_q = 'x;      dut_x.started = 1'bx;  dut_x.run_q = 1'bx;
+        dut_x.cnt = 'x;      dut_x.w_q = 'x;      dut_x.started = 1'bx;  dut_x.run_q = 1'bx;  dut_x.rdy_q = 1'bx;
         dut_x.bias_on = 1'bx; dut_x.buf_en = 1'bx; dut_x.fc = 1'bx; dut_x.drv_en = 1'bx; dut_x.ready = 1'bx;
         dut_x.u_clkgate.gate_q = 1'bx;
     endtask

@@ -18,8 +18,11 @@ set_false_path -from [get_ports en]
 set_false_path -from [get_ports {wcnt[*]}]
 
 # outputs drive the kit's sg13g2_buf_2 inputs (with wire) towards the analog blocks and the SoC's READY input;
-# they must settle within half a REFCLK period of the fall that launches them
+# they must settle within half a REFCLK period of the edge that launches them: a fall, for READY a rise
 set_load 0.02 [all_outputs]
-set_output_delay [expr {$clk_period / 2}] -clock refclk -clock_fall [all_outputs]
-set_output_delay 0 -min -clock refclk -clock_fall [all_outputs]
+set seq_outputs [get_ports {bias_on buf_en fc drv_en}]
+set_output_delay [expr {$clk_period / 2}] -clock refclk -clock_fall $seq_outputs
+set_output_delay 0 -min -clock refclk -clock_fall $seq_outputs
+set_output_delay [expr {$clk_period / 2}] -clock refclk [get_ports ready]
+set_output_delay 0 -min -clock refclk [get_ports ready]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
