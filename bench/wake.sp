@@ -4,11 +4,13 @@ wake: the whole macro from power-down to READY and settled output, sequencer co-
 .param f0=2.4e9 tc={1/f0} tedge=30p
 .param wcnt=4
 * EN: falls at 0 to 1 ns (the RTL's asynchronous reset needs an edge in simulation), rises 0.5 ns after a REFCLK
-* fall (the sequencer's worst phase, as in burst) and stays high. READY comes about 157 ns plus the cycles to RUN
-* after EN: WCNT cycles for counts of 4 or more, N_SLOW = 48 (rtl/pa_seq.sv) under 4. The run stops 250 ns after
-* that; the final power is its last 100 ns, which must start after READY (tools/post.py wake).
-.param nrun={wcnt >= 4 ? wcnt : 48}
-.param t_en=21.125n tstop={t_en+157n+nrun*31.25n+250n}
+* fall (the sequencer's worst phase, as in burst) and stays high. READY comes about 173 ns plus the cycles to RUN
+* after EN: WCNT cycles for counts 1 to 7, N_SLOW = 48 (rtl/pa_seq.sv) at 0. The run stops 250 ns after that, or
+* 1 us at counts 1 to 3, whose short windows leave VBB to its slow divider (330 ns time constant); the final power
+* is the last 100 ns, which must start after READY (tools/post.py wake).
+.param nrun={wcnt >= 1 ? wcnt : 48}
+.param thold={wcnt >= 1 ? (wcnt <= 3 ? 1000n : 250n) : 250n}
+.param t_en=21.125n tstop={t_en+173n+nrun*31.25n+thold}
 
 * SUPPLY, CARRIER, CONTROLS
 vsup vsup 0 {vdd}
