@@ -45,7 +45,8 @@ xcrdy ready 0 cparasitic c=50f
 
 * as burst: reltol 1e-3 and KLU
 .options method=gear reltol=1e-3 klu
-.save v(rfo) v(en) v(ready) v(vdd_int) v(vsup) v(xdut.gp) v(xdut.gn)
+* the bias nodes and the drains beside: a short window starts the drivers with VCG and VBB still charging
+.save v(rfo) v(en) v(ready) v(vdd_int) v(vsup) v(xdut.gp) v(xdut.gn) v(xdut.vcg) v(xdut.vbb) v(xdut.dp) v(xdut.dn)
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1
