@@ -8,7 +8,7 @@ Each tau is the time to 63.2 % of the way from v0 to the settled value in model_
 (fast) or without it (slow). The sequencer counts REFCLK falls: EN passes a two-flop synchroniser, FAST begins on
 the third fall after EN (EN just after a fall, the worst phase), BIAS_ON and FC rise there; FC stays high for WCNT
 cycles; RUN (DRV_EN) begins WCNT cycles after FAST's start if WCNT >= MIN_FAST, else N_SLOW cycles after;
-READY rises two cycles after DRV_EN. The output counts as up when the drivers' duty has settled (t_drv after
+READY rises on the REFCLK rise 2.5 cycles after DRV_EN. The output counts as up when the drivers' duty has settled (t_drv after
 DRV_EN) and both bias nodes are within 2 % of their final values, whichever is later.
 """
 import math
@@ -25,7 +25,7 @@ from rfmeasure import MeasureError, crossing  # noqa: E402
 from model.benchdata import BenchDataError  # noqa: E402
 
 SYNC_FALLS = 3          # two synchroniser flops, then the fall that enters FAST
-READY_CYCLES = 2        # READY after DRV_EN
+READY_CYCLES = 2.5      # READY after DRV_EN (a REFCLK rise)
 BIAS_BAND = 0.02        # bias within 2 % of final
 
 

@@ -155,7 +155,9 @@ def test_rc_envelope_and_band_time():
 
 def test_wake_timing_of_the_sequencer():
     t_ref = 31.25e-9
-    assert wake.timing(4, t_ref, 4, 48) == pytest.approx((93.75e-9, 125e-9, 218.75e-9, 281.25e-9))
+    assert wake.timing(4, t_ref, 1, 48) == pytest.approx((93.75e-9, 125e-9, 218.75e-9, 296.875e-9))
+    assert wake.timing(0, t_ref, 1, 48)[2] == pytest.approx(93.75e-9 + 48 * t_ref)
+    assert wake.timing(1, t_ref, 1, 48)[2] == pytest.approx(93.75e-9 + t_ref)
     assert wake.timing(3, t_ref, 4, 48)[2] == pytest.approx(93.75e-9 + 48 * t_ref)
     assert wake.timing(7, t_ref, 4, 48)[2] == pytest.approx(93.75e-9 + 7 * t_ref)
 
@@ -173,7 +175,7 @@ def test_wake_time_takes_the_later_path_in_both_orders():
 
 def test_sequencer_parameters_from_the_rtl():
     with open(os.path.join(ROOT, "rtl/pa_seq.sv")) as f:
-        assert wake.sequencer(f.read()) == (4, 48)
+        assert wake.sequencer(f.read()) == (1, 48)
     with pytest.raises(BenchDataError, match="MIN_FAST"):
         wake.sequencer("module pa_seq; endmodule")
 
