@@ -5,7 +5,7 @@
 #                 sg13g2 cells
 #   make crossings  each block's shortest bench at the crossings of signoff/records/ (a record, outside CI)
 #   make wcnt0    the burst at tt with WCNT = 0 (no charging acceleration); its result is recorded in the README
-#   make wcnt-sweep  one wake-up at tt for each WCNT 0 to 7, three at a time (a record, doc/wcnt_sweep.csv)
+#   make wcnt-sweep  one wake-up at tt for each WCNT 0 to 7, two at a time (a record, doc/wcnt_sweep.csv)
 #   make ramp     the supply ramp at power-up at ff_hot, EN low (a record)
 #   make layout   pa_core and pa_cgbias drawn by Magic (layout/draw.tcl) into build/layout/; layout-png: doc/ PNGs
 #   make pex      pa_core's and pa_cgbias's netlists for simulation (build/layout/*_pex.spice), which classe_pa
@@ -161,9 +161,9 @@ wcnt0: build pex
 	signoff sim signoff/records/wcnt.toml burst --corner tt --samples 0 --at wcnt=0 --out build/records/wcnt0
 
 # bench wake at tt for each count, each in its own folder, WCNT_JOBS at a time, the long counts (0 to 3) first; a run
-# that fails is kept in the table with its cause (tools/wcnt_table.py reads each folder's log)
+# that fails is kept in the table with its cause (tools/wcnt_table.py reads each folder's log, post log and raw file)
 WCNTS := 0 1 2 3 4 5 6 7
-WCNT_JOBS ?= 3
+WCNT_JOBS ?= 2
 wcnt-sweep: build pex
 	$(MAKE) -j$(WCNT_JOBS) $(WCNTS:%=build/records/wcnt/%.rc)
 	$(PYTHON) tools/wcnt_table.py doc/wcnt_sweep.csv build/records/wcnt $(WCNTS)
