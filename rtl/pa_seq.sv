@@ -71,7 +71,7 @@ module pa_seq #(
 
     // READY on REFCLK's rise after RUN's second fall, 2.5 cycles (78 ns) after drv_en: the output is within 1 dB
     // 62 ns after drv_en at ss_cold, whose soft-started last-stage rail is slowest. The half cycle is REFCLK's
-    // high time; the margin at ss_cold stays over 10 ns for a duty of 30 % or more.
+    // high time; the margin at ss_cold stays over 10 ns for a duty of 27 % or more.
     always_ff @(negedge gclk or negedge en)
         if (!en) ready <= 1'b0;
         else     ready <= rdy_q;
