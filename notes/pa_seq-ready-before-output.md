@@ -6,3 +6,4 @@
   past VDD/2; one REFCLK cycle (31.25 ns) after drv_en is not enough there.
 - Fix: READY two cycles after drv_en (rtl/pa_seq.sv); the burst and pdnburst decks are timed for it. Whether
   ready_ns - wake_ns >= 0 now holds at every corner is judged by the row ready_after_wake in the whole run.
+- Later: it held by 1.7 ns at ss_cold; READY is now 2.5 cycles after drv_en (notes/pa_seq-ready-margin-ss-cold.md).
