@@ -9,9 +9,9 @@ burst: the whole macro from power-down, sequencer co-simulated; wake-up, settled
 * EN: falls at 0 to 1 ns (the RTL's asynchronous reset needs an edge in simulation), rises at t_en, falls at t_off
 * during full output, a 15 ns glitch 20 ns later while the drains ring, the re-enable at t_re. The final power is the
 * last 100 ns before t_off. EN rises 0.5 ns after a REFCLK fall, the sequencer's worst phase (its flops count falls).
-* counts under 4 wait 1.5 us for the slow dividers (rtl/pa_seq.sv, N_SLOW): the enable is then held longer;
-* READY comes two cycles after drv_en, about 280 ns after the re-enable at WCNT 4 and 1.66 us at WCNT 0 to 3
-.param slow={wcnt >= 4 ? 0 : 1}
+* count 0 waits 1.5 us for the slow dividers (rtl/pa_seq.sv, N_SLOW): the enable is then held longer (counts 1 to 3
+* are the wake record's). READY rises 2.5 REFCLK cycles after drv_en: about 298 ns after EN at WCNT 4, 1.67 us at 0
+.param slow={wcnt >= 1 ? 0 : 1}
 * REFCLK falls through vdd/2 at 21.125 ns (+ k x 31.25 ns); EN crosses vdd/2 at t_en + 0.5 ns
 * the output is within 0.03 dB of its final power 260 ns after EN at tt, so the final window ends 450 ns after it
 .param t_en=21.125n t_off={t_en+450n+slow*1350n} t_re={t_off+60n} tstop={t_re+350n+slow*1450n}

@@ -18,7 +18,7 @@ rinn srcn rfin 50
 * REFCLK running
 vck cks 0 pulse(0 {vdd} 5n 1n 1n 14.625n 31.25n)
 rck cks refclk 50
-* EN: one burst through READY (about 270 ns), then low
+* EN: one burst through READY (READY at about 288 ns, 2.5 REFCLK cycles after drv_en), then low
 ven ens 0 pwl(0 0 10n 0 11n {vdd} 300n {vdd} 301n 0)
 ren ens en 50
 vw2 w2s 0 {vdd}

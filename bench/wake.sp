@@ -50,6 +50,8 @@ xcrdy ready 0 cparasitic c=50f
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1
+* ngspice's default trtol, as in bench burst (notes/bench-burst-xspice-trtol.md)
+set xtrtol=7
 run
 write wake.raw
 echo "f0 2.4e9" > wake.par

@@ -808,17 +808,3 @@ spiceprefix=X}
 C {lab_pin.sym} 100 6590 0 0 {name=l213 lab=OUT}
 C {lab_pin.sym} 100 6650 0 0 {name=l214 lab=VSS}
 T {wire load OUT: ~200 um route to the switch gate} 160 6580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 6620 0 0 {name=MNXC
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 6590 0 0 {name=l215 lab=X}
-C {lab_pin.sym} 780 6620 0 0 {name=l216 lab=VUPB}
-C {lab_pin.sym} 820 6650 0 0 {name=l217 lab=VSS}
-C {lab_pin.sym} 820 6620 0 0 {name=l218 lab=VSS}
-T {OTA output X to VSS while the loop's bias is off (VUPB): left floating at ~0.45 V after a stop, X held MN2S on, so VC} 860 6580 0 0 0.2 0.2 {}
-T {stayed at 0 V against the preset and the re-enable started at full duty (notes/pa_drv-reenable-preset-held-low.md)} 860 6598 0 0 0.2 0.2 {}

@@ -53,9 +53,9 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 | RFIP, RFIN | in | differential carrier, each side 0.5 V peak-to-peak, 30 ps edges, from 50 ohm; AC-coupled inside |
 | EN | in | asynchronous enable, active high; low = power-down and reset of the sequencer |
 | REFCLK | in | 32 MHz reference; may run or stop, high or low, while EN is low (blocked by a NAND2 on EN, then the kit's clock-gating cell); the sequencer counts its falling edges |
-| WCNT[2:0] | in | fast-charge window in REFCLK cycles; default 4 (125 ns); counts under 4 wait 48 cycles (1.5 us) for the slow dividers |
+| WCNT[2:0] | in | fast-charge window in REFCLK cycles; default 4 (125 ns); counts 1 to 7 charge for that many cycles, then start the drivers; 0 turns acceleration off and waits 48 cycles (1.5 us) for the slow dividers |
 | RFO | out | single-ended RF into 50 ohm |
-| READY | out | rises two REFCLK cycles after the drivers start; falls at once when EN falls |
+| READY | out | rises on the REFCLK rise 2.5 cycles (78 ns) after the drivers start, about 298 ns after EN at the default count; falls at once when EN falls. READY's 10 ns margin over the output's 1 dB point holds for a REFCLK duty of 27 % or more |
 
 ## Key results
 
@@ -241,10 +241,20 @@ Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by si
 <!-- results:end -->
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns
-above is that case. With WCNT under 4 the sequencer waits 48 reference cycles (1.5 us) for the slow dividers alone
-(the VBB divider's time constant is 330 ns, `notes/pa_cgbias-slow-path-strength.md`). The WCNT sweep on transistors
-(`make wcnt-sweep`, bench wake at tt, pa_core and pa_cgbias extracted; `doc/wcnt_sweep.csv`): counts 0 to 3 wake in
-1625 ns, READY 31.6 ns later; counts 4 to 7 in 250 / 281 / 312.5 / 344 ns, READY 32 ns later, 14.78 dBm each.
+above is that case. Counts 1 to 7 each charge for their own window; count 0 waits 48 reference cycles (1.5 us) for
+the slow dividers alone (the VBB divider's time constant is 330 ns, `notes/pa_cgbias-slow-path-strength.md`). The
+WCNT sweep on transistors (`make wcnt-sweep`, bench wake at tt, pa_core and pa_cgbias extracted, the rest
+schematic; run on the sequencer of this revision with the drive before its stages 3 to 5 were cut;
+`doc/wcnt_sweep.csv`), wake / READY in ns, VCG and VBB below their final values when the drivers start:
+
+| WCNT | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| wake_ns | 1625 | 158.3 | 187.9 | 218.8 | 250.0 | 281.2 | 312.5 | 343.8 |
+| ready_ns | 1673 | 203.9 | 235.1 | 266.4 | 297.6 | 328.9 | 360.1 | 391.4 |
+| VCG / VBB low at the start, % | -0.24 / -0.77 | 9.9 / 16.2 | 0.67 / 2.9 | -0.27 / 0.52 | -0.42 / -1.16 | -0.42 / -1.22 | -0.41 / -1.23 | -0.40 / -1.24 |
+
+Every count settles at 14.78 dBm. Count 1 is too short for the bias: it starts the drivers with VCG 9.9 % and VBB
+16.2 % low, which its 1 dB wake time of 158 ns does not show; count 2 leaves VBB 2.9 % low.
 
 ## Layout
 
@@ -295,7 +305,7 @@ item stands on a row of `signoff/pending`, with its reason.
 | `layout/` | `draw.tcl`, the Magic script that draws pa_core and pa_cgbias; `extract_c.tcl` (Magic's devices and capacitance), `pa_core_pex.py` (pa_core's netlist for simulation: the wiring's and p-well's resistance from the drawing) and `merge_fingers.py` (pa_cgbias's: each device's fingers as one instance); `extblock.py`, `png.py` (the layout plots in doc/) |
 | `model/` | the Python model: `switch.py`, `coil.py`, `network.py`, `circuit.py` (the state equations' solver), `classe.py` (the periodic steady state), `drive.py`, `wake.py`; `bench.py`, the command bench `model`; `records.py` |
 | `flow/` | `synth_seq.tcl`: Yosys synthesis of the sequencer to sg13g2 cells (for the pdn bench); `flow.sh`, `config.mk`, `pa_seq.sdc`, `sta_corner.tcl` and the track and route settings: the stock OpenROAD flow on pa_seq |
-| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnburst`, `bufloop`, `bufstart`, `dutyloop`, `jitter`, `wake`, `ramp`; `model_switch`, `model_drive`, `model_wake` (the model's block benches); `core_ron`, `cgbias_vcg` for the drawn cells; `tb_pa_seq.sv`, the sequencer's Icarus bench |
+| `bench/` | ngspice decks: `pa`, `burst`, `pdn`, `pdnoff`, `pdncar`, `bufloop`, `bufstart`, `dutyloop`, `jitter`, `wake`, `ramp`; `model_switch`, `model_drive`, `model_wake` (the model's block benches); `core_ron`, `cgbias_vcg` for the drawn cells; `tb_pa_seq.sv`, the sequencer's Icarus bench |
 | `tools/` | measurement scripts (raw files, harmonics, duty, envelope and wake time, device stress, jitter, the flow's figures), the burst's save list, the gate-netlist to SPICE generator, the xschem netlister, this table's generator (`results_table.py`, also the datasheet's), the WCNT table and the datasheet's plots |
 | `tests/` | pytest tests of the scripts; `cases/` inputs the project writes; `faults/` planted faults (deliberate test bugs applied by signoff to a copy) |
 | `signoff/` | configurations (`classe_pa`, `pa_core`, `pa_cgbias`), copy of the locked limits, `pending`; `records/`: configurations of the records run outside CI (crossings, WCNT, the model's sweeps, the supply ramp) |
@@ -307,9 +317,10 @@ item stands on a row of `signoff/pending`, with its reason.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | pa | pa_ana (buffers, drivers, core, bias, network) with every control high, from the operating point; 160 carrier cycles; figures over the last 30, which must agree with the 30 before | pout_dbm, pae_pct, pdc_mw, pdrv_mw, pin_mw, h2_dbc, duty_pct_p, duty_pct_n, vd_on_v, vbb_ripple_mv |
-| burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises just after a REFCLK fall (the worst phase), 600 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable; stress on the simulator's own time points | wake_ns, pout_dbm, ready_ns, ready_margin_ns, duty_ready_pct_p/n, reen_ready_ns, vdd_max_v, hv_vgd_max_v, hv_vds_max_v, hv_vdb_max_v, lv_vmax_v |
-| pdn | pa_top with the sequencer as sg13g2 cells on transistors, EN low; windows of two REFCLK cycles, 300 ns after the carrier moved: carrier off with REFCLK running, held high, held low; carrier on with REFCLK running, held high | idd_ua (worst window), idd_wN_ua |
-| pdnburst | as pdn, carrier on: a burst through READY, then EN low; one window 300 ns later, REFCLK running | idd_ua |
+| burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises just after a REFCLK fall (the worst phase), 450 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable; stress on the simulator's own time points; ngspice's default trtol (`set xtrtol=7`, notes/bench-burst-xspice-trtol.md) | wake_ns, pout_dbm, ready_ns, ready_margin_ns, duty_ready_pct_p/n, reen_ready_ns, vdd_max_v, vdd_min_v, hv_vgd_max_v, hv_vds_max_v, hv_vdb_max_v, lv_vmax_v |
+| pdn | pa_top with the sequencer as sg13g2 cells on transistors, carrier on: a burst through READY, then EN low; one window of two REFCLK cycles 300 ns later, REFCLK running | idd_ua |
+| pdnoff | as pdn, EN low from the operating point, carrier off; windows of two REFCLK cycles, 300 ns after the start, then 30 ns after REFCLK moved: REFCLK running, held high, held low | idd_ua (worst window), idd_wN_ua |
+| pdncar | as pdnoff, carrier on: REFCLK running, held high | idd_ua (worst window), idd_wN_ua |
 | bufloop | one pa_buf at its operating point, self-bias loop broken by a Middlebrook probe (.ac) | pm_deg |
 | bufstart | pa_buf, pa_drv and a switch from EN rising with the carrier on; fails unless the duty loop has settled | settle_ns, duty_pct, pdrv_mw, trise_ps, tfall_ps, ioff_drv_ua |
 | dutyloop | as bufstart, the duty loop opened in a transient by eight 4 mV tones (5 to 120 MHz) in series at the switch gate; then the control forced to each end | pm_deg, fc_mhz, duty_min_pct, duty_max_pct |
