@@ -1,5 +1,5 @@
 ===============================================================================================
-Design review: findings R1 to R24, the cases of the second review, and the runs that close them
+Design review: findings R1 to R38, the cases of the second review, and the runs that close them
 ===============================================================================================
 
 Each finding of the design review (its text is in the shared design review, not copied here), the design's
@@ -277,6 +277,90 @@ Shown by: pdn at ff_hot, REFCLK running and held high and low (README's run).
 State: pdn idd_ua 2.10 uA (worst of five windows) and pdnburst 2.14 uA at ff_hot in the README's run, with the
 drawn bias cell and the larger driver NMOS (limit 5 uA, target 3 uA); the schematic bias cell read 1.25 and 1.34 uA; the first cut read 1.86 uA
 with REFCLK ANDed into the flops.
+
+Revision 3: R25 to R38
+======================
+
+The third review read the drawn core (``../shared/design-review.md``, revision 3). This revision answers R28,
+R31 and the CI time, and records attempts at R29, R32/R37 and R38; R25 to R27 and R33 to R36 are not taken up
+in it. Figures marked CI come from the README's run; the others name their single-bench run.
+
+R25: two extractions of the same drawing disagree
+-------------------------------------------------
+Answer: none in this revision: ``make fullrc``, the gap note and a reduction of Magic's own netlist are not built.
+
+State: open. The pout and pae rows are still judged on the stand-in (``layout/pa_core_pex.py``, pa_cgbias merged
+without wiring resistance); the README and the datasheet say so, and the margins they state are the stand-in's.
+
+R26, R33, R36: a tracked VBB
+----------------------------
+State: not taken up: the plan makes it conditional on the reconciled netlist (R25), which is not built.
+
+R27, R34, R35: the last stage behind its header
+-----------------------------------------------
+State: not taken up. R35's hazard (circuits keyed on VDDO) does not arise while VDDO is the header's own rail;
+the re-enable's fault under R29 is a neighbour of it (the duty loop's OTA left floating while its bias is off).
+
+R28: READY 1.7 ns after the output is within 1 dB at ss_cold
+------------------------------------------------------------
+Answer: READY rises on the REFCLK rise 2.5 cycles after drv_en (``rtl/pa_seq.sv``; half a cycle later than
+before), about 298 ns after EN at the default count; the project's row ready_after_wake is now at least 10 ns.
+
+Shown by: burst ready_margin_ns at every corner (CI); the seq bench checks READY only on a REFCLK rise
+(``notes/pa_seq-ready-margin-ss-cold.md``). The margin needs a REFCLK duty of 27 % or more.
+
+State: READY_STATE
+
+R29: the supply falls to 0.90 V at the re-enable
+------------------------------------------------
+Answer: the burst prints vdd_min_v over the whole run (both enables, the glitch and the off time); the project's
+row vdd_min is at least 0.95 V at every corner. Cause found: after a stop the duty loop's OTA output X floats at
+about 0.45 V, MN2S holds the control VC at 0 V against the preset, and the chain restarts at full duty.
+
+Shown by: burst vdd_min_v at every corner (CI); ``notes/pa_drv-reenable-preset-held-low.md``.
+
+State: open (pending). Two fixes were simulated and not kept, each breaking stress_lv: X clamped to VSS while the
+bias is off (vdd_min 0.991 V at ss_cold, lv 1.28 V), and MN2S's source switched by the bias (lv 1.37 V at
+ff_cold). What is left is to hold X and VC together while the bias is off.
+
+R30: the wake-up's budget
+-------------------------
+State: a goal, not taken up (the 400 ns row holds at every corner, CI).
+
+R31: WCNT 1 to 3 waited 1.5 us
+------------------------------
+Answer: counts 1 to 7 each charge for their own window, then RUN; count 0 turns acceleration off and waits 48
+cycles (1.5 us) for the slow dividers. The WCNT record prints how far VCG and VBB are from final when the drivers
+start.
+
+Shown by: the seq bench (WCNT 0 to 7; CI) and the WCNT record (``make wcnt-sweep``, ``doc/wcnt_sweep.csv``, in the
+README): count 1 starts the drivers with VCG 9.9 % and VBB 16.2 % low, count 2 with VBB 2.9 % low.
+
+State: closed as the review asks: the short counts' bias is shown by the record, not hidden.
+
+R32, R37: the CG well behind its taps
+-------------------------------------
+Answer tried: CG fingers 1.6 um (156 units of 30 a side, the width kept) with a tap strip between each pair's
+gate straps, so every CG row is tapped on both sides; pa_core_pex.py's well model followed (two-sided, 55.3 ohm a
+unit, was 172.6).
+
+Shown by: pa on that drawing's stand-in netlist at the five corners (``notes/pa_core-well-ripple-narrow-fingers.md``):
+20.5, 15.0, 17.5, 32.7, 36.4 mV (was 102.6, 77.1, 77.7, 130.1, 136.0).
+
+State: open (pending after three recorded attempts); the drawing was not adopted: Magic's rc extraction of it did
+not finish inside signoff's 60 minutes (``notes/layout-pa_core-rc-extraction-time-out.md``), and its 0.67 pF more
+drain wiring a side needs L0 at about 0.70 nH (``notes/pa_core-narrow-fingers-drain-capacitance.md``). The in-ring
+decap was not drawn (the room over the CG rows is the cascode metal5 that ron needs).
+
+R38: the drive's power
+----------------------
+Answer: a loss budget of the drive (``notes/pa_drv-loss-budget.md``: the chain's power is the charge it switches,
+crowbar under 1 % a stage; the last stage 6.3 mW a side, 5.35 of it into the switch gate; stage 5 2.5 mW); stages
+3 to 5 cut to 28/12, 40/17 and 110/70 um; the project's row pdrv_tt at most 18 mW.
+
+Shown by: pa pdrv_mw at every corner (CI), bufstart at ss_cold (CI), ``notes/pa_drv-power-18mw.md``.
+
+State: PDRV_STATE
 
 Second review: cases that held
 ==============================

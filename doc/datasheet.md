@@ -23,9 +23,9 @@ reconciled, the margins below are those of the stand-in.
 | RFIP, RFIN | in | differential 2.4 GHz carrier, each side 0.5 V peak-to-peak from 50 ohm; AC-coupled inside |
 | EN | in | asynchronous enable, active high; low = power-down and reset of the sequencer |
 | REFCLK | in | 32 MHz reference; may run or stop, high or low, while EN is low; the sequencer counts its falling edges |
-| WCNT[2:0] | in | fast-charge window in REFCLK cycles, static during a burst; default 4 (125 ns); counts under 4 wait 48 cycles (1.5 us) before RUN |
+| WCNT[2:0] | in | fast-charge window in REFCLK cycles, static during a burst; default 4 (125 ns); counts 1 to 7 charge for that many cycles, then RUN; 0 turns acceleration off and waits 48 cycles (1.5 us) before RUN |
 | RFO | out | single-ended RF into 50 ohm |
-| READY | out | rises two REFCLK cycles after the drivers start; falls at once when EN falls |
+| READY | out | rises on the REFCLK rise 2.5 cycles (78 ns) after the drivers start, about 298 ns after EN at the default count; falls at once when EN falls; its 10 ns margin over the output's 1 dB point needs a REFCLK duty of 27 % or more |
 
 ## Operating conditions
 
@@ -43,7 +43,7 @@ Five crossings of process, supply and passives were run once outside CI: `doc/cr
 
 The CI run: `.ci/run` on a clean clone of 478207e (60 minutes on 8 cores, exit 0), `signoff run
 signoff/classe_pa.toml` SIGNOFF OPEN, every failing row on `signoff/pending`. Source of each figure: pa, burst,
-pdn, pdnburst, bufloop, bufstart, dutyloop and jitter are transistors with pa_core and pa_cgbias extracted and the
+pdn, pdnoff, pdncar, bufloop, bufstart, dutyloop and jitter are transistors with pa_core and pa_cgbias extracted and the
 rest schematic (jitter is an estimate); model's pout_model_dbm, pae_model_pct, wake_model_ns and pout_err_db come
 from the model, its block figures (ron_ohm, cd_*, rd_ohm, coil_loss_mw) and pout_pa_dbm from transistors in the same
 run; seq from the RTL in Icarus; flow from the routed gate netlist in OpenROAD with the kit's Liberty.
@@ -234,9 +234,10 @@ over the 1.6 V that the kit's SOA card lists for sg13_hv at tt and both fast cor
 warning in the kit's models, not a row of the specification; it stands here as measured and is not judged by CI.
 
 Power-down current at ff, 85 C, 1.1 V (row idd_off, at most 5 uA; pdn: the sequencer as sg13g2 cells on
-transistors, EN low, windows of two REFCLK cycles 300 ns after the carrier moved): 2.097 uA in the worst window
-(carrier off or on, REFCLK running, held high or held low). 300 ns after a burst, REFCLK running, carrier on
-(pdnburst, the project's row idd_after_burst): 2.140 uA. After a supply ramp at power-up (`make ramp`, a record,
+transistors, carrier on, a burst through READY, then EN low; one window of two REFCLK cycles 300 ns later, REFCLK
+running): see the pdn table above. From the operating point with EN low (the project's rows idd_off_quiet and
+idd_off_carrier, the same limit): pdnoff, carrier off, REFCLK running, held high and held low, and pdncar, carrier
+on, REFCLK running and held high, each window 300 ns after the start and 30 ns after REFCLK moved (tables above). After a supply ramp at power-up (`make ramp`, a record,
 ff_hot, VDD 0 to 1.1 V in 1 us, EN low, run on the records' merge): every control at most 0.12 V while the supply
 is under 0.23 V and at most 67 uV once it passes VDD/2; 2.29 uA 300 ns after the ramp with REFCLK running, 2.17 uA
 with it held low.
@@ -246,24 +247,27 @@ with it held low.
 Wake time is EN rising to the cycle-averaged output power within 1 dB of its final value (row wake, at most
 400 ns, default count 4, every corner: the burst figures in the table above). The sequencer synchronises EN over
 two REFCLK falls, enters FAST on the third (bias dividers and the charging-acceleration PMOS on, buffers on), holds
-FAST for WCNT falls, then starts the drivers (RUN) and raises READY two falls later. Counts under 4 run FAST for
-their count and then wait until 48 falls (1.5 us) for the slow dividers alone.
+FAST for WCNT falls, then starts the drivers (RUN) and raises READY on the REFCLK rise after RUN's second fall
+(2.5 cycles). Counts 1 to 7 each charge for their own window; count 0 runs no FAST and waits 48 falls (1.5 us)
+for the slow dividers alone.
 
-WCNT sweep on transistors (`make wcnt-sweep`, bench wake: one wake-up held until READY plus 250 ns; tt; pa_core and
-pa_cgbias extracted, the rest schematic, the sequencer co-simulated; `doc/wcnt_sweep.csv`), beside the model
-(`make model-records`, `doc/records/model_wcnt.csv`):
+WCNT sweep on transistors (`make wcnt-sweep`, bench wake: one wake-up held until READY plus 250 ns, and counts 1
+to 3 for 1 us past READY; tt; pa_core and pa_cgbias extracted, the rest schematic, the sequencer co-simulated; run
+on this revision's sequencer with the drive before its stages 3 to 5 were cut; `doc/wcnt_sweep.csv`). The bias
+columns are how far VCG and VBB sit below their final values when the switch gates first rise:
 
-| WCNT | 0 to 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|
-| wake, transistors (ns) | 1625.4 | 250.0 | 281.3 | 312.5 | 343.8 |
-| READY, transistors (ns) | 1657.0 | 282.0 | 313.3 | 344.5 | 375.8 |
-| output power, transistors (dBm) | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 |
-| wake, model (ns) | 1637.4 | 262.4 | 293.7 | 324.9 | 356.2 |
+| WCNT | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| wake (ns) | 1625 | 158.3 | 187.9 | 218.8 | 250.0 | 281.2 | 312.5 | 343.8 |
+| READY (ns) | 1673 | 203.9 | 235.1 | 266.4 | 297.6 | 328.9 | 360.1 | 391.4 |
+| output power (dBm) | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 |
+| VCG / VBB low at the drivers' start (%) | -0.24 / -0.77 | 9.9 / 16.2 | 0.67 / 2.9 | -0.27 / 0.52 | -0.42 / -1.16 | -0.42 / -1.22 | -0.41 / -1.23 | -0.40 / -1.24 |
 
-Each count above 4 adds one REFCLK period (31.25 ns). The model's wake time is its own definition (after RUN, the
-drive's duty within 2 points of final and both bias nodes within 2 % of final), about 12 ns later than the
-transistors' 1 dB point. With the default count the window, not the slow dividers, carries the wake-up: 250 ns
-against 1625 ns without it.
+Each count adds one REFCLK period (31.25 ns). Count 1 is too short for the bias: the drivers start with VCG 9.9 %
+and VBB 16.2 % low, which its 1 dB wake time does not show; count 2 leaves VBB 2.9 % low. The model's WCNT record
+(`make model-records`, `doc/records/model_wcnt.csv`) is from the sequencer before counts 1 to 3 had their own
+windows and was not rerun. The plot below is from the sweep before this revision (counts 4, 7 and 0 are unchanged
+in timing up to READY, which is now 15.6 ns later).
 
 ![Output power from EN rising at WCNT 4, 7 and 0, tt (bench wake, make wcnt-sweep)](wake_wcnt.png)
 
