@@ -217,7 +217,7 @@ pdn windows of two REFCLK cycles 300 ns after the carrier moved, REFCLK held hig
 end (``notes/bench-pdn-run-time.md``). Each new test was run against a copy of the script with its slip put in, and
 failed there.
 
-Shown by: ``make pytest``; pdn and pdnburst at ff_hot.
+Shown by: ``make pytest``; pdn and pdnburst at ff_hot (now pdnoff, pdncar and pdn, the start from a burst).
 
 State: closed.
 
@@ -274,9 +274,10 @@ Answer: the NAND2 on EN holds the gating cell's clock still while EN is low.
 
 Shown by: pdn at ff_hot, REFCLK running and held high and low (README's run).
 
-State: pdn idd_ua 2.10 uA (worst of five windows) and pdnburst 2.14 uA at ff_hot in the README's run, with the
-drawn bias cell and the larger driver NMOS (limit 5 uA, target 3 uA); the schematic bias cell read 1.25 and 1.34 uA; the first cut read 1.86 uA
-with REFCLK ANDed into the flops.
+State: at ff_hot in the README's run: pdn (after a burst) 1.91 uA, pdnoff (REFCLK running, held high, held low)
+1.86 uA, pdncar (carrier on, REFCLK running, held high) 1.87 uA (limit 5 uA, target 3 uA); the run before the
+drive's stages 3 to 5 were cut read 2.14 and 2.10 uA; the schematic bias cell read 1.25 and 1.34 uA; the first
+cut read 1.86 uA with REFCLK ANDed into the flops.
 
 Revision 3: R25 to R38
 ======================
@@ -309,7 +310,8 @@ before), about 298 ns after EN at the default count; the project's row ready_aft
 Shown by: burst ready_margin_ns at every corner (CI); the seq bench checks READY only on a REFCLK rise
 (``notes/pa_seq-ready-margin-ss-cold.md``). The margin needs a REFCLK duty of 27 % or more.
 
-State: READY_STATE
+State: closed: ready_margin_ns 16.0 ns at ss_cold, 34.8 ss_hot, 47.6 tt, 54.2 ff_cold, 59.7 ff_hot (CI); the row
+ready_after_wake is met at every corner.
 
 R29: the supply falls to 0.90 V at the re-enable
 ------------------------------------------------
@@ -360,7 +362,11 @@ crowbar under 1 % a stage; the last stage 6.3 mW a side, 5.35 of it into the swi
 
 Shown by: pa pdrv_mw at every corner (CI), bufstart at ss_cold (CI), ``notes/pa_drv-power-18mw.md``.
 
-State: PDRV_STATE
+State: open (pending): pdrv_mw 21.6 mW at tt (was 23.7), 17.0 to 17.2 at ss, 26.0 to 26.2 at ff (CI); PAE rose
+0.3 to 0.6 points (26.1 % at ss_hot, 31.4 % at tt) and pout fell 0.03 to 0.14 dB (12.30 dBm at ss_hot). The kept
+last stage and stage 5 set a floor of about 18.2 mW; lighter cuts lost the chain at ss_cold (three recorded in
+``notes/pa_drv-power-18mw.md``). The lighter stage 3 narrowed the duty loop's range at the fast corners (R22,
+``notes/pa_drv-stage3-duty-range.md``), and the parked chain leaks less: pdn 1.91 uA at ff_hot (was 2.14).
 
 Second review: cases that held
 ==============================

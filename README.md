@@ -15,19 +15,21 @@ co-simulated, with pa_core and pa_cgbias as drawn and extracted and the rest as 
 (`model/`) meets its row against the extracted transistors at every corner; the sequencer passes its self-checking
 bench and reset test from X and goes through the kit's stock OpenROAD flow with no violation and positive slack;
 the four planted faults (two in circuits, one of them the model's, one in the layout, one in the logic) are caught.
-The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.44 to 15.57 dBm and PAE 25.8 to
-30.7 % on the extracted core at the five corners, wake-up 237.5 to 280.4 ns, power-down current 2.10 uA, stress
-inside its rows, the model within 0.10 to 0.90 dB of the transistors (high at every corner), the driver-jitter
-estimate 63 to 133 fs rms. Not met, each a project row in `signoff/pending` with its cause: the CG well's bias
-ripples by 77 to 136 mV inside the well (at most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at
-most 0.3), the duty loop's range at the fast corners, the chain at ss -40 C and 0.90 V, and the stack's
-on-resistance at ss_hot (`doc/design_review.rst` R12, R14, R22, R23). The extracted netlists that CI simulates are
-a stand-in: Magic's own rc extraction of both cells gives about 5 points more PAE at ss_hot and ff_hot (the design
-review's R25): until the two are reconciled, the margins below are the stand-in's. CI takes 55 to 60 minutes on 8
-cores, over its 30-minute aim: the bursts (22 to 28 minutes each) and pdnburst (31, started after them) set it. The
-sg13_hv cascode's drain-bulk peak over a burst is 1.39 to 2.10 V (worst at ff_cold), over the 1.6 V that the kit's
-SOA card lists as a warning; the specification's stress rows are met (datasheet, Stress). Only SIGNOFF PASS is a
-sign-off; SIGNOFF OPEN is not.
+The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.30 to 15.54 dBm and PAE 26.1 to
+31.4 % on the extracted core at the five corners, wake-up 237.9 to 281.7 ns with READY 16 to 60 ns after it,
+power-down current at most 1.91 uA, stress inside its rows, the model within 0.10 to 0.95 dB of the transistors
+(high at every corner), the driver-jitter estimate 68 to 138 fs rms. Not met, each a project row in
+`signoff/pending` with its cause and its attempts: the CG well's bias ripples by 76 to 135 mV inside the well (at
+most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3), the duty loop's range at the fast
+corners, the chain at ss -40 C and 0.90 V, the drive's 21.6 mW at tt (at most 18), the supply's 0.88 V dip at the
+re-enable at ss_cold (at least 0.95), and the stack's on-resistance at ss_hot (`doc/design_review.rst` R12, R14,
+R22, R23, R29, R38). The extracted netlists that CI simulates are a stand-in: Magic's own rc extraction of both
+cells gave about 5 points more PAE at ss_hot and ff_hot on an earlier revision (the design review's R25, not yet
+reconciled), so the margins below are the stand-in's. CI takes 34 to 39 minutes on 8 cores, over its 30-minute
+aim: pdn (24 to 27 minutes, a burst then 300 ns of power-down with the sequencer's cells on transistors) and the faults
+after it set it. The sg13_hv cascode's drain-bulk peak over a burst is up to 2.08 V (ff_cold), over the 1.6 V that
+the kit's SOA card lists as a warning; the specification's stress rows are met (datasheet, Stress). Only SIGNOFF
+PASS is a sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
@@ -59,69 +61,79 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 
 ## Key results
 
-The run: `.ci/run` on a clean clone of 478207e with a copy of the shared folder beside it (CI=true, HOME empty;
-15:55 to 16:55 UTC, 60 minutes in all, on 8 cores, exit 0). Its `signoff run signoff/classe_pa.toml` ended SIGNOFF
+The run: `.ci/run` on a clean clone of db26987 with a copy of the shared folder beside it (CI=true, HOME empty;
+21:57 to 22:36 UTC, 39 minutes in all, on 8 cores, exit 0). Its `signoff run signoff/classe_pa.toml` ended SIGNOFF
 OPEN (every failing row pending; the lock compared and equal; the faults fault_circuit, fault_logic and
-fault_circuit_model caught), pa_core's SIGNOFF OPEN (its ron row, pending; fault_layout caught) and pa_cgbias's
-SIGNOFF PASS. The commits after 478207e change only this README and the datasheet. A run of the same circuits on
-e183bef (55 minutes) gave the same figures to within one unit of their fourth digit. The tables below are generated
-from its folder. The figures are extracted for pa_core and pa_cgbias and schematic for the rest; the model's
-figures (bench model) come from the model, beside the transistors' pout in the same run; seq and flow from the RTL
-and the routed gate netlist. pa_cgbias is simulated with its fingers merged and without its wiring resistance.
-**With Magic's rc extraction of pa_cgbias instead (outside CI, the same circuits as this run) PAE at ss_hot is
-24.91 %, under its 25 % row**, and pout 12.22 dBm at ss_hot, 12.50 at ss_cold: the decap array's metal feed to VBB
-lets the well ripple more (117 against 77 mV) and costs about 0.9 points of PAE there
-(`notes/layout-pa_cgbias-extraction-in-classe_pa.md`). The row pae is met in CI on the merged netlist only.
+fault_circuit_model caught), pa_core's
+SIGNOFF OPEN (its ron row, pending; fault_layout caught) and pa_cgbias's SIGNOFF PASS. The commits after db26987
+change only this README, the datasheet and the design review. The run before it, on 382b351 (the same circuits, 34
+minutes), gave the same figures and failed only on the fault fault_circuit_model, whose slip was then made smaller
+(`tests/faults/pa_outnet_c0_wide.patch`). The tables below are generated from its folder. The figures are
+extracted for pa_core and pa_cgbias and schematic for the rest; the model's figures (bench model) come from the
+model, beside the transistors' pout in the same run; seq and flow from the RTL and the routed gate netlist.
+pa_cgbias is simulated with its fingers merged and without its wiring resistance. **With Magic's rc extraction of
+pa_cgbias instead (outside CI, on the circuits of 478207e, before the drive's stages 3 to 5 were cut) PAE at ss_hot
+was 24.91 %, under its 25 % row**, and pout 12.22 dBm at ss_hot, 12.50 at ss_cold: the decap array's metal feed to
+VBB lets the well ripple more (117 against 77 mV) and cost about 0.9 points of PAE there
+(`notes/layout-pa_cgbias-extraction-in-classe_pa.md`); not rerun on this revision. The row pae is met in CI on the
+merged netlist only.
 
 <!-- results:start -->
-Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/cit2/main/build/signoff/classe_pa). The circuit benches' figures come from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run); the model bench's pout_model_dbm, pae_model_pct, wake_model_ns and pout_err_db from the Python model (its block figures and pout_pa_dbm from transistors in the same run); seq from the RTL in Icarus; flow from the routed gate netlist in OpenROAD.
+Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/cit6/main/build/signoff/classe_pa). The circuit benches' figures come from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run); the model bench's pout_model_dbm, pae_model_pct, wake_model_ns and pout_err_db from the Python model (its block figures and pout_pa_dbm from transistors in the same run); seq from the RTL in Icarus; flow from the routed gate netlist in OpenROAD.
 
 **pa**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pout_dbm | 14.64 | 12.44 | 12.85 | 15.12 | 15.57 |
-| pae_pct | 30.75 | 25.79 | 29.7 | 26.11 | 29.47 |
-| pdc_mw | 94.27 | 67.74 | 64.58 | 124.3 | 122.1 |
-| pdrv_mw | 23.66 | 19.36 | 19.3 | 28.39 | 28.14 |
-| h2_dbc | -26.49 | -26.14 | -22.99 | -20.24 | -19.95 |
-| duty_pct_p | 46.16 | 46.18 | 46.07 | 45.83 | 45.62 |
-| duty_pct_n | 45.64 | 45.92 | 45.99 | 45.22 | 45.43 |
-| vd_on_v | 1.657 | 1.372 | 1.293 | 1.998 | 1.975 |
-| vbb_ripple_mv | 102.6 | 77.07 | 77.71 | 130.1 | 136 |
+| pout_dbm | 14.59 | 12.3 | 12.66 | 15.11 | 15.54 |
+| pae_pct | 31.36 | 26.1 | 30.01 | 26.57 | 30.02 |
+| pdc_mw | 91.5 | 64.74 | 61.22 | 121.7 | 119.1 |
+| pdrv_mw | 21.63 | 17.2 | 17.03 | 26.25 | 25.98 |
+| h2_dbc | -26.89 | -26.12 | -22.89 | -20.35 | -20.09 |
+| duty_pct_p | 46.27 | 46.38 | 46.48 | 45.91 | 45.62 |
+| duty_pct_n | 45.64 | 46.23 | 46.44 | 45.19 | 45.37 |
+| vd_on_v | 1.649 | 1.352 | 1.273 | 1.994 | 1.965 |
+| vbb_ripple_mv | 102.1 | 75.97 | 76.25 | 129.7 | 135.5 |
 
 **burst**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| wake_ns | 250 | 265.4 | 280.4 | 237.5 | 243.3 |
-| pout_dbm | 14.78 | 12.43 | 12.86 | 15.33 | 15.77 |
-| ready_ns | 282 | 282.1 | 282.1 | 281.9 | 281.9 |
-| ready_margin_ns | 32 | 16.67 | 1.673 | 44.45 | 38.61 |
-| duty_ready_pct_p | 46.24 | 45.98 | 45.32 | 46.02 | 45.54 |
-| duty_ready_pct_n | 46.21 | 45.88 | 45.18 | 45.99 | 45.51 |
-| vdd_max_v | 1.056 | 1.04 | 1.083 | 1.107 | 1.107 |
-| hv_vgd_max_v | 1.253 | 1.036 | 1.069 | 1.418 | 1.55 |
-| hv_vds_max_v | 1.695 | 1.408 | 1.579 | 1.755 | 1.894 |
-| hv_vdb_max_v | 1.785 | 1.392 | 1.53 | 1.931 | 2.098 |
-| lv_vmax_v | 1.208 | 1.157 | 1.189 | 1.252 | 1.257 |
+| wake_ns | 250 | 262.9 | 281.7 | 237.9 | 243.3 |
+| pout_dbm | 14.72 | 12.23 | 12.61 | 15.3 | 15.73 |
+| ready_ns | 297.6 | 297.7 | 297.7 | 297.6 | 297.6 |
+| ready_margin_ns | 47.63 | 34.79 | 16.05 | 59.66 | 54.24 |
+| duty_ready_pct_p | 46.1 | 46.4 | 46.44 | 45.76 | 45.53 |
+| duty_ready_pct_n | 46.07 | 46.37 | 46.41 | 45.73 | 45.49 |
+| vdd_max_v | 1.055 | 1.004 | 1.133 | 1.106 | 1.106 |
+| vdd_min_v | 1.035 | 0.9855 | 0.8769 | 1.078 | 1.079 |
+| hv_vgd_max_v | 1.24 | 1.036 | 1.187 | 1.411 | 1.532 |
+| hv_vds_max_v | 1.683 | 1.457 | 1.827 | 1.749 | 1.876 |
+| hv_vdb_max_v | 1.773 | 1.446 | 1.726 | 1.929 | 2.08 |
+| lv_vmax_v | 1.208 | 1.158 | 1.233 | 1.252 | 1.257 |
 
 **pdn**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 2.097 |
-| idd_w1_ua | 2.094 |
-| idd_w2_ua | 2.094 |
-| idd_w3_ua | 2.093 |
-| idd_w4_ua | 2.097 |
-| idd_w5_ua | 2.097 |
+| idd_ua | 1.906 |
 
-**pdnburst**
+**pdnoff**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 2.14 |
+| idd_ua | 1.863 |
+| idd_w1_ua | 1.862 |
+| idd_w2_ua | 1.863 |
+| idd_w3_ua | 1.862 |
+
+**pdncar**
+
+| Figure | ff_hot |
+|---|---|
+| idd_ua | 1.867 |
+| idd_w1_ua | 1.867 |
+| idd_w2_ua | 1.867 |
 
 **bufloop**
 
@@ -133,47 +145,47 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| settle_ns | 28.65 | 49.59 | 59.22 | 38.14 | 33.98 |
-| duty_pct | 45.82 | 46.24 | 46.45 | 45.03 | 45.35 |
-| pdrv_mw | 10.72 | 8.893 | 8.923 | 12.55 | 12.62 |
-| trise_ps | 87.1 | 115.1 | 115.4 | 69.5 | 64.8 |
-| tfall_ps | 42.6 | 58.5 | 56.5 | 36.3 | 32.3 |
+| settle_ns | 38.22 | 40.01 | 58.39 | 45.22 | 31.91 |
+| duty_pct | 45.74 | 46.36 | 46.69 | 44.93 | 45.29 |
+| pdrv_mw | 9.713 | 7.88 | 7.884 | 11.47 | 11.51 |
+| trise_ps | 91 | 117.5 | 117.2 | 73.2 | 68 |
+| tfall_ps | 49.1 | 68.6 | 66.2 | 41.3 | 36.8 |
 
 **dutyloop**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pm_deg | 84.81 | 79.98 | 71.83 | 86.56 | 84.55 |
-| duty_min_pct | 22.42 | 0 | 0 | 35.75 | 36.25 |
-| duty_max_pct | 60.92 | 100 | 100 | 57.08 | 58.38 |
+| pm_deg | 84.64 | 79 | 68.57 | 87.65 | 85.53 |
+| duty_min_pct | 27.59 | 0 | 0 | 38.72 | 39.25 |
+| duty_max_pct | 60.06 | 88.84 | 100 | 56.36 | 57.62 |
 
 **model**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pout_err_db | 0.3142 | 0.9009 | 0.742 | 0.2095 | 0.09617 |
-| pout_model_dbm | 14.95 | 13.34 | 13.59 | 15.33 | 15.67 |
-| pout_pa_dbm | 14.64 | 12.44 | 12.85 | 15.12 | 15.57 |
-| pae_model_pct | 31.48 | 30.13 | 32.33 | 27.26 | 29.21 |
+| pout_err_db | 0.3181 | 0.948 | 0.7958 | 0.2111 | 0.1002 |
+| pout_model_dbm | 14.91 | 13.25 | 13.46 | 15.32 | 15.64 |
+| pout_pa_dbm | 14.59 | 12.3 | 12.66 | 15.11 | 15.54 |
+| pae_model_pct | 32.14 | 30.77 | 32.93 | 27.76 | 29.78 |
 | ron_ohm | 1.487 | 2.092 | 1.592 | 1.469 | 1.099 |
-| cd_0v_pf | 20.08 | 19.45 | 19.71 | 20.43 | 20.72 |
+| cd_0v_pf | 20.08 | 19.45 | 19.72 | 20.43 | 20.72 |
 | cd_vdd_pf | 4.617 | 4.641 | 4.632 | 4.597 | 4.605 |
 | rd_ohm | 1.158 | 1.247 | 1.213 | 1.101 | 1.074 |
-| coil_loss_mw | 11.48 | 7.096 | 7.392 | 14.4 | 15.35 |
-| wake_model_ns | 262.4 | 273.7 | 272.1 | 247.6 | 248.9 |
+| coil_loss_mw | 11.33 | 6.924 | 7.147 | 14.32 | 15.23 |
+| wake_model_ns | 260.6 | 272.1 | 271.5 | 240.1 | 245.5 |
 
 **jitter**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| jitter_est_fs | 88.03 | 133.1 | 113.8 | 83.72 | 62.51 |
+| jitter_est_fs | 93.67 | 138.3 | 115.1 | 93.45 | 68.43 |
 
 **seq**
 
 | Figure | tt |
 |---|---|
 | failures | 0 |
-| checks | 2.283e+04 |
+| checks | 2.82e+04 |
 | unknown_outputs | 0 |
 
 **flow**
@@ -181,63 +193,67 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 | Figure | tt |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns | 14.14 |
-| hold_slack_ns | 0.0799 |
+| setup_slack_ns | 14.26 |
+| hold_slack_ns | 0.1019 |
 
 Status of each row, as the run printed it (spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.444 | dBm | ss_hot | 12.444 | 15.569 | met on the schematic |
-| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 25.785 | % | ss_hot | 25.785 | 30.749 | met on the schematic |
-| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 280.42 | ns | ss_cold | 237.5 | 280.42 | met on the schematic |
-| Power-down supply current, transistors | at most 5 | 2.0975 | uA | ff_hot | 2.0975 | 2.0975 | met on the schematic |
-| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.5502 | V | ff_cold | 1.4183 | 1.5502 | met on the schematic |
-| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.8936 | V | ff_cold | 1.7546 | 1.8936 | met on the schematic |
-| Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2571 | V | ff_cold | 1.2519 | 1.2571 | met on the schematic |
-| Total supply power while transmitting, transistors | at most 150 | 94.27 | mW | tt | 94.27 | 94.27 | met on the schematic |
-| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 | 0.90089 | dB | ss_hot | 0.096166 | 0.90089 | met on the schematic |
-| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.779 | dBm | tt | 14.779 | 14.779 | met on the schematic |
-| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 12.43 | dBm | ss_hot | 12.43 | 15.772 | met on the schematic |
+| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.301 | dBm | ss_hot | 12.301 | 15.544 | met on the schematic |
+| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 26.102 | % | ss_hot | 26.102 | 31.359 | met on the schematic |
+| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 281.67 | ns | ss_cold | 237.92 | 281.67 | met on the schematic |
+| Power-down supply current, transistors | at most 5 | 1.9064 | uA | ff_hot | 1.9064 | 1.9064 | met on the schematic |
+| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.5316 | V | ff_cold | 1.4111 | 1.5316 | met on the schematic |
+| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.876 | V | ff_cold | 1.7494 | 1.876 | met on the schematic |
+| Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2569 | V | ff_cold | 1.2518 | 1.2569 | met on the schematic |
+| Total supply power while transmitting, transistors | at most 150 | 91.498 | mW | tt | 91.498 | 91.498 | met on the schematic |
+| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 | 0.94799 | dB | ss_hot | 0.10016 | 0.94799 | met on the schematic |
+| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.717 | dBm | tt | 14.717 | 14.717 | met on the schematic |
+| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 12.233 | dBm | ss_hot | 12.233 | 15.734 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 76.066 | deg | ss_cold | 76.066 | 89.472 | met on the schematic |
-| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 59.219 | ns | ss_cold | 28.649 | 59.219 | met on the schematic |
+| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 58.39 | ns | ss_cold | 31.907 | 58.39 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer routed with the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 14.138 | ns | tt | 14.138 | 14.138 | met |
-| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.0799 | ns | tt | 0.0799 | 0.0799 | met |
-| Output power at the worst corner, extracted | at least 14 | 12.444 | dBm | ss_hot | 12.444 | 15.569 | missed on the schematic (stretch) |
-| Second harmonic under the fixed-seed mismatch run | at most -30 | -25.103 | dBc | tt sample 10 | -29.556 | -25.103 | missed on the schematic (stretch) |
-| Power-down supply current 300 ns after a burst, REFCLK running and held high, carrier on | at most 5 | 2.1397 | uA | ff_hot | 2.1397 | 2.1397 | met on the schematic |
-| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 46.178 | % | ss_hot | 45.621 | 46.178 | met on the schematic |
-| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 45.994 | % | ss_cold | 45.224 | 45.994 | met on the schematic |
-| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.608 | % | tt sample 2 | 45.145 | 46.608 | met on the schematic |
-| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.558 | % | tt sample 10 | 44.435 | 46.558 | met on the schematic |
-| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 1.9977 | V | ff_hot | 1.2934 | 1.9977 | missed on the schematic |
-| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 135.96 | mV | ff_cold | 77.069 | 135.96 | missed on the schematic |
-| READY no earlier than the output within 1 dB of final (R17) | at least 0 | 1.673 | ns | ss_cold | 1.673 | 44.45 | met on the schematic |
-| Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.445 | % | ss_cold | 45.026 | 46.445 | met on the schematic |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 14.26 | ns | tt | 14.26 | 14.26 | met |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1019 | ns | tt | 0.1019 | 0.1019 | met |
+| Output power at the worst corner, extracted | at least 14 | 12.301 | dBm | ss_hot | 12.301 | 15.544 | missed on the schematic (stretch) |
+| Second harmonic under the fixed-seed mismatch run | at most -30 | -25.546 | dBc | tt sample 10 | -28.529 | -25.546 | missed on the schematic (stretch) |
+| Power-down supply current from the operating point, carrier off, REFCLK running, held high and held low | at most 5 | 1.8626 | uA | ff_hot | 1.8626 | 1.8626 | met on the schematic |
+| Power-down supply current from the operating point, carrier on, REFCLK running and held high | at most 5 | 1.8667 | uA | ff_hot | 1.8667 | 1.8667 | met on the schematic |
+| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 46.484 | % | ss_cold | 45.618 | 46.484 | met on the schematic |
+| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 46.441 | % | ss_cold | 45.193 | 46.441 | met on the schematic |
+| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.757 | % | tt sample 2 | 45.234 | 46.757 | met on the schematic |
+| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.564 | % | tt sample 10 | 44.398 | 46.564 | met on the schematic |
+| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 1.9942 | V | ff_hot | 1.2734 | 1.9942 | missed on the schematic |
+| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 135.48 | mV | ff_cold | 75.97 | 135.48 | missed on the schematic |
+| READY at least 10 ns after the output is within 1 dB of final (R17, R28) | at least 10 | 16.049 | ns | ss_cold | 16.049 | 59.661 | met on the schematic |
+| Internal supply's minimum over a burst, both enables included, behind one bond wire (R29) | at least 0.95 | 0.87687 | V | ss_cold | 0.87687 | 1.0793 | missed on the schematic |
+| Drive power, both pa_buf and pa_drv, transmitting (R38) | at most 18 | 21.633 | mW | tt | 21.633 | 21.633 | missed on the schematic |
+| Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.69 | % | ss_cold | 44.927 | 46.69 | met on the schematic |
 | The chain passes the carrier at ss, -40 C and 0.90 V, with the settled duty in range (R14) | at least 43, at most 47 |  | % |  |  |  | not measured |
-| Driver jitter at the switch gate, rms, an estimate from .noise with each stage at its trip point | at most 1000 | 133.08 | fs | ss_hot | 62.512 | 133.08 | met on the schematic |
-| Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 71.831 | deg | ss_cold | 71.831 | 86.558 | met on the schematic |
-| Switch-gate duty with the duty loop's control at its duty-down end: 45 - 15 % or less (R22) | at most 30 | 36.248 | % | ff_cold | 0 | 36.248 | missed on the schematic |
-| Switch-gate duty with the duty loop's control at its duty-up end: 45 + 15 % or more (R22) | at least 60 | 57.079 | % | ff_hot | 57.079 | 100 | missed on the schematic |
+| Driver jitter at the switch gate, rms, an estimate from .noise with each stage at its trip point | at most 1000 | 138.26 | fs | ss_hot | 68.432 | 138.26 | met on the schematic |
+| Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 68.568 | deg | ss_cold | 68.568 | 87.651 | met on the schematic |
+| Switch-gate duty with the duty loop's control at its duty-down end: 45 - 15 % or less (R22) | at most 30 | 39.247 | % | ff_cold | 0 | 39.247 | missed on the schematic |
+| Switch-gate duty with the duty loop's control at its duty-up end: 45 + 15 % or more (R22) | at least 60 | 56.359 | % | ff_hot | 56.359 | 100 | missed on the schematic |
 
 Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by side):
 
 | Bench | Runs | Longest run | Sum |
 |---|---|---|---|
-| pa | 15 | 1.3 | 16.5 |
-| burst | 5 | 27.7 | 115.4 |
-| pdn | 1 | 27.6 | 27.6 |
-| pdnburst | 1 | 30.8 | 30.8 |
+| pa | 15 | 1.6 | 18.3 |
+| burst | 5 | 13.8 | 65.4 |
+| pdn | 1 | 27.2 | 27.2 |
+| pdnoff | 1 | 2.2 | 2.2 |
+| pdncar | 1 | 12.7 | 12.7 |
 | bufloop | 5 | 0.0 | 0.1 |
-| bufstart | 6 | 1.9 | 10.3 |
-| dutyloop | 5 | 3.9 | 18.2 |
-| model | 5 | 4.2 | 18.0 |
-| jitter | 5 | 1.2 | 6.0 |
+| bufstart | 6 | 2.1 | 10.7 |
+| dutyloop | 5 | 3.7 | 17.4 |
+| model | 5 | 3.5 | 16.3 |
+| jitter | 5 | 1.4 | 6.5 |
 | seq | 1 | 0.0 | 0.0 |
-| flow | 1 | 1.9 | 1.9 |
+| flow | 1 | 2.1 | 2.1 |
 <!-- results:end -->
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns

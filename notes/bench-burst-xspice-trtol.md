@@ -18,3 +18,5 @@
 - Tried and not taken: a clipped-sine carrier with the same 30 ps edges (no source breakpoints) and a 10 ps step
   bound cut the pa bench's iterations by 15 % only, and the burst's less than xtrtol did; the carrier stays the
   trapezoid the interface names.
+- In CI (clean clone of 382b351, eight runs side by side): the five bursts took at most 12.7 minutes each, 59.5
+  in all (115.4 in the CI of 478207e).

@@ -19,3 +19,5 @@
   count (12,203); a clipped-sine carrier cut the points but not the iterations (15,745).
 - Not fixed: pdn from a burst still needs the burst (about 290 ns with the cells on transistors) and 300 ns of
   settling with the carrier on: the current still falls from 2.27 to 2.14 uA over its last 50 ns.
+- In CI (clean clone of 382b351): pdn 24.1 minutes, started at once; pdnoff 1.7 and pdncar 11.4 beside it. pdn is
+  now CI's longest run, and the faults follow it (about 7 minutes): CI took 34 minutes.
