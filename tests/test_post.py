@@ -160,9 +160,8 @@ def burst_plot(ready_low_between=True, v_internal=None):
     phase = (t * F0) % 1.0                                        # switch gates: 45 % and 52 % duty, unequal
     gp = np.where(phase < 0.45, vdd, 0.0)
     gn = np.where((phase >= 0.40) & (phase < 0.92), vdd, 0.0)
-    if v_internal is None:
-        v_internal = np.full_like(t, vdd)
-    return plot_of({"time": t, "rfo": rfo, "en": en, "ready": ready, "vdd_int": v_internal(t) if callable(v_internal) else v_internal,
+    supply = v_internal(t) if v_internal else np.full_like(t, vdd)
+    return plot_of({"time": t, "rfo": rfo, "en": en, "ready": ready, "vdd_int": supply,
                     "xdut.gp": gp, "xdut.gn": gn,
                     "vsup": np.full_like(t, vdd), "n1": 3.0 * amp, "n2": np.full_like(t, 1.0)})
 
