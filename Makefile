@@ -19,12 +19,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/pa_clkgate.sv rtl/pa_seq.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# cores for each configuration's `signoff run`; the configurations run side by side. classe_pa takes all eight: its
-# runs start in the order of its rows, the locked ones first, so its longest (pdn, from a burst) starts at once;
-# pa_core's DRC and Magic extraction with resistance (about 20 minutes) and pa_cgbias's checks share the machine;
-# pa_core's three let its DRC and LVS run beside the extraction and its five ron runs in two rounds after it
-CORES_classe_pa := 8
-CORES_pa_core := 3
+# cores for each configuration's `signoff run`, one job a core; the configurations run side by side, and more
+# jobs than cores slowed every run (pa at tt: 70 s in CI with twelve jobs, 40 s alone). classe_pa seven: its runs
+# start in the order of its rows, the locked ones first; pa_core one: DRC, LVS, Magic's extraction with resistance
+# and five ron runs in a row (about 20 minutes, beside classe_pa's spec and faults); pa_cgbias one, for its first
+# three minutes
+CORES_classe_pa := 7
+CORES_pa_core := 1
 CORES_pa_cgbias := 1
 
 .PHONY: all build test pytest signoff signoff-pa-core crossings wcnt0 wcnt-sweep ramp layout layout-png pex clean FORCE

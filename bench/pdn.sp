@@ -7,12 +7,11 @@ pdn: power-down supply current after a burst, carrier on, sequencer as synthesis
 vsup vsup 0 {vdd}
 lbw vsup vbw 0.5n
 rbw vbw vdd_int 0.1
-* CARRIER, on throughout
-vcp carp 0 pulse(0 0.5 0 {tedge} {tedge} {tc/2-tedge} {tc})
-vcn carn 0 pulse(0.5 0 0 {tedge} {tedge} {tc/2-tedge} {tc})
-vgc gcar 0 1
-bsp srcp 0 v = v(carp) * v(gcar)
-bsn srcn 0 v = v(carn) * v(gcar)
+* CARRIER, on throughout: the pulse sources' trapezoid (0 to 0.5 V, 30 ps edges), written as B sources because
+* a pulse source's four breakpoints a period set the time step (notes/bench-pdn-carrier-breakpoints.md)
+.func carrier(ph) {0.5*min(1, max(0, min(ph/(tedge*f0), (0.5+tedge*f0-ph)/(tedge*f0))))}
+bsp srcp 0 v = carrier(time*f0 - floor(time*f0))
+bsn srcn 0 v = carrier(time*f0 + 0.5 - floor(time*f0 + 0.5))
 rinp srcp rfip 50
 rinn srcn rfin 50
 * REFCLK running
@@ -30,9 +29,11 @@ xdut vdd_int 0 rfip rfin rfo en refclk w2 w1 w0 ready pa_top
 xcrdy ready 0 cparasitic c=50f
 
 * rshunt lets the operating point converge (nodes between off devices float at DC): under 1 nA for the macro.
-* trap: 17 % fewer iterations than gear at ff_hot, idd 2.1402 against 2.1397 uA (notes/bench-pdn-split.md)
-.options method=trap reltol=1e-3 rshunt=1e12 klu
-* the 100 ps step bound is for average currents only (the carrier's own edges set the steps while it runs)
+* trap: 17 % fewer iterations than gear at ff_hot, idd 2.1402 against 2.1397 uA (notes/bench-pdn-split.md).
+* trtol 20 (default 7) with the breakpoint-free carrier: a quarter of the time points, idd 0.15 % from the pulse
+* carrier's at trtol 7 (notes/bench-pdn-carrier-breakpoints.md)
+.options method=trap trtol=20 reltol=1e-3 rshunt=1e12 klu
+* the 100 ps step bound is for average currents only
 .tran 100p 663.5n
 .control
 set num_threads=1

@@ -7,9 +7,10 @@ pdncar: power-down supply current from the operating point, carrier on, sequence
 vsup vsup 0 {vdd}
 lbw vsup vbw 0.5n
 rbw vbw vdd_int 0.1
-* CARRIER, on from the start (the operating point is taken at its first value)
-vinp srcp 0 pulse(0 0.5 0 {tedge} {tedge} {tc/2-tedge} {tc})
-vinn srcn 0 pulse(0.5 0 0 {tedge} {tedge} {tc/2-tedge} {tc})
+* CARRIER, on from the start (the operating point is taken at its first value): bench pdn's B-source trapezoid
+.func carrier(ph) {0.5*min(1, max(0, min(ph/(tedge*f0), (0.5+tedge*f0-ph)/(tedge*f0))))}
+bsp srcp 0 v = carrier(time*f0 - floor(time*f0))
+bsn srcn 0 v = carrier(time*f0 + 0.5 - floor(time*f0 + 0.5))
 rinp srcp rfip 50
 rinn srcn rfin 50
 * REFCLK: running, then held high
@@ -31,9 +32,9 @@ xcrdy ready 0 cparasitic c=50f
 
 * rshunt lets the operating point converge (nodes between off devices float at DC): under 1 nA for the macro.
 * reltol 1e-3 and KLU: 2.5 times faster; the average current moved 0.3 % against reltol 1e-4 (60 ns, carrier on);
-* trap as in bench pdn
-.options method=trap reltol=1e-3 rshunt=1e12 klu
-* the 100 ps step bound is for average currents only (the carrier's own edges set the steps)
+* trap and trtol 20 as in bench pdn
+.options method=trap trtol=20 reltol=1e-3 rshunt=1e12 klu
+* the 100 ps step bound is for average currents only
 .tran 100p 455n
 .control
 set num_threads=1

@@ -65,20 +65,37 @@ def element(text, name):
     return match[1], match[2], network.number(match[3])
 
 
+class Run:
+    """One ngspice run of folder/name.sp (title, includes, body), started at once; finish() waits and checks it."""
+
+    def __init__(self, folder, name, title, body, includes):
+        os.makedirs(folder, exist_ok=True)
+        self.name = name
+        deck = os.path.join(folder, f"{name}.sp")
+        with open(deck, "w") as f:
+            f.write(title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body)
+        self.log = os.path.join(folder, f"{name}.log")
+        with open(self.log, "w") as out:
+            self.proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        """The run's log; fails on a non-zero exit or an error line."""
+        code = self.proc.wait()
+        text = open(self.log, errors="replace").read()
+        bad = NGSPICE_ERROR.search(text)
+        if code != 0 or bad:
+            raise BenchFailed(f"ngspice {self.name}: " + (bad[0].strip() if bad else f"exit {code}") + f"; see {self.log}")
+        return text
+
+    def stop(self):
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+
+
 def run_ngspice(folder, name, title, body, includes):
     """Write folder/name.sp (title, includes, body) and run it there; fail on a non-zero exit or an error line."""
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as f:
-        f.write(title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = open(log, errors="replace").read()
-    bad = NGSPICE_ERROR.search(text)
-    if done.returncode != 0 or bad:
-        raise BenchFailed(f"ngspice {name}: " + (bad[0].strip() if bad else f"exit {done.returncode}") + f"; see {log}")
-    return text
+    return Run(folder, name, title, body, includes).finish()
 
 
 def template(path):
@@ -138,6 +155,46 @@ def main(argv):
               "rload": element(pa_deck, "rload")[2]}
     includes = [header, netlist]
 
+    # the pa deck on transistors needs nothing from the block benches: it runs beside them in its own folder
+    pa_run = None
+    if not no_pa:
+        body = re.sub(r"(?im)^\.include\s+design/pa_top\.spice\s*$", f'.include "{ROOT}/design/pa_top.spice"',
+                      pa_deck.split("\n", 1)[1])
+        pa_run = Run(os.path.join(folder, "pa"), "pa", "pa (the model bench's transistor run)", body,
+                     includes + [stdcells])
+    try:
+        figures = model_figures(folder, cells, params, f0, supply, vdd, includes, stdcells, sweep)
+        if pa_run:
+            pa_run.finish()
+    finally:
+        if pa_run:
+            pa_run.stop()
+
+    # ---- the pa deck on transistors: bench/pa.sp's circuit and stimulus, tools/post.py's figures ----
+    if pa_run:
+        import post
+        pa_folder = os.path.join(folder, "pa")
+        try:
+            pa = post.pa_figures(post.one_plot(os.path.join(pa_folder, "pa.raw")),
+                                 post.read_par(os.path.join(pa_folder, "pa.par")))
+        except (post.RawError, post.MeasureError, post.BenchError) as e:
+            raise BenchFailed(f"pa: {e}") from None
+        figures["pout_pa_dbm"] = pa["pout_dbm"]
+        figures["pae_pa_pct"] = pa["pae_pct"]
+        figures["pdc_pa_mw"] = pa["pdc_mw"]
+        figures["pout_err_db"] = abs(figures["pout_model_dbm"] - pa["pout_dbm"])
+        figures["pae_err_pct"] = abs(figures["pae_model_pct"] - pa["pae_pct"])
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchFailed(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def model_figures(folder, cells, params, f0, supply, vdd, includes, stdcells, sweep):
+    """The block benches at the corner and the model's figures from them."""
     # ---- output network: its elements from the netlist, its kit devices measured at the corner ----
     _, elements = network.parts(cells, params)
     run_ngspice(folder, "model_parts", "model_parts: pa_outnet's capacitors at f0 and resistors at DC",
@@ -219,30 +276,7 @@ def main(argv):
         for count in range(8):
             figures[f"wake_w{count}_ns"] = 1e9 * wake.wake_time(count, t_ref, min_fast, n_slow, paths, drv["t_drv_s"])
 
-    # ---- the pa deck on transistors: bench/pa.sp's circuit and stimulus, tools/post.py's figures ----
-    if not no_pa:
-        import post
-        pa_folder = os.path.join(folder, "pa")
-        body = re.sub(r"(?im)^\.include\s+design/pa_top\.spice\s*$", f'.include "{ROOT}/design/pa_top.spice"',
-                      pa_deck.split("\n", 1)[1])
-        run_ngspice(pa_folder, "pa", "pa (the model bench's transistor run)", body, includes + [stdcells])
-        try:
-            pa = post.pa_figures(post.one_plot(os.path.join(pa_folder, "pa.raw")),
-                                 post.read_par(os.path.join(pa_folder, "pa.par")))
-        except (post.RawError, post.MeasureError, post.BenchError) as e:
-            raise BenchFailed(f"pa: {e}") from None
-        figures["pout_pa_dbm"] = pa["pout_dbm"]
-        figures["pae_pa_pct"] = pa["pae_pct"]
-        figures["pdc_pa_mw"] = pa["pdc_mw"]
-        figures["pout_err_db"] = abs(pout_model - pa["pout_dbm"])
-        figures["pae_err_pct"] = abs(100 * result["pae"] - pa["pae_pct"])
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchFailed(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
