@@ -297,22 +297,30 @@ after each turn-off the transistors keep drawing current while the cascode node 
 out (`notes/model-quasi-static-stack.md`). Its figures at each corner are in the table above (bench model).
 
 Records outside CI, `make model-records` (model/records.py; CSVs copied to `doc/records/`), tt, extracted pa_core
-and pa_cgbias, the rest schematic:
+and pa_cgbias, the rest schematic, run on 1a66970 (the drive with stages 3 to 5 cut, each WCNT count its own
+window); the transistor point at 1.05 V and 27 C is the CI run's pa at tt:
 
 | Supply (V), 27 C | 0.9 | 1.0 | 1.05 | 1.1 | 1.2 |
 |---|---|---|---|---|---|
-| pout, model (dBm) | 12.08 | 14.21 | 14.95 | 15.59 | 16.66 |
-| PAE, model (%) | 29.7 | 31.6 | 31.5 | 31.3 | 30.4 |
-| pout / PAE, transistors (bench pa) | 11.24 / 26.1 | | 14.64 / 30.7 (CI) | | 16.50 / 30.4 |
+| pout, model (dBm) | 11.93 | 14.16 | 14.91 | 15.56 | 16.64 |
+| PAE, model (%) | 30.3 | 32.3 | 32.1 | 31.9 | 31.0 |
+| pout / PAE, transistors (bench pa) | 11.02 / 26.3 | | 14.59 / 31.4 (CI) | | 16.47 / 30.9 |
 
 | Temperature (C), 1.05 V | -40 | 0 | 27 | 85 |
 |---|---|---|---|---|
-| pout, model (dBm) | 15.11 | 15.02 | 14.95 | 14.77 |
-| PAE, model (%) | 32.6 | 32.0 | 31.5 | 30.3 |
-| pout / PAE, transistors (bench pa) | 14.85 / 32.6 | | 14.64 / 30.7 (CI) | |
+| pout, model (dBm) | 15.06 | 14.98 | 14.91 | 14.73 |
+| PAE, model (%) | 33.3 | 32.6 | 32.1 | 30.9 |
+| pout / PAE, transistors (bench pa) | 14.80 / 33.3 | | 14.59 / 31.4 (CI) | |
+
+| WCNT, tt, 1.05 V | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| wake, model (ns) | 1636 | 752 | 359 | 229 | 261 | 292 | 323 | 354 |
 
 The supply range outside 1.0 to 1.1 V (0.9 and 1.2 V) is shown for the trend only; the macro is specified from 1.0
-to 1.1 V. The transistor point at 1.05 V, 27 C is the CI run's pa at tt (the table above).
+to 1.1 V. The model's wake time counts the output as up only when VCG and VBB are both within 2 % of final as
+well as the drive settled, so for counts 1 and 2, which start the drivers with the bias still low, it reads 752
+and 359 ns where the transistors' 1 dB point comes at 158 and 188 ns (the WCNT sweep above): the 1 dB point does
+not show the low bias, which the model's criterion does.
 
 ## Driver jitter (an estimate)
 
