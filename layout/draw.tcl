@@ -223,6 +223,21 @@ proc pa_core {} {
     }
     r m1 [expr {$xL - 3.2}] $yvss [expr {$xL - 1.7}] [expr {$ycs_top + 0.40}]
     r m1 [expr {$xR + 1.7}] $yvss [expr {$xR + 3.2}] [expr {$ycs_top + 0.40}]
+    # TopMetal1 and TopMetal2 over the band: metal5 between the gate columns, via4 to via6 across
+    set xb [expr {$xL - 3.2}]
+    for {set c 0} {$c <= $ncol} {incr c} {
+        set xe [expr {$c < $ncol ? $xL + $c * $pitch + $mid - 2.1 : $xR + 3.2}]
+        if {$c > 0 && $c < $ncol - 1 || $c == $ncol} {
+            r m5 $xb $yvss $xe [expr {$yvss + 12.0}]
+            r via4 [expr {$xb + 0.05}] [expr {$yvss + 0.05}] [expr {$xe - 0.05}] [expr {$yvss + 11.95}]
+            r via5 [expr {$xb + 0.37}] [expr {$yvss + 0.37}] [expr {$xe - 0.37}] [expr {$yvss + 11.63}]
+            set xb [expr {$xe + 4.2}]
+        }
+    }
+    r m6 [expr {$xL - 3.2}] $yvss [expr {$xR + 3.2}] [expr {$yvss + 12.0}]
+    r via6 [expr {$xL - 2.7}] [expr {$yvss + 0.5}] [expr {$xR + 2.7}] [expr {$yvss + 11.5}]
+    # TopMetal2 over the gate buses too (16 fF on each)
+    r m7 [expr {$xL - 3.2}] $ygn [expr {$xR + 3.2}] [expr {$yvss + 12.0}]
 
     # SP and SN lines (metal5) join the columns of a side
     r m5 $xL $ysp $xR [expr {$ysp + 2.5}]
@@ -283,6 +298,16 @@ proc pa_core {} {
             # this column's SP/SN to the side's metal5 line
             set yl [expr {$side eq "A" ? $ysp : $ysn}]
             r via4 [expr {$xs + $xr1 + 0.05}] [expr {$yl + 0.05}] [expr {$xs + $xr2 - 0.05}] [expr {$yl + 2.45}]
+            # TopMetal1 over the VSS column (from the band) and over the cascode column (CS rows to the top CG
+            # row), TopVia1 along each metal5 under it
+            r m6 [expr {$xs + 0.8}] $yvss [expr {$xs + $mid - 0.5}] [expr {$ycs_top - 1.0}]
+            r via5 [expr {$xs + $xl1 + 0.15}] [expr {$yvss + 12.0}] [expr {$xs + $mid - 2.15}] [expr {$ycs_top - 1.37}]
+            r m6 [expr {$xs + $xr1 + 0.3}] [expr {$ycs + 1.1}] [expr {$xs + $xr2}] $ytop_sp
+            foreach {a1 b1 a2 b2} [list [expr {$mid + 2.15}] [expr {$ycs + 1.45}] [expr {$xr2 - 0.37}] [expr {$ycs_top - 0.15}] \
+                                       [expr {$xr1 + 0.62}] [expr {$yl + 0.05}] [expr {$xr2 - 0.37}] [expr {$yl + 2.45}] \
+                                       [expr {$xr1 + 0.62}] [expr {$ysn + 3.2}] [expr {$xr2 - 0.37}] [expr {$ytop_sp - 0.37}]] {
+                r via5 [expr {$xs + $a1}] $b1 [expr {$xs + $a2}] $b2
+            }
             r via5 [expr {$xs + $mid - 1.4}] [expr {$ybus + 0.5}] [expr {$xs + $mid + 1.4}] [expr {$ybus + 4.5}]
         }
         # CG row pairs: row a gate strap on top, row b (turned) on the bottom; taps below a and above b

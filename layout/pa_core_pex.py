@@ -198,8 +198,8 @@ def network(p):
             r(f"{port}__b{c}", f"{port}__c{c}", ohms, "TopMetal1 drain column")
             pieces[port].append((f"{port}__c{c}", c * pitch + mid))
 
-    # CASCODE NODE: metal4 and metal5 (metal3 too above the CS rows, metal5 beside the gate column below) from
-    # the CS rows up through the CG rows; the side's metal5 line joins the columns at ysp / ysn
+    # CASCODE NODE: metal4, metal5 and TopMetal1 (metal3 too above the CS rows, metal5 beside the gate column
+    # below) from the CS rows up through the CG rows; the side's metal5 line joins the columns at ysp / ysn
     for side, net, yl in (("A", "sp", p["ysp"]), ("B", "sn", p["ysn"])):
         cols = [c for c in active if side_of(c, p["ncol"]) == side]
         wc = p["xr2"] - p["xr1"]
@@ -207,8 +207,9 @@ def network(p):
         for c in cols:
             cs = [y + cs_w - 0.10 - hcs / 2.0 for y in cs_rows(p, c)]
             cg = [y + hcg / 2.0 + (cg_w - 0.10 - hcg if k % 2 else 0.10) for k, y in enumerate(cg_rows(p, c))]
-            low = ladder(cs, joint, per_um((SHEET["m4"], wc), (SHEET["m5"], p["xr2"] - mid - 2.1)), 1.0) + cs_drain / len(cs)
-            high = ladder(cg, joint, per_um((m34, wc), (SHEET["m5"], wc)), 1.0) + cg_source / len(cg)
+            low = ladder(cs, joint, per_um((SHEET["m4"], wc), (SHEET["m5"], p["xr2"] - mid - 2.1), (SHEET["m6"], wc - 0.3)),
+                         1.0) + cs_drain / len(cs)
+            high = ladder(cg, joint, per_um((m34, wc), (SHEET["m5"], wc), (SHEET["m6"], wc - 0.3)), 1.0) + cg_source / len(cg)
             r(f"{net}__j{c}", f"{net}__cs{c}", low, "cascode column, CS rows")
             r(f"{net}__j{c}", f"{net}__cg{c}", high, "cascode column, CG rows")
             pieces[net] += [(f"{net}__cs{c}", c * pitch + mid), (f"{net}__cg{c}", c * pitch + mid)]
@@ -217,11 +218,14 @@ def network(p):
             r(f"{net}__j{c1}", f"{net}__j{c2}", SHEET["m5"] * (x2 - x1) / 2.5, "metal5 cascode line")
         r(f"{net}__j{cols[0]}", net, 1e-3, "the net's named piece")
 
-    # VSS: metal4 and metal5 column down from the CS rows to the band (metal1 to metal4, 12 um tall), fed at its middle
-    bus("VSS", active, [c * pitch + mid for c in active], band, 12.0, "VSS band")
+    # VSS: metal4, metal5 and TopMetal1 column down from the CS rows to the band (metal1 to TopMetal1 12 um tall,
+    # TopMetal2 25.5 um over the band and the gate buses), fed at its middle; the band's vias left out (via4 to
+    # TopVia2 across its whole length)
+    band_ohm_um = per_um((band, 12.0), (SHEET["m6"], 12.0), (SHEET["m7"], p["yvss"] + 12.0 - p["ygn"]))
+    bus("VSS", active, [c * pitch + mid for c in active], band_ohm_um, 1.0, "VSS band")
     for c in active:
         taps = [y + 0.10 + hcs / 2.0 for y in cs_rows(p, c)]
-        col = per_um((SHEET["m4"], p["xl2"] - p["xl1"]), (SHEET["m5"], mid - 2.1 - p["xl1"]))
+        col = per_um((SHEET["m4"], p["xl2"] - p["xl1"]), (SHEET["m5"], mid - 2.1 - p["xl1"]), (SHEET["m6"], mid - 1.3))
         ohms = ladder(taps, p["yvss"] + 6.0, col, 1.0) + cs_source / len(taps)
         r(f"VSS__b{c}", f"VSS__c{c}", ohms, "VSS column")
         pieces["VSS"].append((f"VSS__c{c}", c * pitch + mid))

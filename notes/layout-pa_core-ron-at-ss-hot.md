@@ -16,3 +16,17 @@
   Magic's extraction; on layout/pa_core_pex.py's netlist, ss_hot P side, the two devices drop 1.86 ohm of 2.06
   (the schematic's 1.873), so the row needs wider devices or less wiring than any drawing of these widths has.
   Not made: a wider CS (1.5 mm would take about 0.16 ohm) costs gate charge at ss_hot with the 45 % duty.
+- Attempt two, the wiring at the same widths (layout/draw.tcl): TopMetal1 over each VSS column and each cascode
+  column (CS rows to the top CG row, TopVia1 along the metal5 under it, and on the side's SP/SN line), metal5
+  between the gate columns over the VSS band with via4 and TopVia1 across it, TopMetal1 over the band and
+  TopMetal2 over the band and both gate buses (TopVia2 across the band). `signoff run -j 2 signoff/pa_core.toml`
+  (22 minutes: DRC, LVS, rc extraction 476 s, ron, fault_layout caught): ron 2.131 ohm at ss_hot (still over 2.0),
+  tt 1.516, ss_cold 1.607, ff_hot 1.504, ff_cold 1.128 ohm (N side; P 2.113 at ss_hot). 0.067 ohm off at ss_hot.
+  Where the rest is (Magic's rc netlist, core_ron's N side at tt by hand, each resistor's loss at 20 mA): 0.089
+  ohm in the cascode wiring, 0.087 in VSS, 0.062 in the drain; of the cascode and VSS shares, 0.038 and 0.035 are
+  in the first resistor from each finger (its contacts, stripe and via1: 3.3 to 5.4 ohm a CS stripe), and about
+  0.01 in VSS and 0.03 in DN where the current leaves the port label. Wiring capacitance from Magic's C netlist:
+  DP 1761 -> 1790 fF, DN 1774 -> 1807 fF (to the own cascode node 1022 -> 1050 and 1028 -> 1061, the TopMetal1
+  columns side by side), cascode nodes 2050 -> 2131 fF; pa (stand-in, ss_hot) 12.34 dBm, 26.2 %.
+  layout/pa_core_pex.py now gives 1.408 ohm at tt (N side) against Magic's 1.516: 0.138 ohm of wiring against
+  0.246, the same ~0.1 ohm short as before, so pa on it reads that much stack resistance light.
