@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 import pa_core_pex as pex  # noqa: E402
 
 DRAW = open(os.path.join(ROOT, "layout", "draw.tcl")).read()
+CS_W = pex.sizes(DRAW)["cs_w"]
 
 
 def magic(cg_fingers=2496, swap_every=3, extra=""):
@@ -19,7 +20,7 @@ def magic(cg_fingers=2496, swap_every=3, extra=""):
     for gate, drain in (("GP", "a_1#"), ("GN", "a_2#")):
         for k in range(240):
             d, s = (drain, "VSS") if k % swap_every else ("VSS", drain)
-            lines.append(f"X{n} {d} {gate} {s} VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w=5u l=0.13u")
+            lines.append(f"X{n} {d} {gate} {s} VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.5p ps=3u w={CS_W}u l=0.13u")
             n += 1
     for drain, source in (("DP", "a_1#"), ("DN", "a_2#")):
         for k in range(cg_fingers):

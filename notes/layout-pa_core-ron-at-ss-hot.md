@@ -30,3 +30,39 @@
   columns side by side), cascode nodes 2050 -> 2131 fF; pa (stand-in, ss_hot) 12.34 dBm, 26.2 %.
   layout/pa_core_pex.py now gives 1.408 ohm at tt (N side) against Magic's 1.516: 0.138 ohm of wiring against
   0.246, the same ~0.1 ohm short as before, so pa on it reads that much stack resistance light.
+- Attempt three, the CS re-chosen: 6.0 um fingers, 1.44 mm a side (was 5.0 um, 1.2 mm; CG 7.49 mm kept),
+  on attempt two's wiring. Tried first, pa on the stand-in netlist (`signoff sim signoff/classe_pa.toml pa
+  --corner C --samples 0`, core netlist swapped by hand in the run folder), against attempt two's 12.34 dBm,
+  26.22 % (ss_hot) and 15.14 dBm, 26.46 % (ff_hot):
+  - CS 1.5 mm (6.25 um): ss_hot 12.65 dBm, 26.62 %; ff_hot 15.33 dBm, 25.85 %; ss_cold duty 47.02 %, over R13's
+    47 %. Not taken.
+  - CG 8.26 mm (m 86), CS 1.2 mm, on the present network: ss_hot 12.33 dBm, 25.70 %; ff_hot 14.98 dBm, 23.82 %
+    (under the 25 % row): the drain capacitance the network is tuned to. Not taken.
+  - CS 1.44 mm: drawn and measured below.
+  `signoff run -j 2 signoff/pa_core.toml` (16 minutes: DRC, LVS, rc extraction 522 s, ron, fault_layout caught):
+  ron 1.945 ohm at ss_hot (met), tt 1.376, ss_cold 1.443, ff_hot 1.368, ff_cold 1.013 ohm (N side; schematic
+  1.713, 1.151, 1.214, 1.144, 0.791). The drains' wiring capacitance is unchanged (DP 1790, DN 1807 fF); the
+  cascode nodes gain 53 fF of wiring, the gates 11 fF.
+  pa on the extracted core, `signoff sim signoff/classe_pa.toml pa --corner ss_hot,ff_hot,tt,ss_cold,ff_cold
+  --samples 0` (attempt two in brackets):
+
+  | corner  | pout_dbm        | pae_pct         | pdrv_mw         | duty p / n % | vd_on_v | vbb_ripple_mv |
+  |---------|-----------------|-----------------|-----------------|--------------|---------|---------------|
+  | ss_hot  | 12.60 (12.34)   | 26.57 (26.22)   | 18.21 (17.36)   | 46.82 / 46.69 | 1.400  | 78.2          |
+  | ff_hot  | 15.30 (15.14)   | 25.97 (26.46)   | 28.56 (26.55)   | 46.23 / 45.46 | 2.064  | 136.2         |
+  | tt      | 14.78 (14.62)   | 31.03 (31.32)   | 23.37 (21.88)   | 46.73 / 46.03 | 1.719  | 105.4         |
+  | ss_cold | 12.86 (12.69)   | 30.33 (30.09)   | 17.97 (17.18)   | 46.94 / 46.90 | 1.324  | 78.1          |
+  | ff_cold | 15.71 (15.58)   | 29.36 (29.89)   | 28.37 (26.29)   | 46.04 / 45.76 | 2.045  | 141.7         |
+
+  Output power rises at every corner; PAE rises at ss_hot and ss_cold and falls by 0.3 to 0.5 points at tt,
+  ff_hot and ff_cold, where the drive's added power (1.5 to 2.1 mW for 20 % more gate charge) outweighs the
+  stack's gain; the 25 % row holds (25.97 % at ff_hot). The duty at ss_cold is 0.06 points under R13's 47 %.
+  Left to the drive: its last stage and duty loop for this gate (1.2 times the charge an edge), so the duty keeps
+  its margin and the fast corners get their PAE back.
+- Not adopted: attempt three. The row ron is the project's guard on the drawing's wiring; the macro's own figures
+  went the other way for it: PAE 0.3 to 0.5 points lower at tt, ff_hot and ff_cold (ff_hot 25.97 % against the
+  locked 25 %), the drive 1.5 to 2.1 mW heavier (tt 23.37 against 21.88 mW, where its project row asks 18), and the
+  switch-gate duty at ss_cold 0.06 points inside its 47 % row, before mismatch. The layout keeps attempt two (1.2 mm
+  CS, the added top metal: 2.131 ohm at ss_hot), and the row stays open after three recorded attempts. Left: the
+  drive resized for a 1.44 mm gate (its last stage and duty loop) so that the wider CS costs no PAE, then attempt
+  three again.
