@@ -250,9 +250,9 @@ transistors, carrier on, a burst through READY, then EN low; one window of two R
 running): see the pdn table above. From the operating point with EN low (the project's rows idd_off_quiet and
 idd_off_carrier, the same limit): pdnoff, carrier off, REFCLK running, held high and held low, and pdncar, carrier
 on, REFCLK running and held high, each window 300 ns after the start and 30 ns after REFCLK moved (tables above). After a supply ramp at power-up (`make ramp`, a record,
-ff_hot, VDD 0 to 1.1 V in 1 us, EN low, run on the records' merge): every control at most 0.12 V while the supply
-is under 0.23 V and at most 67 uV once it passes VDD/2; 2.29 uA 300 ns after the ramp with REFCLK running, 2.17 uA
-with it held low.
+ff_hot, VDD 0 to 1.1 V in 1 us, EN low, run on 1a66970): every control at most 0.12 V while the supply is under
+0.22 V and at most 66 uV once it passes VDD/2; 2.05 uA 300 ns after the ramp with REFCLK running, 1.94 uA with it
+held low.
 
 ## Wake-up and the WCNT sweep
 
