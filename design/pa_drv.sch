@@ -808,3 +808,70 @@ spiceprefix=X}
 C {lab_pin.sym} 100 6590 0 0 {name=l213 lab=OUT}
 C {lab_pin.sym} 100 6650 0 0 {name=l214 lab=VSS}
 T {wire load OUT: ~200 um route to the switch gate} 160 6580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 6620 0 0 {name=MPPB
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 6590 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 780 6620 0 0 {name=l216 lab=PON}
+C {lab_pin.sym} 820 6650 0 0 {name=l217 lab=PONB}
+C {lab_pin.sym} 820 6620 0 0 {name=l218 lab=VDD}
+T {PONB inverter PMOS: minimum; PONB is high in OFF and after a stop, when PON (buf_en) is low} 860 6580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6840 0 0 {name=MNPB
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 6810 0 0 {name=l219 lab=PONB}
+C {lab_pin.sym} 80 6840 0 0 {name=l220 lab=PON}
+C {lab_pin.sym} 120 6870 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 120 6840 0 0 {name=l222 lab=VSS}
+T {PONB inverter NMOS: minimum} 160 6800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 6840 0 0 {name=MNXC
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 6810 0 0 {name=l223 lab=X}
+C {lab_pin.sym} 780 6840 0 0 {name=l224 lab=ENCB}
+C {lab_pin.sym} 820 6870 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 820 6840 0 0 {name=l226 lab=VSS}
+T {X held at VSS while the chain is parked (OFF, FAST, after a stop): MN2S off, so the preset sets VC} 860 6800 0 0 0.2 0.2 {}
+T {at a re-enable as at the first; L 1 um so it pulls X slower than MNXV merges X and VC} 860 6818 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7060 0 0 {name=MNXV1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 7030 0 0 {name=l227 lab=X}
+C {lab_pin.sym} 80 7060 0 0 {name=l228 lab=ENCB}
+C {lab_pin.sym} 120 7090 0 0 {name=l229 lab=NXV}
+C {lab_pin.sym} 120 7060 0 0 {name=l230 lab=VSS}
+T {X tied to VC while the chain is parked and PON is low (after a stop, OFF): the pair across CC moves as} 160 7020 0 0 0.2 0.2 {}
+T {one node, so neither is kicked past VSS when MNXC pulls it down (X alone: VC -0.28 V; VC alone: X -0.27 V)} 160 7038 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 7060 0 0 {name=MNXV2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 7030 0 0 {name=l231 lab=NXV}
+C {lab_pin.sym} 780 7060 0 0 {name=l232 lab=PONB}
+C {lab_pin.sym} 820 7090 0 0 {name=l233 lab=VC}
+C {lab_pin.sym} 820 7060 0 0 {name=l234 lab=VSS}
+T {second switch, gate PONB: open through FAST, where the preset lifts VC to VPRE and MNXC holds X} 860 7020 0 0 0.2 0.2 {}

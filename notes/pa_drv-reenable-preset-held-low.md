@@ -1,4 +1,4 @@
-# pa_drv: at the re-enable the duty loop's control starts at 0 V, and the supply falls to 0.90 V (R29, open)
+# pa_drv: at the re-enable the duty loop's control started at 0 V, and the supply fell to 0.90 V (R29; fixed by holding X and VC as a pair)
 
 - Failed: the burst at ss_cold (`signoff sim signoff/classe_pa.toml burst --corner ss_cold --samples 0`, main
   c1c4ae3): vdd_min_v 0.8997 V at 783.8 ns, 3 ns after the re-enable's drv_en (row vdd_min: at least 0.95 V);
@@ -22,3 +22,19 @@
   whenever the OTA is unbiased; what is left is to hold both while the bias is off (X at VSS and VC at its preset
   or at VSS through the stop, so neither is moved alone), and to show it over a stop and a re-enable at every
   corner.
+- Third fix, kept: X and VC held as one pair while the chain is parked (ENCB high: OFF, FAST, after the soft
+  stop), so neither moves alone across CC. MNXV1/MNXV2 (1/0.13 um each, gates ENCB and PONB, a new minimum
+  inverter on PON) tie X to VC while PON is low; MNXC (0.5/1 um, gate ENCB) pulls the pair to VSS, slower than
+  the tie merges it. In FAST the tie opens and the preset lifts VC to VPRE while MNXC holds X at VSS (MN2S off);
+  drv_en releases X with ENC, and VC at VUP as before. Between VUP falling and ENC falling at the stop both still
+  float, as before. Scratch deck (pa_buf, pa_drv and one 1.2 mm switch; PON then EN 125 ns later, a stop, the
+  same again) at ss_cold: X and VC just before the second EN 0.000 and 0.334 V (0.444 and 0.023 V without the
+  fix), the same as at the first EN; at ff_cold and ff_hot 0.000 and 0.368 / 0.366 V, X at least -0.079 V (at
+  the bias's release, both enables alike).
+- Bursts (`signoff sim signoff/classe_pa.toml burst --corner C --samples 0`; pa_drv, pa_buf and pa_outnet as
+  schematics, pa_core and pa_cgbias extracted), fixed against before (doc/datasheet.md's CI run):
+  ss_cold vdd_min_v 0.9913 V (0.8769), vdd_max_v 1.0044 (1.133), lv_vmax_v 1.1764 (1.233), wake_ns 279.17,
+  pout_dbm 12.613, ready_margin_ns 18.55 (16.05), hv_vgd/vds/vdb 1.027 / 1.405 / 1.371 V. The re-enable's
+  minimum is 0.9919 V against the first enable's 0.9920 V; VC is 0.328 V at both drv_en edges, X 0.000 V.
+  ff_cold lv_vmax_v 1.2569 V (1.257), vdd_min_v 1.0781, vdd_max_v 1.106, hv 1.492 / 1.823 / 1.983 V.
+  ff_hot lv_vmax_v 1.2518 V (1.252), vdd_min_v 1.0787, vdd_max_v 1.1056, hv 1.411 / 1.749 / 1.909 V.
