@@ -6,7 +6,7 @@ S {}
 E {}
 T {pa_drv: NAND(IN,ENC) + 4 inverters + last stage, IN->OUT non-inverting; stage 2 current-starved by a duty loop (R13).} -400 -400 0 0 0.3 0.3 {}
 T {No header in stages 1 to 5 (R14): the front is parked by the NAND (S1 high, OUT low); the last stage runs on the soft rail VDDO (R5).} -400 -370 0 0 0.3 0.3 {}
-T {DUTY LOOP: OUT averaged (RF1, RF2, CF) against a tap of VDDO (RT1, RT2, CT) by a two-stage PMOS-input OTA, PI (RZ, CC) into VC; VC and VCN starve stage 2. Runs once VDDO is up (VUP); before that VC is preset from PON.} -400 -340 0 0 0.3 0.3 {}
+T {DUTY LOOP: OUT averaged (RF1, RF2, CF) against a tap of VDDO (RT1, RT2, CT) by a two-stage PMOS-input OTA, PI (RZ, CC) into VC; VC and VCN starve stage 2. Runs once VDDO is up (VUP); before that VC is preset from PON, and while the chain is parked X and VC are held as one pair.} -400 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -270 0 0 {name=p900 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p901 lab=VSS}
 C {ipin.sym} -400 -230 0 0 {name=p902 lab=IN}
