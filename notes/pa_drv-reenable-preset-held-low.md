@@ -38,3 +38,8 @@
   minimum is 0.9919 V against the first enable's 0.9920 V; VC is 0.328 V at both drv_en edges, X 0.000 V.
   ff_cold lv_vmax_v 1.2569 V (1.257), vdd_min_v 1.0781, vdd_max_v 1.106, hv 1.492 / 1.823 / 1.983 V.
   ff_hot lv_vmax_v 1.2518 V (1.252), vdd_min_v 1.0787, vdd_max_v 1.1056, hv 1.411 / 1.749 / 1.909 V.
+  tt vdd_min_v 1.0305 V (1.035), vdd_max_v 1.0551, lv_vmax_v 1.2077, wake_ns 253.33 (250), ready_margin_ns 44.30
+  (47.63). ss_hot vdd_min_v 0.9909 V (0.9855), vdd_max_v 1.0044, lv_vmax_v 1.1575, wake_ns 270.0 (262.9),
+  ready_margin_ns 27.71 (34.79). The wake moves by -2.5 to +7 ns over the corners; the first enable now starts
+  with X at 0 V instead of below VSS (-0.14 V in the scratch deck at ss_cold, kicked by the preset), which is the
+  likely cause (not isolated). At ss_cold the burst's minimum is now at the stop (473.7 ns), not at an enable.
