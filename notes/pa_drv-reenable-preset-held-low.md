@@ -43,3 +43,10 @@
   ready_margin_ns 27.71 (34.79). The wake moves by -2.5 to +7 ns over the corners; the first enable now starts
   with X at 0 V instead of below VSS (-0.14 V in the scratch deck at ss_cold, kicked by the preset), which is the
   likely cause (not isolated). At ss_cold the burst's minimum is now at the stop (473.7 ns), not at an enable.
+- Other rows on the fix, one run each (`signoff sim signoff/classe_pa.toml BENCH --corner C --samples 0`), against
+  the CI run: pa at all five corners as before to the third digit (tt 14.591 dBm, 31.36 %, 21.63 mW; duty 43 to 47 %
+  on both sides everywhere). dutyloop pm_deg 84.54 / 78.85 / 68.29 / 87.57 / 85.45 (tt, ss_hot, ss_cold, ff_hot,
+  ff_cold; was 84.64 / 79.0 / 68.57 / 87.65 / 85.53), duty_min_pct and duty_max_pct unchanged. bufstart duty_pct
+  unchanged (44.92 to 46.68 %); settle_ns 29.5 / 44.6 / 54.6 / 33.1 / 28.1 (was 38.2 / 40.0 / 58.4 / 45.2 / 31.9):
+  with EN and PON tied the preset now lifts VC from 0 V. bufloop unchanged. Power-down at ff_hot: pdn 1.907 uA
+  (1.906), pdnoff 1.867 (1.863), pdncar 1.871 (1.867).
