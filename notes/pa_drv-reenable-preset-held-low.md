@@ -49,5 +49,4 @@
   ff_cold; was 84.64 / 79.0 / 68.57 / 87.65 / 85.53), duty_min_pct and duty_max_pct unchanged. bufstart duty_pct
   unchanged (44.92 to 46.68 %); settle_ns 29.5 / 44.6 / 54.6 / 33.1 / 28.1 (was 38.2 / 40.0 / 58.4 / 45.2 / 31.9):
   VC now starts from 0 V in OFF and the preset lifts it as EN and PON rise together (cause not isolated). bufloop
-  unchanged. Power-down at ff_hot: pdn 1.907 uA
-  (1.906), pdnoff 1.867 (1.863), pdncar 1.871 (1.867).
+  unchanged. Power-down at ff_hot: pdn 1.907 uA (1.906), pdnoff 1.867 (1.863), pdncar 1.871 (1.867).
