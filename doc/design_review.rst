@@ -104,7 +104,7 @@ Answer: burst 920 ns, pa 160 cycles from the operating point, pdn 180 ns; minute
 
 Shown by: CI log and the README's table of bench minutes.
 
-State: shown: the signoff run took 20 minutes on 8 cores (burst up to 19 min a corner, pdn 11 min, pa about 1 min a run; the README lists them); the burst is 920 ns, over the planned 600 ns, to hold the first enable for 600 ns (second review, case 2).
+State: shown: the signoff run took 20 minutes on 8 cores (burst up to 19 min a corner, pdn 11 min, pa about 1 min a run; the README lists them); the burst is 920 ns, over the planned 600 ns, to hold the first enable for 600 ns (second review, case 2). Later revisions grew CI to 39 minutes (pdn from a burst with the sequencer's cells on transistors, the model, sequencer and flow benches, the faults); on 2022966 it takes 24 minutes on a clean clone (burst 10.1 min at most, pdn 8.1, the faults 5.3 after the rows): pdn's carrier is written as a B source without breakpoints at trtol 20 (``notes/bench-pdn-carrier-breakpoints.md``), the model bench runs its pa deck beside its block benches, and the three configurations run one job a core.
 
 Revision 2: R12 to R24
 ======================
@@ -283,7 +283,7 @@ Revision 3: R25 to R38
 ======================
 
 The third review read the drawn core (``../shared/design-review.md``, revision 3). This revision answers R28,
-R31 and the CI time, and records attempts at R29, R32/R37 and R38; R25 to R27 and R33 to R36 are not taken up
+R29, R31 and the CI time, and records attempts at R32/R37 and R38; R25 to R27 and R33 to R36 are not taken up
 in it. Figures marked CI come from the README's run; the others name their single-bench run.
 
 R25: two extractions of the same drawing disagree
@@ -316,14 +316,16 @@ ready_after_wake is met at every corner.
 R29: the supply falls to 0.90 V at the re-enable
 ------------------------------------------------
 Answer: the burst prints vdd_min_v over the whole run (both enables, the glitch and the off time); the project's
-row vdd_min is at least 0.95 V at every corner. Cause found: after a stop the duty loop's OTA output X floats at
-about 0.45 V, MN2S holds the control VC at 0 V against the preset, and the chain restarts at full duty.
+row vdd_min is at least 0.95 V at every corner. Cause found: after a stop the duty loop's OTA output X floated at
+about 0.45 V, MN2S held the control VC at 0 V against the preset, and the chain restarted at full duty. Fix: while
+the chain is parked, X and VC are tied as one pair (MNXV1/MNXV2) and pulled to VSS (MNXC); in FAST the tie opens,
+the preset lifts VC while X stays at VSS, and drv_en releases both, so a re-enable starts as the first enable does.
 
-Shown by: burst vdd_min_v at every corner (CI); ``notes/pa_drv-reenable-preset-held-low.md``.
+Shown by: burst vdd_min_v and lv_vmax_v at every corner (CI); ``notes/pa_drv-reenable-preset-held-low.md`` (two
+fixes that each moved one of the pair alone and broke stress_lv, then the third, kept).
 
-State: open (pending). Two fixes were simulated and not kept, each breaking stress_lv: X clamped to VSS while the
-bias is off (vdd_min 0.991 V at ss_cold, lv 1.28 V), and MN2S's source switched by the bias (lv 1.37 V at
-ff_cold). What is left is to hold X and VC together while the bias is off.
+State: closed: vdd_min_v 0.991 V at ss_cold (was 0.877), the re-enable's minimum equal to the first enable's;
+lv_vmax_v unchanged at the ff corners (CI figures in the README).
 
 R30: the wake-up's budget
 -------------------------
@@ -362,7 +364,8 @@ crowbar under 1 % a stage; the last stage 6.3 mW a side, 5.35 of it into the swi
 
 Shown by: pa pdrv_mw at every corner (CI), bufstart at ss_cold (CI), ``notes/pa_drv-power-18mw.md``.
 
-State: open (pending): pdrv_mw 21.6 mW at tt (was 23.7), 17.0 to 17.2 at ss, 26.0 to 26.2 at ff (CI); PAE rose
+State: open (pending): pdrv_mw 21.6 mW at tt (was 23.7), 17.0 to 17.2 at ss, 26.0 to 26.2 at ff (CI of db26987;
+21.9, 17.2 to 17.4 and 26.3 to 26.6 on 2022966, whose pa_core has more top metal over its columns); PAE rose
 0.3 to 0.6 points (26.1 % at ss_hot, 31.4 % at tt) and pout fell 0.03 to 0.14 dB (12.30 dBm at ss_hot). The kept
 last stage and stage 5 set a floor of about 18.2 mW; lighter cuts lost the chain at ss_cold (three recorded in
 ``notes/pa_drv-power-18mw.md``). The lighter stage 3 narrowed the duty loop's range at the fast corners (R22,

@@ -122,7 +122,8 @@ def main(argv):
     out += ["Status of each row, as the run printed it (spec/table.md):", ""]
     out += table.read_text().strip().splitlines()
     if times:
-        out += ["", "Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by side):", "",
+        out += ["", "Minutes per bench in that run (one ngspice thread a run, two in the model bench; the Makefile's "
+                "CORES_classe_pa sets how many run side by side):", "",
                 "| Bench | Runs | Longest run | Sum |", "|---|---|---|---|"]
         out += [f"| {b} | {n} | {m:.1f} | {s:.1f} |" for b, (n, m, s) in times.items()]
     text = readme.read_text()

@@ -15,21 +15,22 @@ co-simulated, with pa_core and pa_cgbias as drawn and extracted and the rest as 
 (`model/`) meets its row against the extracted transistors at every corner; the sequencer passes its self-checking
 bench and reset test from X and goes through the kit's stock OpenROAD flow with no violation and positive slack;
 the four planted faults (two in circuits, one of them the model's, one in the layout, one in the logic) are caught.
-The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.30 to 15.54 dBm and PAE 26.1 to
-31.4 % on the extracted core at the five corners, wake-up 237.9 to 281.7 ns with READY 16 to 60 ns after it,
-power-down current at most 1.91 uA, stress inside its rows, the model within 0.10 to 0.95 dB of the transistors
-(high at every corner), the driver-jitter estimate 68 to 138 fs rms. Not met, each a project row in
-`signoff/pending` with its cause and its attempts: the CG well's bias ripples by 76 to 135 mV inside the well (at
-most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3), the duty loop's range at the fast
-corners, the chain at ss -40 C and 0.90 V, the drive's 21.6 mW at tt (at most 18), the supply's 0.88 V dip at the
-re-enable at ss_cold (at least 0.95), and the stack's on-resistance at ss_hot (`doc/design_review.rst` R12, R14,
-R22, R23, R29, R38). The extracted netlists that CI simulates are a stand-in: Magic's own rc extraction of both
-cells gave about 5 points more PAE at ss_hot and ff_hot on an earlier revision (the design review's R25, not yet
-reconciled), so the margins below are the stand-in's. CI takes 34 to 39 minutes on 8 cores, over its 30-minute
-aim: pdn (24 to 27 minutes, a burst then 300 ns of power-down with the sequencer's cells on transistors) and the faults
-after it set it. The sg13_hv cascode's drain-bulk peak over a burst is up to 2.08 V (ff_cold), over the 1.6 V that
-the kit's SOA card lists as a warning; the specification's stress rows are met (datasheet, Stress). Only SIGNOFF
-PASS is a sign-off; SIGNOFF OPEN is not.
+The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.34 to 15.58 dBm and PAE 26.2 to
+31.3 % on the extracted core at the five corners, wake-up 238.3 to 279.6 ns with READY 18 to 59 ns after it, the
+internal supply at least 0.991 V over a burst, power-down current at most 1.91 uA, stress inside its rows, the model
+within 0.11 to 0.95 dB of the transistors (high at every corner), the driver-jitter estimate 68 to 138 fs rms. Not
+met, each a project row in `signoff/pending` with its cause and three recorded attempts: the CG well's bias ripples
+by 76 to 137 mV inside the well (at most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3),
+the duty loop's range at the fast corners, the chain at ss -40 C and 0.90 V, the drive's 21.9 mW at tt (at most
+18), and the stack's on-resistance, 2.131 ohm at ss_hot (at most 2.0), which a wider CS met at a cost in PAE and
+drive power that was not taken (`doc/design_review.rst` R12, R14, R22, R23, R38). The extracted netlists that CI
+simulates are a stand-in: Magic's own rc extraction of both cells gave about 5 points more PAE at ss_hot and ff_hot
+on an earlier revision (the design review's R25, not yet reconciled), so the margins below are the stand-in's. CI
+takes 24 minutes on 8 cores (its aim is 30): the bursts (10 minutes each) and pdn (8 minutes, a burst then 300 ns
+of power-down with the sequencer's cells on transistors) start first, the faults take 5 minutes after them, and
+pa_core's checks run beside them on one core. The sg13_hv cascode's drain-bulk peak over a burst is up to 1.99 V
+(ff_cold), over the 1.6 V that the kit's SOA card lists as a warning; the specification's stress rows are met
+(datasheet, Stress). Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
@@ -61,14 +62,12 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 
 ## Key results
 
-The run: `.ci/run` on a clean clone of db26987 with a copy of the shared folder beside it (CI=true, HOME empty;
-21:57 to 22:36 UTC, 39 minutes in all, on 8 cores, exit 0). Its `signoff run signoff/classe_pa.toml` ended SIGNOFF
-OPEN (every failing row pending; the lock compared and equal; the faults fault_circuit, fault_logic and
-fault_circuit_model caught), pa_core's
-SIGNOFF OPEN (its ron row, pending; fault_layout caught) and pa_cgbias's SIGNOFF PASS. The commits after db26987
-change only this README, the datasheet and the design review. The run before it, on 382b351 (the same circuits, 34
-minutes), gave the same figures and failed only on the fault fault_circuit_model, whose slip was then made smaller
-(`tests/faults/pa_outnet_c0_wide.patch`). The tables below are generated from its folder. The figures are
+The run: `.ci/run` on a clean clone of 2022966 with a copy of the shared folder beside it (CI=true, HOME empty;
+01:16:58 to 01:40:39 UTC, 24 minutes in all, on 8 cores, exit 0). Its `signoff run signoff/classe_pa.toml` ended
+SIGNOFF OPEN (every failing row pending; the lock compared and equal; the faults fault_circuit, fault_logic and
+fault_circuit_model caught), pa_core's SIGNOFF OPEN (its ron row, pending; fault_layout caught) and pa_cgbias's
+SIGNOFF PASS. The commits after 2022966 change this README, the datasheet, the design review, the records and one
+line of text that `tools/results_table.py` writes. The tables below are generated from its folder. The figures are
 extracted for pa_core and pa_cgbias and schematic for the rest; the model's figures (bench model) come from the
 model, beside the transistors' pout in the same run; seq and flow from the RTL and the routed gate netlist.
 pa_cgbias is simulated with its fingers merged and without its wiring resistance. **With Magic's rc extraction of
@@ -79,61 +78,61 @@ VBB lets the well ripple more (117 against 77 mV) and cost about 0.9 points of P
 merged netlist only.
 
 <!-- results:start -->
-Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/cit6/main/build/signoff/classe_pa). The circuit benches' figures come from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run); the model bench's pout_model_dbm, pae_model_pct, wake_model_ns and pout_err_db from the Python model (its block figures and pout_pa_dbm from transistors in the same run); seq from the RTL in Icarus; flow from the routed gate netlist in OpenROAD.
+Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/cit7/main/build/signoff/classe_pa). The circuit benches' figures come from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run); the model bench's pout_model_dbm, pae_model_pct, wake_model_ns and pout_err_db from the Python model (its block figures and pout_pa_dbm from transistors in the same run); seq from the RTL in Icarus; flow from the routed gate netlist in OpenROAD.
 
 **pa**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pout_dbm | 14.59 | 12.3 | 12.66 | 15.11 | 15.54 |
-| pae_pct | 31.36 | 26.1 | 30.01 | 26.57 | 30.02 |
-| pdc_mw | 91.5 | 64.74 | 61.22 | 121.7 | 119.1 |
-| pdrv_mw | 21.63 | 17.2 | 17.03 | 26.25 | 25.98 |
-| h2_dbc | -26.89 | -26.12 | -22.89 | -20.35 | -20.09 |
-| duty_pct_p | 46.27 | 46.38 | 46.48 | 45.91 | 45.62 |
-| duty_pct_n | 45.64 | 46.23 | 46.44 | 45.19 | 45.37 |
-| vd_on_v | 1.649 | 1.352 | 1.273 | 1.994 | 1.965 |
-| vbb_ripple_mv | 102.1 | 75.97 | 76.25 | 129.7 | 135.5 |
+| pout_dbm | 14.62 | 12.34 | 12.69 | 15.14 | 15.58 |
+| pae_pct | 31.32 | 26.22 | 30.09 | 26.46 | 29.88 |
+| pdc_mw | 92.33 | 65.08 | 61.41 | 123.2 | 120.6 |
+| pdrv_mw | 21.88 | 17.36 | 17.18 | 26.55 | 26.29 |
+| h2_dbc | -26.94 | -26.44 | -23.06 | -20.21 | -19.96 |
+| duty_pct_p | 46.3 | 46.41 | 46.51 | 45.91 | 45.65 |
+| duty_pct_n | 45.67 | 46.27 | 46.48 | 45.21 | 45.4 |
+| vd_on_v | 1.664 | 1.361 | 1.284 | 2.01 | 1.984 |
+| vbb_ripple_mv | 102.4 | 76.11 | 76.46 | 131 | 137.1 |
 
 **burst**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| wake_ns | 250 | 262.9 | 281.7 | 237.9 | 243.3 |
-| pout_dbm | 14.72 | 12.23 | 12.61 | 15.3 | 15.73 |
+| wake_ns | 253.3 | 270.4 | 279.6 | 238.3 | 242.9 |
+| pout_dbm | 14.75 | 12.28 | 12.64 | 15.34 | 15.77 |
 | ready_ns | 297.6 | 297.7 | 297.7 | 297.6 | 297.6 |
-| ready_margin_ns | 47.63 | 34.79 | 16.05 | 59.66 | 54.24 |
-| duty_ready_pct_p | 46.1 | 46.4 | 46.44 | 45.76 | 45.53 |
-| duty_ready_pct_n | 46.07 | 46.37 | 46.41 | 45.73 | 45.49 |
-| vdd_max_v | 1.055 | 1.004 | 1.133 | 1.106 | 1.106 |
-| vdd_min_v | 1.035 | 0.9855 | 0.8769 | 1.078 | 1.079 |
-| hv_vgd_max_v | 1.24 | 1.036 | 1.187 | 1.411 | 1.532 |
-| hv_vds_max_v | 1.683 | 1.457 | 1.827 | 1.749 | 1.876 |
-| hv_vdb_max_v | 1.773 | 1.446 | 1.726 | 1.929 | 2.08 |
-| lv_vmax_v | 1.208 | 1.158 | 1.233 | 1.252 | 1.257 |
+| ready_margin_ns | 44.3 | 27.29 | 18.13 | 59.24 | 54.66 |
+| duty_ready_pct_p | 45.87 | 46.34 | 46.49 | 45.45 | 45.56 |
+| duty_ready_pct_n | 45.84 | 46.31 | 46.47 | 45.4 | 45.53 |
+| vdd_max_v | 1.055 | 1.004 | 1.004 | 1.106 | 1.106 |
+| vdd_min_v | 1.031 | 0.9912 | 0.9913 | 1.079 | 1.078 |
+| hv_vgd_max_v | 1.16 | 1.036 | 1.027 | 1.417 | 1.496 |
+| hv_vds_max_v | 1.592 | 1.327 | 1.404 | 1.75 | 1.822 |
+| hv_vdb_max_v | 1.669 | 1.319 | 1.372 | 1.914 | 1.988 |
+| lv_vmax_v | 1.208 | 1.158 | 1.176 | 1.252 | 1.257 |
 
 **pdn**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.906 |
+| idd_ua | 1.905 |
 
 **pdnoff**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.863 |
-| idd_w1_ua | 1.862 |
-| idd_w2_ua | 1.863 |
-| idd_w3_ua | 1.862 |
+| idd_ua | 1.867 |
+| idd_w1_ua | 1.866 |
+| idd_w2_ua | 1.867 |
+| idd_w3_ua | 1.865 |
 
 **pdncar**
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.867 |
-| idd_w1_ua | 1.867 |
-| idd_w2_ua | 1.867 |
+| idd_ua | 1.874 |
+| idd_w1_ua | 1.868 |
+| idd_w2_ua | 1.874 |
 
 **bufloop**
 
@@ -145,17 +144,17 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| settle_ns | 38.22 | 40.01 | 58.39 | 45.22 | 31.91 |
-| duty_pct | 45.74 | 46.36 | 46.69 | 44.93 | 45.29 |
+| settle_ns | 29.48 | 44.59 | 54.63 | 33.14 | 28.14 |
+| duty_pct | 45.74 | 46.37 | 46.68 | 44.92 | 45.29 |
 | pdrv_mw | 9.713 | 7.88 | 7.884 | 11.47 | 11.51 |
-| trise_ps | 91 | 117.5 | 117.2 | 73.2 | 68 |
+| trise_ps | 90.9 | 117.5 | 117.2 | 73.2 | 68 |
 | tfall_ps | 49.1 | 68.6 | 66.2 | 41.3 | 36.8 |
 
 **dutyloop**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pm_deg | 84.64 | 79 | 68.57 | 87.65 | 85.53 |
+| pm_deg | 84.54 | 78.85 | 68.29 | 87.57 | 85.45 |
 | duty_min_pct | 27.59 | 0 | 0 | 38.72 | 39.25 |
 | duty_max_pct | 60.06 | 88.84 | 100 | 56.36 | 57.62 |
 
@@ -163,22 +162,22 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pout_err_db | 0.3181 | 0.948 | 0.7958 | 0.2111 | 0.1002 |
-| pout_model_dbm | 14.91 | 13.25 | 13.46 | 15.32 | 15.64 |
-| pout_pa_dbm | 14.59 | 12.3 | 12.66 | 15.11 | 15.54 |
-| pae_model_pct | 32.14 | 30.77 | 32.93 | 27.76 | 29.78 |
-| ron_ohm | 1.487 | 2.092 | 1.592 | 1.469 | 1.099 |
-| cd_0v_pf | 20.08 | 19.45 | 19.72 | 20.43 | 20.72 |
-| cd_vdd_pf | 4.617 | 4.641 | 4.632 | 4.597 | 4.605 |
-| rd_ohm | 1.158 | 1.247 | 1.213 | 1.101 | 1.074 |
-| coil_loss_mw | 11.33 | 6.924 | 7.147 | 14.32 | 15.23 |
-| wake_model_ns | 260.6 | 272.1 | 271.5 | 240.1 | 245.5 |
+| pout_err_db | 0.3265 | 0.9469 | 0.8065 | 0.2182 | 0.1084 |
+| pout_model_dbm | 14.95 | 13.29 | 13.49 | 15.36 | 15.69 |
+| pout_pa_dbm | 14.62 | 12.34 | 12.69 | 15.14 | 15.58 |
+| pae_model_pct | 32.12 | 30.83 | 33 | 27.7 | 29.71 |
+| ron_ohm | 1.418 | 2.023 | 1.522 | 1.4 | 1.031 |
+| cd_0v_pf | 20.12 | 19.49 | 19.76 | 20.48 | 20.76 |
+| cd_vdd_pf | 4.64 | 4.664 | 4.654 | 4.62 | 4.628 |
+| rd_ohm | 1.154 | 1.242 | 1.208 | 1.096 | 1.07 |
+| coil_loss_mw | 11.47 | 6.997 | 7.214 | 14.52 | 15.44 |
+| wake_model_ns | 261.4 | 272.7 | 271.9 | 244.5 | 246.4 |
 
 **jitter**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| jitter_est_fs | 93.67 | 138.3 | 115.1 | 93.45 | 68.43 |
+| jitter_est_fs | 93.67 | 138.3 | 115.1 | 93.58 | 68.43 |
 
 **seq**
 
@@ -200,60 +199,60 @@ Status of each row, as the run printed it (spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.301 | dBm | ss_hot | 12.301 | 15.544 | met on the schematic |
-| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 26.102 | % | ss_hot | 26.102 | 31.359 | met on the schematic |
-| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 281.67 | ns | ss_cold | 237.92 | 281.67 | met on the schematic |
-| Power-down supply current, transistors | at most 5 | 1.9064 | uA | ff_hot | 1.9064 | 1.9064 | met on the schematic |
-| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.5316 | V | ff_cold | 1.4111 | 1.5316 | met on the schematic |
-| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.876 | V | ff_cold | 1.7494 | 1.876 | met on the schematic |
+| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.342 | dBm | ss_hot | 12.342 | 15.579 | met on the schematic |
+| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 26.219 | % | ss_hot | 26.219 | 31.318 | met on the schematic |
+| Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 279.58 | ns | ss_cold | 238.33 | 279.58 | met on the schematic |
+| Power-down supply current, transistors | at most 5 | 1.9053 | uA | ff_hot | 1.9053 | 1.9053 | met on the schematic |
+| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.4957 | V | ff_cold | 1.4165 | 1.4957 | met on the schematic |
+| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.822 | V | ff_cold | 1.75 | 1.822 | met on the schematic |
 | Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2569 | V | ff_cold | 1.2518 | 1.2569 | met on the schematic |
-| Total supply power while transmitting, transistors | at most 150 | 91.498 | mW | tt | 91.498 | 91.498 | met on the schematic |
-| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 | 0.94799 | dB | ss_hot | 0.10016 | 0.94799 | met on the schematic |
-| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.717 | dBm | tt | 14.717 | 14.717 | met on the schematic |
-| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 12.233 | dBm | ss_hot | 12.233 | 15.734 | met on the schematic |
+| Total supply power while transmitting, transistors | at most 150 | 92.328 | mW | tt | 92.328 | 92.328 | met on the schematic |
+| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 | 0.94685 | dB | ss_hot | 0.10842 | 0.94685 | met on the schematic |
+| Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.752 | dBm | tt | 14.752 | 14.752 | met on the schematic |
+| Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 12.277 | dBm | ss_hot | 12.277 | 15.774 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 76.066 | deg | ss_cold | 76.066 | 89.472 | met on the schematic |
-| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 58.39 | ns | ss_cold | 31.907 | 58.39 | met on the schematic |
+| Input buffer from its enable to output duty cycle within 2 points of final | at most 100 | 54.634 | ns | ss_cold | 28.141 | 54.634 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer routed with the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 14.26 | ns | tt | 14.26 | 14.26 | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1019 | ns | tt | 0.1019 | 0.1019 | met |
-| Output power at the worst corner, extracted | at least 14 | 12.301 | dBm | ss_hot | 12.301 | 15.544 | missed on the schematic (stretch) |
-| Second harmonic under the fixed-seed mismatch run | at most -30 | -25.546 | dBc | tt sample 10 | -28.529 | -25.546 | missed on the schematic (stretch) |
-| Power-down supply current from the operating point, carrier off, REFCLK running, held high and held low | at most 5 | 1.8626 | uA | ff_hot | 1.8626 | 1.8626 | met on the schematic |
-| Power-down supply current from the operating point, carrier on, REFCLK running and held high | at most 5 | 1.8667 | uA | ff_hot | 1.8667 | 1.8667 | met on the schematic |
-| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 46.484 | % | ss_cold | 45.618 | 46.484 | met on the schematic |
-| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 46.441 | % | ss_cold | 45.193 | 46.441 | met on the schematic |
-| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.757 | % | tt sample 2 | 45.234 | 46.757 | met on the schematic |
-| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.564 | % | tt sample 10 | 44.398 | 46.564 | met on the schematic |
-| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 1.9942 | V | ff_hot | 1.2734 | 1.9942 | missed on the schematic |
-| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 135.48 | mV | ff_cold | 75.97 | 135.48 | missed on the schematic |
-| READY at least 10 ns after the output is within 1 dB of final (R17, R28) | at least 10 | 16.049 | ns | ss_cold | 16.049 | 59.661 | met on the schematic |
-| Internal supply's minimum over a burst, both enables included, behind one bond wire (R29) | at least 0.95 | 0.87687 | V | ss_cold | 0.87687 | 1.0793 | missed on the schematic |
-| Drive power, both pa_buf and pa_drv, transmitting (R38) | at most 18 | 21.633 | mW | tt | 21.633 | 21.633 | missed on the schematic |
-| Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.69 | % | ss_cold | 44.927 | 46.69 | met on the schematic |
+| Output power at the worst corner, extracted | at least 14 | 12.342 | dBm | ss_hot | 12.342 | 15.579 | missed on the schematic (stretch) |
+| Second harmonic under the fixed-seed mismatch run | at most -30 | -25.147 | dBc | tt sample 6 | -27.497 | -25.147 | missed on the schematic (stretch) |
+| Power-down supply current from the operating point, carrier off, REFCLK running, held high and held low | at most 5 | 1.8666 | uA | ff_hot | 1.8666 | 1.8666 | met on the schematic |
+| Power-down supply current from the operating point, carrier on, REFCLK running and held high | at most 5 | 1.8736 | uA | ff_hot | 1.8736 | 1.8736 | met on the schematic |
+| Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 46.507 | % | ss_cold | 45.651 | 46.507 | met on the schematic |
+| Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 46.482 | % | ss_cold | 45.206 | 46.482 | met on the schematic |
+| Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.807 | % | tt sample 2 | 45.285 | 46.807 | met on the schematic |
+| Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.866 | % | tt sample 6 | 44.965 | 46.866 | met on the schematic |
+| Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 2.0097 | V | ff_hot | 1.284 | 2.0097 | missed on the schematic |
+| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 137.09 | mV | ff_cold | 76.109 | 137.09 | missed on the schematic |
+| READY at least 10 ns after the output is within 1 dB of final (R17, R28) | at least 10 | 18.131 | ns | ss_cold | 18.131 | 59.244 | met on the schematic |
+| Internal supply's minimum over a burst, both enables included, behind one bond wire (R29) | at least 0.95 | 0.99124 | V | ss_hot | 0.99124 | 1.0788 | met on the schematic |
+| Drive power, both pa_buf and pa_drv, transmitting (R38) | at most 18 | 21.877 | mW | tt | 21.877 | 21.877 | missed on the schematic |
+| Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.681 | % | ss_cold | 44.921 | 46.681 | met on the schematic |
 | The chain passes the carrier at ss, -40 C and 0.90 V, with the settled duty in range (R14) | at least 43, at most 47 |  | % |  |  |  | not measured |
-| Driver jitter at the switch gate, rms, an estimate from .noise with each stage at its trip point | at most 1000 | 138.26 | fs | ss_hot | 68.432 | 138.26 | met on the schematic |
-| Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 68.568 | deg | ss_cold | 68.568 | 87.651 | met on the schematic |
+| Driver jitter at the switch gate, rms, an estimate from .noise with each stage at its trip point | at most 1000 | 138.31 | fs | ss_hot | 68.433 | 138.31 | met on the schematic |
+| Phase margin of the duty loop in pa_drv, carrier running (R13) | at least 60 | 68.292 | deg | ss_cold | 68.292 | 87.566 | met on the schematic |
 | Switch-gate duty with the duty loop's control at its duty-down end: 45 - 15 % or less (R22) | at most 30 | 39.247 | % | ff_cold | 0 | 39.247 | missed on the schematic |
 | Switch-gate duty with the duty loop's control at its duty-up end: 45 + 15 % or more (R22) | at least 60 | 56.359 | % | ff_hot | 56.359 | 100 | missed on the schematic |
 
-Minutes per bench in that run (one ngspice thread a run, up to 8 runs side by side):
+Minutes per bench in that run (one ngspice thread a run, two in the model bench; the Makefile's CORES_classe_pa sets how many run side by side):
 
 | Bench | Runs | Longest run | Sum |
 |---|---|---|---|
-| pa | 15 | 1.6 | 18.3 |
-| burst | 5 | 13.8 | 65.4 |
-| pdn | 1 | 27.2 | 27.2 |
-| pdnoff | 1 | 2.2 | 2.2 |
-| pdncar | 1 | 12.7 | 12.7 |
+| pa | 15 | 0.8 | 11.0 |
+| burst | 5 | 10.1 | 49.8 |
+| pdn | 1 | 8.1 | 8.1 |
+| pdnoff | 1 | 1.3 | 1.3 |
+| pdncar | 1 | 2.6 | 2.6 |
 | bufloop | 5 | 0.0 | 0.1 |
-| bufstart | 6 | 2.1 | 10.7 |
-| dutyloop | 5 | 3.7 | 17.4 |
-| model | 5 | 3.5 | 16.3 |
-| jitter | 5 | 1.4 | 6.5 |
+| bufstart | 6 | 1.4 | 7.8 |
+| dutyloop | 5 | 3.3 | 15.3 |
+| model | 5 | 2.0 | 9.5 |
+| jitter | 5 | 1.0 | 5.0 |
 | seq | 1 | 0.0 | 0.0 |
-| flow | 1 | 2.1 | 2.1 |
+| flow | 1 | 1.0 | 1.0 |
 <!-- results:end -->
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns
@@ -296,15 +295,15 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages
   `pa_cgbias`), whole, side by side (logs in build/signoff-logs/).
 - `make layout`: pa_core and pa_cgbias drawn by Magic into build/layout/ (GDS is never committed); `make pex`:
   their netlists for simulation (`layout/pa_core_pex.py`; `layout/merge_fingers.py` for pa_cgbias).
-- `make signoff-pa-core`: `signoff run signoff/pa_core.toml` alone (about 18 minutes, 14 of them Magic's
+- `make signoff-pa-core`: `signoff run signoff/pa_core.toml` alone (about 18 minutes, 10 of them Magic's
   extraction with resistance).
 - `make crossings`: each block's shortest bench at five crossings of the corners (a record, `doc/crossings.md`).
 - `make seq`: the sequencer's self-checking bench and reset test from X (under a second); `make flow`: pa_seq
   through the kit's stock OpenROAD flow into build/flow/ (about a minute on 2 cores).
-- `make model`: the model bench at tt (about 2.5 minutes); `make model-records`: the model against supply and
+- `make model`: the model bench at tt (about 2 minutes, its pa deck beside its block benches); `make model-records`: the model against supply and
   temperature and the wake time against WCNT, with transistor points beside it (a record, about 10 minutes; CSVs
   copied to `doc/records/`).
-- `make wcnt-sweep`: bench wake at tt for WCNT 0 to 7, three at a time (a record, about 70 minutes;
+- `make wcnt-sweep`: bench wake at tt for WCNT 0 to 7, WCNT_JOBS at a time (a record, about 50 minutes at two;
   `doc/wcnt_sweep.csv`); `make wcnt0`: the whole burst at tt with WCNT = 0 (a record, not a gate).
 - `make ramp`: the supply ramp at power-up at ff_hot, EN low (a record, about 4 minutes).
 - The datasheet's plots: `tools/plots.py` (waves, supply, wake) from the runs that the datasheet names.
@@ -325,7 +324,7 @@ item stands on a row of `signoff/pending`, with its reason.
 | `tools/` | measurement scripts (raw files, harmonics, duty, envelope and wake time, device stress, jitter, the flow's figures), the burst's save list, the gate-netlist to SPICE generator, the xschem netlister, this table's generator (`results_table.py`, also the datasheet's), the WCNT table and the datasheet's plots |
 | `tests/` | pytest tests of the scripts; `cases/` inputs the project writes; `faults/` planted faults (deliberate test bugs applied by signoff to a copy) |
 | `signoff/` | configurations (`classe_pa`, `pa_core`, `pa_cgbias`), copy of the locked limits, `pending`; `records/`: configurations of the records run outside CI (crossings, WCNT, the model's sweeps, the supply ramp) |
-| `doc/` | `datasheet.md`; `design_review.rst`: the design review's findings R1 to R24 and the second review's cases, with the runs that close them; `crossings.md`; `wcnt_sweep.csv` and `records/` (the records' figures); the datasheet's plots |
+| `doc/` | `datasheet.md`; `design_review.rst`: the design review's findings R1 to R38 and the second review's cases, with the runs that close them; `crossings.md`; `wcnt_sweep.csv` and `records/` (the records' figures); the datasheet's plots |
 | `notes/` | one short note per design failure met, with cause and fix |
 
 ## Benches and what they measure
@@ -334,9 +333,9 @@ item stands on a row of `signoff/pending`, with its reason.
 |---|---|---|
 | pa | pa_ana (buffers, drivers, core, bias, network) with every control high, from the operating point; 160 carrier cycles; figures over the last 30, which must agree with the 30 before | pout_dbm, pae_pct, pdc_mw, pdrv_mw, pin_mw, h2_dbc, duty_pct_p, duty_pct_n, vd_on_v, vbb_ripple_mv |
 | burst | pa_ana with the sequencer co-simulated (d_cosim, Icarus): EN rises just after a REFCLK fall (the worst phase), 450 ns on, EN falls, a 15 ns EN glitch during ring-down, re-enable; stress on the simulator's own time points; ngspice's default trtol (`set xtrtol=7`, notes/bench-burst-xspice-trtol.md) | wake_ns, pout_dbm, ready_ns, ready_margin_ns, duty_ready_pct_p/n, reen_ready_ns, vdd_max_v, vdd_min_v, hv_vgd_max_v, hv_vds_max_v, hv_vdb_max_v, lv_vmax_v |
-| pdn | pa_top with the sequencer as sg13g2 cells on transistors, carrier on: a burst through READY, then EN low; one window of two REFCLK cycles 300 ns later, REFCLK running | idd_ua |
+| pdn | pa_top with the sequencer as sg13g2 cells on transistors, carrier on (its trapezoid as a B source, which sets no breakpoints; trtol 20, notes/bench-pdn-carrier-breakpoints.md): a burst through READY, then EN low; one window of two REFCLK cycles 300 ns later, REFCLK running | idd_ua |
 | pdnoff | as pdn, EN low from the operating point, carrier off; windows of two REFCLK cycles, 300 ns after the start, then 30 ns after REFCLK moved: REFCLK running, held high, held low | idd_ua (worst window), idd_wN_ua |
-| pdncar | as pdnoff, carrier on: REFCLK running, held high | idd_ua (worst window), idd_wN_ua |
+| pdncar | as pdnoff, carrier on as in pdn: REFCLK running, held high | idd_ua (worst window), idd_wN_ua |
 | bufloop | one pa_buf at its operating point, self-bias loop broken by a Middlebrook probe (.ac) | pm_deg |
 | bufstart | pa_buf, pa_drv and a switch from EN rising with the carrier on; fails unless the duty loop has settled | settle_ns, duty_pct, pdrv_mw, trise_ps, tfall_ps, ioff_drv_ua |
 | dutyloop | as bufstart, the duty loop opened in a transient by eight 4 mV tones (5 to 120 MHz) in series at the switch gate; then the control forced to each end | pm_deg, fc_mhz, duty_min_pct, duty_max_pct |
