@@ -2,11 +2,11 @@
 """The model bench: block benches at the corner, the model from their figures, and the pa deck on transistors.
 
 usage: python3 model/bench.py [--no-pa] [--wcnt-sweep]
-Run by signoff (command bench `model`) in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (the corner's
-models, temperature and vdd), SIGNOFF_NETLIST (the cells) and SIGNOFF_VDD set. Each deck is written and run in
-SIGNOFF_DIR; each ngspice log stays there. Prints 'name = number'; any failed simulation or unreadable output prints
-its cause on stderr and exits 1. --no-pa leaves out the transistor run (records); --wcnt-sweep prints the wake
-time for WCNT 0..7.
+Run by signoff (command bench `model`) in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (the corner's models,
+temperature and vdd), SIGNOFF_NETLIST (the cells) and SIGNOFF_VDD set. Each deck is written and run in SIGNOFF_DIR
+(the pa deck in SIGNOFF_DIR/pa, beside the block benches: two ngspice runs at once); each ngspice log stays there.
+Prints 'name = number'; any failed simulation or unreadable output prints its cause on stderr and exits 1. --no-pa
+leaves out the transistor run (records); --wcnt-sweep prints the wake time for WCNT 0..7.
 """
 import math
 import os

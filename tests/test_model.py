@@ -286,6 +286,28 @@ def test_bench_outside_signoff_fails_clearly(tmp_path):
     assert done.stdout == ""
 
 
+def fake_ngspice(folder, body):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+
+
+def test_run_beside_others_reports_its_failure_and_stops(tmp_path, monkeypatch):
+    import time
+    from model import bench
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice(tools, "echo 'Error: no such model'; exit 1")
+    with pytest.raises(bench.BenchFailed, match="ngspice pa: Error; see .*pa.log"):
+        bench.Run(str(tmp_path / "pa"), "pa", "pa", ".end\n", []).finish()
+    fake_ngspice(tools, "exec sleep 30")
+    run = bench.Run(str(tmp_path / "pa2"), "pa", "pa", ".end\n", [])
+    start = time.monotonic()
+    run.stop()
+    assert run.proc.poll() is not None and time.monotonic() - start < 5
+
+
 def test_records_without_runs_fail(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "model/records.py"), str(tmp_path)],
                           capture_output=True, text=True)
