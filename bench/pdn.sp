@@ -30,7 +30,7 @@ xcrdy ready 0 cparasitic c=50f
 
 * rshunt lets the operating point converge (nodes between off devices float at DC): under 1 nA for the macro.
 * trap: 17 % fewer iterations than gear at ff_hot, idd 2.1402 against 2.1397 uA (notes/bench-pdn-split.md).
-* trtol 20 (default 7) with the breakpoint-free carrier: a quarter of the time points, idd 0.15 % from the pulse
+* trtol 20 (default 7) with the breakpoint-free carrier: a quarter of the time points, idd within 0.2 % of the pulse
 * carrier's at trtol 7 (notes/bench-pdn-carrier-breakpoints.md)
 .options method=trap trtol=20 reltol=1e-3 rshunt=1e12 klu
 * the 100 ps step bound is for average currents only
