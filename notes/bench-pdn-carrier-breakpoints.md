@@ -33,3 +33,5 @@
     0.06 dB lower at ss_hot and ss_cold, for 480 s against 578 s at ff_cold (by hand, loads not equal).
 - Also: the configurations now run with one job a core (7 + 1 + 1, see the Makefile): pa at tt took 70 s in CI
   with twelve jobs and 40 s alone. The model bench now runs its pa deck beside its block benches.
+- In CI (clean clone of 2022966, 24 minutes in all): pdn 8.1 minutes, idd_ua 1.9053; pdncar 2.6 minutes, 1.8736;
+  the bursts, 10.1 minutes at most, are now the longest runs, and the faults took 5.3 minutes after the rows.
