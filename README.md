@@ -259,17 +259,17 @@ Charging acceleration: with the default count RUN starts when the 125 ns fast wi
 above is that case. Counts 1 to 7 each charge for their own window; count 0 waits 48 reference cycles (1.5 us) for
 the slow dividers alone (the VBB divider's time constant is 330 ns, `notes/pa_cgbias-slow-path-strength.md`). The
 WCNT sweep on transistors (`make wcnt-sweep`, bench wake at tt, pa_core and pa_cgbias extracted, the rest
-schematic; run on the sequencer of this revision with the drive before its stages 3 to 5 were cut;
-`doc/wcnt_sweep.csv`), wake / READY in ns, VCG and VBB below their final values when the drivers start:
+schematic; run on the circuits of the CI run named above; `doc/wcnt_sweep.csv`), wake / READY in ns, VCG and VBB
+below their final values when the drivers start:
 
 | WCNT | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| wake_ns | 1625 | 158.3 | 187.9 | 218.8 | 250.0 | 281.2 | 312.5 | 343.8 |
+| wake_ns | 1629 | 163.3 | 191.2 | 222.1 | 253.3 | 284.6 | 315.8 | 347.1 |
 | ready_ns | 1673 | 203.9 | 235.1 | 266.4 | 297.6 | 328.9 | 360.1 | 391.4 |
-| VCG / VBB low at the start, % | -0.24 / -0.77 | 9.9 / 16.2 | 0.67 / 2.9 | -0.27 / 0.52 | -0.42 / -1.16 | -0.42 / -1.22 | -0.41 / -1.23 | -0.40 / -1.24 |
+| VCG / VBB low at the start, % | 0.41 / 0.34 | 10.2 / 17.1 | 1.1 / 4.0 | 0.24 / 1.7 | 0.07 / -0.30 | 0.09 / -0.32 | 0.12 / -0.32 | 0.14 / -0.30 |
 
-Every count settles at 14.78 dBm. Count 1 is too short for the bias: it starts the drivers with VCG 9.9 % and VBB
-16.2 % low, which its 1 dB wake time of 158 ns does not show; count 2 leaves VBB 2.9 % low.
+Every count settles at 14.76 to 14.77 dBm. Count 1 is too short for the bias: it starts the drivers with VCG 10.2 %
+and VBB 17.1 % low, which its 1 dB wake time of 163 ns does not show; count 2 leaves VBB 4.0 % low.
 
 ## Layout
 

@@ -265,21 +265,20 @@ for the slow dividers alone.
 
 WCNT sweep on transistors (`make wcnt-sweep`, bench wake: one wake-up held until READY plus 250 ns, and counts 1
 to 3 for 1 us past READY; tt; pa_core and pa_cgbias extracted, the rest schematic, the sequencer co-simulated; run
-on this revision's sequencer with the drive before its stages 3 to 5 were cut; `doc/wcnt_sweep.csv`). The bias
-columns are how far VCG and VBB sit below their final values when the switch gates first rise:
+on the circuits of the CI run named above; `doc/wcnt_sweep.csv`). The bias columns are how far VCG and VBB sit
+below their final values when the switch gates first rise:
 
 | WCNT | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| wake (ns) | 1625 | 158.3 | 187.9 | 218.8 | 250.0 | 281.2 | 312.5 | 343.8 |
+| wake (ns) | 1629 | 163.3 | 191.2 | 222.1 | 253.3 | 284.6 | 315.8 | 347.1 |
 | READY (ns) | 1673 | 203.9 | 235.1 | 266.4 | 297.6 | 328.9 | 360.1 | 391.4 |
-| output power (dBm) | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 | 14.78 |
-| VCG / VBB low at the drivers' start (%) | -0.24 / -0.77 | 9.9 / 16.2 | 0.67 / 2.9 | -0.27 / 0.52 | -0.42 / -1.16 | -0.42 / -1.22 | -0.41 / -1.23 | -0.40 / -1.24 |
+| output power (dBm) | 14.76 | 14.77 | 14.77 | 14.77 | 14.76 | 14.76 | 14.76 | 14.76 |
+| VCG / VBB low at the drivers' start (%) | 0.41 / 0.34 | 10.2 / 17.1 | 1.1 / 4.0 | 0.24 / 1.7 | 0.07 / -0.30 | 0.09 / -0.32 | 0.12 / -0.32 | 0.14 / -0.30 |
 
-Each count adds one REFCLK period (31.25 ns). Count 1 is too short for the bias: the drivers start with VCG 9.9 %
-and VBB 16.2 % low, which its 1 dB wake time does not show; count 2 leaves VBB 2.9 % low. The model's WCNT record
-(`make model-records`, `doc/records/model_wcnt.csv`) is from the sequencer before counts 1 to 3 had their own
-windows and was not rerun. The plot below is from the sweep before this revision (counts 4, 7 and 0 are unchanged
-in timing up to READY, which is now 15.6 ns later).
+Each count adds one REFCLK period (31.25 ns). Count 1 is too short for the bias: the drivers start with VCG 10.2 %
+and VBB 17.1 % low, which its 1 dB wake time does not show; count 2 leaves VBB 4.0 % low. The model's WCNT record
+(`make model-records`, `doc/records/model_wcnt.csv`, below) was run on 1a66970, before the re-enable's fix and
+pa_core's added top metal. The plot below is from this sweep (counts 4, 7 and 0).
 
 ![Output power from EN rising at WCNT 4, 7 and 0, tt (bench wake, make wcnt-sweep)](wake_wcnt.png)
 
@@ -319,7 +318,7 @@ window); the transistor point at 1.05 V and 27 C is the CI run's pa at tt:
 The supply range outside 1.0 to 1.1 V (0.9 and 1.2 V) is shown for the trend only; the macro is specified from 1.0
 to 1.1 V. The model's wake time counts the output as up only when VCG and VBB are both within 2 % of final as
 well as the drive settled, so for counts 1 and 2, which start the drivers with the bias still low, it reads 752
-and 359 ns where the transistors' 1 dB point comes at 158 and 188 ns (the WCNT sweep above): the 1 dB point does
+and 359 ns where the transistors' 1 dB point comes at 163 and 191 ns (the WCNT sweep above): the 1 dB point does
 not show the low bias, which the model's criterion does.
 
 ## Driver jitter (an estimate)
