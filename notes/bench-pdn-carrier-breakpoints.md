@@ -35,3 +35,6 @@
   with twelve jobs and 40 s alone. The model bench now runs its pa deck beside its block benches.
 - In CI (clean clone of 2022966, 24 minutes in all): pdn 8.1 minutes, idd_ua 1.9053; pdncar 2.6 minutes, 1.8736;
   the bursts, 10.1 minutes at most, are now the longest runs, and the faults took 5.3 minutes after the rows.
+- A second clean-clone CI on ebfd1cd (the same circuits, 22 minutes): pdn 7.1 minutes, 1.9034 uA; pdncar 1.8759
+  uA. Every other figure of the two runs is equal; these two moved by 0.1 %, inside the spread above (Magic's
+  extraction of the same drawing wrote its coupling capacitors differently in the two builds).
