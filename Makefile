@@ -22,8 +22,8 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # cores for each configuration's `signoff run`, one job a core; the configurations run side by side, and more
 # jobs than cores slowed every run (pa at tt: 70 s in CI with twelve jobs, 40 s alone). classe_pa seven: its runs
 # start in the order of its rows, the locked ones first; pa_core one: DRC, LVS, Magic's extraction with resistance
-# and five ron runs in a row (about 20 minutes, beside classe_pa's spec and faults); pa_cgbias one, for its first
-# three minutes
+# and five ron runs, which signoff still ran two at a time (about 18 minutes, beside classe_pa's spec and faults);
+# pa_cgbias one, for its first three minutes
 CORES_classe_pa := 7
 CORES_pa_core := 1
 CORES_pa_cgbias := 1
