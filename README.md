@@ -26,7 +26,7 @@ the duty loop's range at the fast corners, the chain at ss -40 C and 0.90 V, the
 drive power that was not taken (`doc/design_review.rst` R12, R14, R22, R23, R38). The extracted netlists that CI
 simulates are a stand-in: Magic's own rc extraction of both cells gave about 5 points more PAE at ss_hot and ff_hot
 on an earlier revision (the design review's R25, not yet reconciled), so the margins below are the stand-in's. CI
-takes 22 to 24 minutes on 8 cores (its aim is 30): the bursts (10 minutes each) and pdn (7 to 8 minutes, a burst
+takes 22 to 26 minutes on 8 cores (its aim is 30): the bursts (10 minutes each) and pdn (7 to 8 minutes, a burst
 then 300 ns of power-down with the sequencer's cells on transistors) start first, the faults take 5 minutes after
 them, and pa_core's checks run beside them with one job (its ron runs went two at a time). The sg13_hv cascode's
 drain-bulk peak over a burst is up to 1.99 V (ff_cold), over the 1.6 V that the kit's SOA card lists as a warning;
