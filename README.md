@@ -25,7 +25,8 @@ the duty loop's range at the fast corners, the chain at ss -40 C and 0.90 V, the
 18), and the stack's on-resistance, 2.131 ohm at ss_hot (at most 2.0), which a wider CS met at a cost in PAE and
 drive power that was not taken (`doc/design_review.rst` R12, R14, R22, R23, R38). The extracted netlists that CI
 simulates are a stand-in: Magic's own rc extraction of both cells gave about 5 points more PAE at ss_hot and ff_hot
-on an earlier revision (the design review's R25, not yet reconciled), so the margins below are the stand-in's. CI
+on an earlier revision (the design review's R25, not yet reconciled), and it gives a higher second harmonic at tt
+and the ff corners, so the margins below are the stand-in's and the h2_dbc figures are not a bound. CI
 takes 22 to 26 minutes on 8 cores (its aim is 30): the bursts (10 minutes each) and pdn (7 to 8 minutes, a burst
 then 300 ns of power-down with the sequencer's cells on transistors) start first, the faults take 5 minutes after
 them, and pa_core's checks run beside them with one job (its ron runs went two at a time). The sg13_hv cascode's
@@ -54,7 +55,7 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 |---|---|---|
 | VDD, VSS | supply | 1.0 to 1.1 V; the benches feed it through 0.5 nH and 0.1 ohm (one bond wire) |
 | RFIP, RFIN | in | differential carrier, each side 0.5 V peak-to-peak, 30 ps edges, from 50 ohm; AC-coupled inside |
-| EN | in | asynchronous enable, active high; low = power-down and reset of the sequencer |
+| EN | in | asynchronous enable, active high; low = power-down and reset of the sequencer; must be low while VDD ramps up (EN low is the sequencer's only reset) |
 | REFCLK | in | 32 MHz reference; may run or stop, high or low, while EN is low (blocked by a NAND2 on EN, then the kit's clock-gating cell); the sequencer counts its falling edges |
 | WCNT[2:0] | in | fast-charge window in REFCLK cycles; default 4 (125 ns); counts 1 to 7 charge for that many cycles, then start the drivers; 0 turns acceleration off and waits 48 cycles (1.5 us) for the slow dividers |
 | RFO | out | single-ended RF into 50 ohm |

@@ -12,8 +12,9 @@ netlists that `signoff/classe_pa.toml` simulates (pa_core with the wiring and p-
 `layout/pa_core_pex.py`, pa_cgbias with its fingers merged and no wiring resistance); pa_buf, pa_drv and pa_outnet
 are always their schematics, and the coils are lumped models (`design/coil.spice`). Magic's own rc extraction of
 both cells gives a higher PAE than this stand-in (about 5 points at ss_hot and ff_hot, the design review's R25),
-while pa_cgbias's rc extraction alone gives a lower one (24.91 % at ss_hot, README): until the netlists are
-reconciled, the margins below are those of the stand-in.
+and a higher second harmonic at tt and the ff corners, so the h2_dbc figures are not a bound; pa_cgbias's rc
+extraction alone gives a lower PAE (24.91 % at ss_hot, README). Until the netlists are reconciled, the margins
+below are those of the stand-in.
 
 ## Ports
 
@@ -21,7 +22,7 @@ reconciled, the margins below are those of the stand-in.
 |---|---|---|
 | VDD, VSS | supply | 1.0 to 1.1 V |
 | RFIP, RFIN | in | differential 2.4 GHz carrier, each side 0.5 V peak-to-peak from 50 ohm; AC-coupled inside |
-| EN | in | asynchronous enable, active high; low = power-down and reset of the sequencer |
+| EN | in | asynchronous enable, active high; low = power-down and reset of the sequencer; must be low while VDD ramps up (EN low is the sequencer's only reset) |
 | REFCLK | in | 32 MHz reference; may run or stop, high or low, while EN is low; the sequencer counts its falling edges |
 | WCNT[2:0] | in | fast-charge window in REFCLK cycles, static during a burst; default 4 (125 ns); counts 1 to 7 charge for that many cycles, then RUN; 0 turns acceleration off and waits 48 cycles (1.5 us) before RUN |
 | RFO | out | single-ended RF into 50 ohm |
