@@ -25,7 +25,8 @@ rdp vdd dp 1k
 rdn vdd dn 1k
 xcore vdd 0 gp gn dp dn vcg vbb pa_core
 xbias vdd 0 vcg vbb on 0 pa_cgbias
-.options method=gear reltol=1e-3 klu
+* rshunt: KLU met a singular matrix at the first step on one build (notes/bench-model-drive-singular-start.md)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .tran 5p {tstop} 0 5p
 .control
 set num_threads=1
