@@ -17,21 +17,22 @@ bench and reset test from X and goes through the kit's stock OpenROAD flow with 
 the four planted faults (two in circuits, one of them the model's, one in the layout, one in the logic) are caught.
 The datasheet is `doc/datasheet.md`. In the run named below (Key results): pout 12.34 to 15.58 dBm and PAE 26.2 to
 31.3 % on the extracted core at the five corners, wake-up 238.3 to 279.6 ns with READY 18 to 59 ns after it, the
-internal supply at least 0.991 V over a burst, power-down current at most 1.91 uA, stress inside its rows, the model
-within 0.11 to 0.95 dB of the transistors (high at every corner), the driver-jitter estimate 68 to 138 fs rms. Not
-met, each a project row in `signoff/pending` with its cause and three recorded attempts: the CG well's bias ripples
-by 76 to 137 mV inside the well (at most 20), the drain is at 1.3 to 2.0 V when the switch turns on (at most 0.3),
-the duty loop's range at the fast corners, the chain at ss -40 C and 0.90 V, the drive's 21.9 mW at tt (at most
-18), and the stack's on-resistance, 2.131 ohm at ss_hot (at most 2.0), which a wider CS met at a cost in PAE and
-drive power that was not taken (`doc/design_review.rst` R12, R14, R22, R23, R38). The extracted netlists that CI
-simulates are a stand-in: Magic's own rc extraction of both cells gave about 5 points more PAE at ss_hot and ff_hot
-on an earlier revision (the design review's R25, not yet reconciled), and it gives a higher second harmonic at tt
-and the ff corners, so the margins below are the stand-in's and the h2_dbc figures are not a bound. CI
-takes 22 to 26 minutes on 8 cores (its aim is 30): the bursts (10 minutes each) and pdn (7 to 8 minutes, a burst
-then 300 ns of power-down with the sequencer's cells on transistors) start first, the faults take 5 minutes after
-them, and pa_core's checks run beside them with one job (its ron runs went two at a time). The sg13_hv cascode's
-drain-bulk peak over a burst is up to 1.99 V (ff_cold), over the 1.6 V that the kit's SOA card lists as a warning;
-the specification's stress rows are met (datasheet, Stress). Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
+internal supply at least 0.991 V over a burst, power-down current at most 1.91 uA, stress inside its rows, the
+model within 0.11 to 0.95 dB of the transistors (high at every corner), the driver-jitter estimate 68 to 138 fs
+rms. Not met, each a project row in `signoff/pending` with its cause and three recorded attempts: the CG well's
+bias ripples by 76 to 137 mV inside the well (at most 20), the drain is at 1.3 to 2.0 V when the switch turns on
+(at most 0.3), the duty loop's range at the fast corners, the chain at ss -40 C and 0.90 V, the drive's 21.9 mW at
+tt (at most 18), and the stack's on-resistance, 2.131 ohm at ss_hot (at most 2.0), which a wider CS met at a cost
+in PAE and drive power that was not taken (`doc/design_review.rst` R12, R14, R22, R23, R38). The extracted netlists
+that CI simulates are a stand-in: Magic's own rc extraction of both cells gave about 5 points more PAE at ss_hot
+and ff_hot on an earlier revision (the design review's R25, not yet reconciled), and it gives a higher second
+harmonic at tt and the ff corners, so the margins below are the stand-in's and the h2_dbc figures are not a bound.
+CI takes 22 to 31 minutes on 8 cores (its aim is 30; the same decks have run up to 1.7 times longer from one run to
+the next on this machine): the bursts (8 to 14 minutes each) and pdn (6 to 11 minutes, a burst then 300 ns of
+power-down with the sequencer's cells on transistors) start first, the faults take 5 to 9 minutes after them, and
+pa_core's checks run beside them with one job (its ron runs went two at a time). The sg13_hv cascode's drain-bulk
+peak over a burst is up to 1.99 V (ff_cold), over the 1.6 V that the kit's SOA card lists as a warning; the
+specification's stress rows are met (datasheet, Stress). Only SIGNOFF PASS is a sign-off; SIGNOFF OPEN is not.
 
 ## Block diagram
 
@@ -63,34 +64,36 @@ Each sequencer output reaches the analog blocks through a kit sg13g2_buf_2 on tr
 
 ## Key results
 
-The run: `.ci/run` on a clean clone of ebfd1cd with a copy of the shared folder beside it (CI=true, HOME empty;
-02:12:05 to 02:34:10 UTC, 22 minutes in all, on 8 cores, exit 0). Its `signoff run signoff/classe_pa.toml` ended
+The run: `.ci/run` on a clean clone of eebf6ba with a copy of the shared folder beside it (CI=true, HOME empty;
+15:02:19 to 15:33:12 UTC, 31 minutes in all, on 8 cores, exit 0). Its `signoff run signoff/classe_pa.toml` ended
 SIGNOFF OPEN (every failing row pending; the lock compared and equal; the faults fault_circuit, fault_logic and
 fault_circuit_model caught), pa_core's SIGNOFF OPEN (its ron row, pending; fault_layout caught) and pa_cgbias's
-SIGNOFF PASS. The commits after ebfd1cd change only this README, the datasheet and the notes. The run before it, on
-2022966 (the same circuits, 24 minutes), gave the same verdicts and figures but for the power-down currents, 0.1 %
-apart (`notes/bench-pdn-carrier-breakpoints.md`). The tables below are generated from its folder. The figures are
-extracted for pa_core and pa_cgbias and schematic for the rest; the model's figures (bench model) come from the
-model, beside the transistors' pout in the same run; seq and flow from the RTL and the routed gate netlist.
-pa_cgbias is simulated with its fingers merged and without its wiring resistance. **With Magic's rc extraction of
-pa_cgbias instead (outside CI, on the circuits of 478207e, before the drive's stages 3 to 5 were cut) PAE at ss_hot
-was 24.91 %, under its 25 % row**, and pout 12.22 dBm at ss_hot, 12.50 at ss_cold: the decap array's metal feed to
-VBB lets the well ripple more (117 against 77 mV) and cost about 0.9 points of PAE there
-(`notes/layout-pa_cgbias-extraction-in-classe_pa.md`); not rerun on this revision. The row pae is met in CI on the
-merged netlist only.
+SIGNOFF PASS. The commits after eebf6ba change only this README, the datasheet and the notes. The run before it, on d6bbbcb
+(the same circuits; the model's drive deck without its shunt), ended classe_pa SIGNOFF FAIL: that deck stopped at
+its first step at tt (`notes/bench-model-drive-singular-start.md`). Against the run on ebfd1cd (the same circuits,
+22 minutes), pout and PAE agree within 0.01 dB and 0.01 point and the model's error within 0.0002 dB; the
+power-down currents moved by up to 0.6 % (pdncar; `notes/bench-pdn-carrier-breakpoints.md`). The tables below are
+generated from the eebf6ba run's folder. The figures are extracted for pa_core and pa_cgbias and schematic for the
+rest; the model's figures (bench model) come from the model, beside the transistors' pout in the same run; seq and
+flow from the RTL and the routed gate netlist. pa_cgbias is simulated with its fingers merged and without its
+wiring resistance. **With Magic's rc extraction of pa_cgbias instead (outside CI, on the circuits of 478207e,
+before the drive's stages 3 to 5 were cut) PAE at ss_hot was 24.91 %, under its 25 % row**, and pout 12.22 dBm at
+ss_hot, 12.50 at ss_cold: the decap array's metal feed to VBB lets the well ripple more (117 against 77 mV) and
+cost about 0.9 points of PAE there (`notes/layout-pa_cgbias-extraction-in-classe_pa.md`); not rerun on this
+revision. The row pae is met in CI on the merged netlist only.
 
 <!-- results:start -->
-Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/cit8/main/build/signoff/classe_pa). The circuit benches' figures come from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run); the model bench's pout_model_dbm, pae_model_pct, wake_model_ns and pout_err_db from the Python model (its block figures and pout_pa_dbm from transistors in the same run); seq from the RTL in Icarus; flow from the routed gate netlist in OpenROAD.
+Generated by `tools/results_table.py` from the run `signoff run signoff/classe_pa.toml` (its folder /tmp/ci19b/main/build/signoff/classe_pa). The circuit benches' figures come from transistor-level ngspice runs with pa_core and pa_cgbias as drawn and extracted, every other cell as its schematic (a row that signoff prints 'on the schematic' had at least one schematic cell in its run); the model bench's pout_model_dbm, pae_model_pct, wake_model_ns and pout_err_db from the Python model (its block figures and pout_pa_dbm from transistors in the same run); seq from the RTL in Icarus; flow from the routed gate netlist in OpenROAD.
 
 **pa**
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | pout_dbm | 14.62 | 12.34 | 12.69 | 15.14 | 15.58 |
-| pae_pct | 31.32 | 26.22 | 30.09 | 26.46 | 29.88 |
+| pae_pct | 31.32 | 26.22 | 30.09 | 26.46 | 29.89 |
 | pdc_mw | 92.33 | 65.08 | 61.41 | 123.2 | 120.6 |
 | pdrv_mw | 21.88 | 17.36 | 17.18 | 26.55 | 26.29 |
-| h2_dbc | -26.94 | -26.44 | -23.06 | -20.21 | -19.96 |
+| h2_dbc | -26.94 | -26.44 | -23.06 | -20.21 | -19.95 |
 | duty_pct_p | 46.3 | 46.41 | 46.51 | 45.91 | 45.65 |
 | duty_pct_n | 45.67 | 46.27 | 46.48 | 45.21 | 45.4 |
 | vd_on_v | 1.664 | 1.361 | 1.284 | 2.01 | 1.984 |
@@ -117,7 +120,7 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.903 |
+| idd_ua | 1.907 |
 
 **pdnoff**
 
@@ -132,9 +135,9 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 
 | Figure | ff_hot |
 |---|---|
-| idd_ua | 1.876 |
-| idd_w1_ua | 1.867 |
-| idd_w2_ua | 1.876 |
+| idd_ua | 1.865 |
+| idd_w1_ua | 1.864 |
+| idd_w2_ua | 1.865 |
 
 **bufloop**
 
@@ -164,7 +167,7 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pout_err_db | 0.3265 | 0.9469 | 0.8065 | 0.2182 | 0.1084 |
+| pout_err_db | 0.3264 | 0.9467 | 0.8065 | 0.2181 | 0.1084 |
 | pout_model_dbm | 14.95 | 13.29 | 13.49 | 15.36 | 15.69 |
 | pout_pa_dbm | 14.62 | 12.34 | 12.69 | 15.14 | 15.58 |
 | pae_model_pct | 32.12 | 30.83 | 33 | 27.7 | 29.71 |
@@ -173,7 +176,7 @@ Generated by `tools/results_table.py` from the run `signoff run signoff/classe_p
 | cd_vdd_pf | 4.64 | 4.664 | 4.654 | 4.62 | 4.628 |
 | rd_ohm | 1.154 | 1.242 | 1.208 | 1.096 | 1.07 |
 | coil_loss_mw | 11.47 | 6.997 | 7.214 | 14.52 | 15.44 |
-| wake_model_ns | 261.4 | 272.7 | 271.9 | 244.5 | 246.4 |
+| wake_model_ns | 261.4 | 272.5 | 271.7 | 244.5 | 246.4 |
 
 **jitter**
 
@@ -201,15 +204,15 @@ Status of each row, as the run printed it (spec/table.md):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.342 | dBm | ss_hot | 12.342 | 15.579 | met on the schematic |
-| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 26.219 | % | ss_hot | 26.219 | 31.318 | met on the schematic |
+| Output power at 2.4 GHz into 50 ohm, extracted core, transistors | at least 12 | 12.343 | dBm | ss_hot | 12.343 | 15.579 | met on the schematic |
+| Power-added efficiency, driver included, extracted core, transistors | at least 25 | 26.221 | % | ss_hot | 26.221 | 31.32 | met on the schematic |
 | Enable rising to cycle-averaged output power within 1 dB of final, default count, sequencer co-simulated | at most 400 | 279.58 | ns | ss_cold | 238.33 | 279.58 | met on the schematic |
-| Power-down supply current, transistors | at most 5 | 1.9034 | uA | ff_hot | 1.9034 | 1.9034 | met on the schematic |
-| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.4957 | V | ff_cold | 1.4165 | 1.4957 | met on the schematic |
-| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.822 | V | ff_cold | 1.75 | 1.822 | met on the schematic |
+| Power-down supply current, transistors | at most 5 | 1.9066 | uA | ff_hot | 1.9066 | 1.9066 | met on the schematic |
+| Peak gate-drain voltage on any sg13_hv device over a whole burst, wake-up and power-down included | at most 3.3 | 1.4957 | V | ff_cold | 1.4166 | 1.4957 | met on the schematic |
+| Peak drain-source voltage on any sg13_hv device over a whole burst | at most 3.6 | 1.8219 | V | ff_cold | 1.7499 | 1.8219 | met on the schematic |
 | Peak voltage across any terminal pair of any sg13_lv device over a whole burst | at most 1.3 | 1.2569 | V | ff_cold | 1.2518 | 1.2569 | met on the schematic |
-| Total supply power while transmitting, transistors | at most 150 | 92.328 | mW | tt | 92.328 | 92.328 | met on the schematic |
-| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 | 0.94685 | dB | ss_hot | 0.10842 | 0.94685 | met on the schematic |
+| Total supply power while transmitting, transistors | at most 150 | 92.326 | mW | tt | 92.326 | 92.326 | met on the schematic |
+| Model output power against the extracted transistors at the same corner, absolute difference | at most 1 | 0.94671 | dB | ss_hot | 0.10836 | 0.94671 | met on the schematic |
 | Whole circuit from power-down: ready raised and settled output power, sequencer co-simulated | at least 12 | 14.752 | dBm | tt | 14.752 | 14.752 | met on the schematic |
 | Whole circuit from power-down at every corner: ready raised and settled output power | at least 12 | 12.277 | dBm | ss_hot | 12.277 | 15.774 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 76.066 | deg | ss_cold | 76.066 | 89.472 | met on the schematic |
@@ -219,19 +222,19 @@ Status of each row, as the run printed it (spec/table.md):
 | Sequencer routed with the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 14.26 | ns | tt | 14.26 | 14.26 | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1019 | ns | tt | 0.1019 | 0.1019 | met |
-| Output power at the worst corner, extracted | at least 14 | 12.342 | dBm | ss_hot | 12.342 | 15.579 | missed on the schematic (stretch) |
-| Second harmonic under the fixed-seed mismatch run | at most -30 | -25.147 | dBc | tt sample 6 | -27.497 | -25.147 | missed on the schematic (stretch) |
+| Output power at the worst corner, extracted | at least 14 | 12.343 | dBm | ss_hot | 12.343 | 15.579 | missed on the schematic (stretch) |
+| Second harmonic under the fixed-seed mismatch run | at most -30 | -25.147 | dBc | tt sample 6 | -27.496 | -25.147 | missed on the schematic (stretch) |
 | Power-down supply current from the operating point, carrier off, REFCLK running, held high and held low | at most 5 | 1.8666 | uA | ff_hot | 1.8666 | 1.8666 | met on the schematic |
-| Power-down supply current from the operating point, carrier on, REFCLK running and held high | at most 5 | 1.8759 | uA | ff_hot | 1.8759 | 1.8759 | met on the schematic |
+| Power-down supply current from the operating point, carrier on, REFCLK running and held high | at most 5 | 1.8648 | uA | ff_hot | 1.8648 | 1.8648 | met on the schematic |
 | Switch-gate duty, positive side, at VDD/2 (R13) | at least 43, at most 47 | 46.507 | % | ss_cold | 45.651 | 46.507 | met on the schematic |
 | Switch-gate duty, negative side, at VDD/2 (R13) | at least 43, at most 47 | 46.482 | % | ss_cold | 45.206 | 46.482 | met on the schematic |
 | Switch-gate duty, positive side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.807 | % | tt sample 2 | 45.285 | 46.807 | met on the schematic |
 | Switch-gate duty, negative side, every fixed-seed mismatch sample (R13) | at least 43, at most 47 | 46.866 | % | tt sample 6 | 44.965 | 46.866 | met on the schematic |
 | Drain voltage at the switch's turn-on, worse side (R12: zero-voltage turn-on) | at most 0.3 | 2.0097 | V | ff_hot | 1.284 | 2.0097 | missed on the schematic |
-| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 137.09 | mV | ff_cold | 76.109 | 137.09 | missed on the schematic |
+| Peak-to-peak ripple on the CG well bias VBB while transmitting (R23) | at most 20 | 137.1 | mV | ff_cold | 76.11 | 137.1 | missed on the schematic |
 | READY at least 10 ns after the output is within 1 dB of final (R17, R28) | at least 10 | 18.131 | ns | ss_cold | 18.131 | 59.244 | met on the schematic |
 | Internal supply's minimum over a burst, both enables included, behind one bond wire (R29) | at least 0.95 | 0.99124 | V | ss_hot | 0.99124 | 1.0788 | met on the schematic |
-| Drive power, both pa_buf and pa_drv, transmitting (R38) | at most 18 | 21.877 | mW | tt | 21.877 | 21.877 | missed on the schematic |
+| Drive power, both pa_buf and pa_drv, transmitting (R38) | at most 18 | 21.878 | mW | tt | 21.878 | 21.878 | missed on the schematic |
 | Settled switch-gate duty of one side from enable, duty loop closed (R13) | at least 43, at most 47 | 46.681 | % | ss_cold | 44.921 | 46.681 | met on the schematic |
 | The chain passes the carrier at ss, -40 C and 0.90 V, with the settled duty in range (R14) | at least 43, at most 47 |  | % |  |  |  | not measured |
 | Driver jitter at the switch gate, rms, an estimate from .noise with each stage at its trip point | at most 1000 | 138.31 | fs | ss_hot | 68.433 | 138.31 | met on the schematic |
@@ -243,18 +246,18 @@ Minutes per bench in that run (one ngspice thread a run, two in the model bench;
 
 | Bench | Runs | Longest run | Sum |
 |---|---|---|---|
-| pa | 15 | 0.7 | 9.9 |
-| burst | 5 | 9.6 | 46.2 |
-| pdn | 1 | 7.1 | 7.1 |
-| pdnoff | 1 | 1.2 | 1.2 |
-| pdncar | 1 | 2.4 | 2.4 |
+| pa | 15 | 1.4 | 15.3 |
+| burst | 5 | 14.2 | 69.8 |
+| pdn | 1 | 10.5 | 10.5 |
+| pdnoff | 1 | 2.0 | 2.0 |
+| pdncar | 1 | 3.3 | 3.3 |
 | bufloop | 5 | 0.0 | 0.1 |
-| bufstart | 6 | 1.3 | 7.3 |
-| dutyloop | 5 | 3.3 | 15.8 |
-| model | 5 | 2.0 | 9.0 |
-| jitter | 5 | 0.9 | 4.5 |
+| bufstart | 6 | 1.5 | 7.4 |
+| dutyloop | 5 | 2.8 | 13.7 |
+| model | 5 | 7.5 | 17.9 |
+| jitter | 5 | 1.4 | 6.5 |
 | seq | 1 | 0.0 | 0.0 |
-| flow | 1 | 1.0 | 1.0 |
+| flow | 1 | 0.9 | 0.9 |
 <!-- results:end -->
 
 Charging acceleration: with the default count RUN starts when the 125 ns fast window ends, and the burst's wake_ns

@@ -17,3 +17,5 @@
   have it already). On that build's netlist the drive's figures equal the sparse solver's run (pdrv 21.22 mW,
   duty 45.343 / 45.341 %), and `signoff sim signoff/classe_pa.toml model --corner tt` on the same extraction gave
   pout_err_db 0.3264 (0.3265 in the README's run).
+- The shunt costs no time: model_drive at ss_hot on the same build ran 59 s with and without it (two runs side by
+  side); pdrv and the duties equal to six digits, the drive's start 53.74 against 53.95 ns.

@@ -38,3 +38,6 @@
 - A second clean-clone CI on ebfd1cd (the same circuits, 22 minutes): pdn 7.1 minutes, 1.9034 uA; pdncar 1.8759
   uA. Every other figure of the two runs is equal; these two moved by 0.1 %, inside the spread above (Magic's
   extraction of the same drawing wrote its coupling capacitors differently in the two builds).
+- A third on eebf6ba (the same circuits; 31 minutes, its benches 1.4 to 1.7 times slower than in the run before it):
+  pdn 10.5 minutes, 1.9066 uA; pdncar 1.8648 uA, 0.6 % under ebfd1cd's and over the 0.3 % spread above. Its cause
+  was not looked into; the row's margin is 3.1 uA.
