@@ -292,8 +292,8 @@ Answer: none in this revision: ``make fullrc``, the gap note and a reduction of 
 
 State: open. The pout and pae rows are still judged on the stand-in (``layout/pa_core_pex.py``, pa_cgbias merged
 without wiring resistance); the README and the datasheet say so, and the margins they state are the stand-in's.
-Magic's rc extraction gives a higher second harmonic at tt and the ff corners, so h2_dbc is not a bound; the
-README and the datasheet say so.
+Magic's rc extraction also gives a higher second harmonic at tt and the ff corners, so the h2_dbc figures are not
+a bound.
 
 R26, R33, R36: a tracked VBB
 ----------------------------

@@ -16,6 +16,6 @@
 - Fix: `rshunt=1e12` in bench/model_drive.sp (1 pA a volt to ground on each node; pdn, pdnoff, pdncar and ramp
   have it already). On that build's netlist the drive's figures equal the sparse solver's run (pdrv 21.22 mW,
   duty 45.343 / 45.341 %), and `signoff sim signoff/classe_pa.toml model --corner tt` on the same extraction gave
-  pout_err_db 0.3264 (0.3265 in the README's run).
+  pout_err_db 0.3264 (0.3265 in the CI of ebfd1cd).
 - The shunt costs no time: model_drive at ss_hot on the same build ran 59 s with and without it (two runs side by
-  side); pdrv and the duties equal to six digits, the drive's start 53.74 against 53.95 ns.
+  side); pdrv and the duties equal to six digits, the drive's start 53.74 ns with it, 53.95 without.
